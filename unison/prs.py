@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-RAILS = ("VDD", "VSS")
+from .kit import RAILS
 BACK_ENDS = ("klayout", "lclayout")
 KINDS = ("tap", "fill")
 ATTRIBUTES = ("comb", "keeper")
