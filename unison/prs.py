@@ -4,8 +4,9 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
 from .kit import RAILS
+
+ROOT = Path(__file__).resolve().parent.parent
 BACK_ENDS = ("klayout", "lclayout")
 KINDS = ("tap", "fill")
 ATTRIBUTES = ("comb", "keeper")
