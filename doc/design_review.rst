@@ -237,3 +237,70 @@ kit cells and beside fillers. Rows 26 to 28 were reasoned, not run.
        ``make check-stability``; the fault against the hold row stays listed as a miss.
      - The faults ``drop_staticizer_recover`` and ``drop_staticizer_stability`` in
        ``signoff/central.toml``; ``drop_staticizer_hold`` pending.
+
+Review of the changed design
+----------------------------
+
+The design changed after the second review (the kit's row, the reset C-element, the two-layer
+in-cell router, the constraint criteria, the platform and the central block). One reviewer, who
+saw only the requirements and the changed design, found the cases below. The figures in rows 30
+and 34 are the reviewer's, taken on the kit's cells. The project has not repeated them yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 4 30 32
+
+   * - No.
+     - Failing case
+     - Sev.
+     - Fix
+     - Covered by
+   * - 30
+     - Holding a passed GCLK pulse to the full CLK high phase fails a clean pulse. The kit's
+       ``sg13g2_lgcp_1`` at the slow corner rises in 112.9 ps and falls in 90.5 ps, so its clean
+       pulse is 22.4 ps short of the high phase, more than a 10% allowance on both edges gives.
+       Where the fall is the slower edge, clipped pulses pass instead.
+     - B
+     - Each search deck holds a reference copy of the clock gate whose GATE settled far from the
+       clock edge. A point fails when GCLK rises more than 10% of the reference rise delay late,
+       or falls more than 10% of the reference fall delay early.
+     - Not built yet: the clock gate's constraint tests, a case just past each bound (pending
+       ``review:gclk_reference``).
+   * - 31
+     - The clock mux can lock up at power-up. With S = 0, CLK0 running and CLK1 stopped, CLK1's
+       latches keep their power-up value, EN1 = 1 in about half of all starts, EN0 never opens
+       and GCLK stays low.
+     - B
+     - ``ug_ckmux2_1`` gains RESET_B, which clears all four enable latches. After reset the
+       selected enable opens on its own clock alone.
+     - Not built yet: a bench that powers up every latch state with the other clock stopped low
+       and stopped high (pending ``review:ckmux_reset``).
+   * - 32
+     - A plain ``ug_c2_1`` in a ring of ``ug_c2r_1`` sees 0 and 1 during reset and keeps its
+       power-up value, so the ring's nets stay X after release. Icarus ignores specify delays
+       without ``-gspecify``, and a ring of zero-delay models loops at one time step.
+     - C
+     - The ring is built of ``ug_c2r_1`` alone, and the block generator rejects a ``ug_c2_1``
+       wherever reset does not drive both its inputs to one value. Icarus runs with ``-gspecify``
+       under a step limit that counts as a failure, and the models set no initial value.
+     - Not built yet: the rows ``handshake_central_cycles`` and ``handshake_central_unknown``,
+       and a test of the generator's rejection (pending ``review:ring_plain_c``).
+   * - 33
+     - With two one-site fillers listed, OpenROAD fills every gap from the first master that
+       fits, so the other is never placed and the routed check finds a listed cell missing.
+     - C
+     - ``ug_fill_1`` is the only one-site filler, and the block script counts every listed row
+       cell in the routed block before signoff runs.
+     - Not built yet: signoff's routed check on the central block (pending
+       ``review:one_filler``).
+   * - 34
+     - Characterising the latches overruns the CI budget. One transient of 16 copies of the
+       kit's ``sg13g2_dlhq_1`` took 11.6 CPU-s at the slow corner, ten constraint tables at three
+       corners with six steps need about 36 CPU-minutes, and six steps do not reach the kit's
+       spread of -0.54 to +0.56 ns. Serial stages do not share two cores.
+     - B
+     - A secant step on the push-out curve with bisection as the fallback, under a fixed step
+       limit. Each pooled stage is budgeted at 50 CPU-minutes, and CI is timed once on two cores
+       whenever a stage grows. No corner or check is dropped to fit.
+     - Not built yet: ``reports/budget.md`` with the two-core wall time once the latches are
+       characterised (pending ``review:latch_budget``).
