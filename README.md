@@ -44,6 +44,18 @@ You need `python3` (3.11 or later), GNU make, and `PDK_ROOT` naming the folder t
 | `signoff` | the project's sign-off: the kit's DRC and LVS, abutment, extraction, LEF, models, specification rows, faults and rebuilt views |
 | KLayout 0.30.12 (Python module `klayout`) | the dual-row layout back end and the LEF writer |
 | LibreCell's lclayout 0.0.18, with KLayout 0.30.12 | the second layout back end, in its own environment `.venv-lclayout` |
+| ngspice | characterisation and the stability benches, through one runner, `unison/formats/ngspice.py` |
+
+Every file format is read through one reader in `unison/formats/`: SPICE and CDL (`spice.py`),
+Liberty (`liberty.py`) and LEF macro sizes (`lef.py`). The Liberty reader is the project's own
+parser and not LibreCell's liberty-parser, because it keeps the line of every group for error
+messages, keeps repeated attributes so that a repeat can be refused, and needs nothing outside
+the standard library, so the benches that signoff runs with the system `python3` can use it.
+
+What the project takes from the kit is read from the kit's own files by `unison/kit.py`: rule
+values by rule ID from the KLayout rule file `sg13g2_tech_default.json`, the Liberty units,
+thresholds, index values and header attributes from the kit's `sg13g2_stdcell` Liberty file of each
+corner, and the paths of the ngspice models and `.spiceinit`.
 
 lclayout 0.0.18 stops in its notch filling under KLayout 0.30 for any layer but the well, so
 `tech/lclayout_sg13g2.py` gives a minimum notch for NWell only, and the driver in
