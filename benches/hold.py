@@ -3,17 +3,20 @@
 import math
 import os
 import re
-import subprocess
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
+
+# Put this tree ahead of the installed package, since a fault run works in a copy of the project
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from unison.formats import ngspice, spice  # noqa: E402
+from unison.kit import RAILS  # noqa: E402
 
 CELL = "ug_c2_1"
 OUTPUT = "Q"
 INPUTS = ("A", "B")
-SUPPLY = "VDD"
-GROUND = "VSS"
-KIT = "ihp-sg13g2"
+SUPPLY, GROUND = RAILS
 
 # Holding input vectors of the C-element, and the vector that writes each stored value
 HOLD_STATES = ((1, 0), (0, 1))
@@ -30,35 +33,10 @@ PROBE_HZ = 100e6
 BAND = 0.10
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
-VALUE = re.compile(rf"({NUMBER})(meg|[tgkmunpfa])?[a-z]*", re.IGNORECASE)
-ERRORS = re.compile(r"^\s*(error|fatal)\b|error:|timestep too small|simulation\(s\) aborted|"
-                    r"unable to open|no such vector|could not find|too (few|many) parameters", re.IGNORECASE | re.MULTILINE)
 
 
 class BenchError(Exception):
     pass
-
-
-@dataclass(frozen=True)
-class Transistor:
-    name: str
-    kind: str
-    drain: str
-    gate: str
-    source: str
-    bulk: str
-    width: float
-    length: float
-
-
-@dataclass
-class Subcircuit:
-    name: str
-    ports: list
-    body: list
-    transistors: list = field(default_factory=list)
-    capacitors: list = field(default_factory=list)
 
 
 @dataclass(frozen=True)
@@ -85,92 +63,30 @@ def states():
 
 # Netlist reading
 
-def spice_value(token, where="netlist"):
-    match = VALUE.fullmatch(token.strip())
-    if not match:
-        raise BenchError(f"{where}: {token!r} is not a number")
-    return float(match[1]) * SCALE.get((match[2] or "").lower(), 1.0)
-
-
-def joined_lines(text):
-    lines = []
-    for number, line in enumerate(text.splitlines(), 1):
-        stripped = line.strip()
-        if stripped.startswith("+") and lines:
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + stripped[1:])
-        else:
-            lines.append((number, stripped))
-    return lines
-
-
-def read_subcircuit(text, cell=CELL, source="netlist"):
-    found, current = [], None
-    for number, line in joined_lines(text):
-        words = line.split()
-        if not words or line.startswith("*"):
-            continue
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            if current:
-                raise BenchError(f"{source}:{number}: .subckt inside subcircuit {current.name}")
-            if len(words) < 2:
-                raise BenchError(f"{source}:{number}: .subckt without a name")
-            current = Subcircuit(words[1], [w for w in words[2:] if "=" not in w], [])
-        elif keyword == ".ends":
-            if not current:
-                raise BenchError(f"{source}:{number}: .ends outside a subcircuit")
-            if current.name.lower() == cell.lower():
-                found.append(current)
-            current = None
-        elif current:
-            read_element(current, words, f"{source}:{number}")
-            current.body.append(line)
-    if current:
-        raise BenchError(f"{source}: subcircuit {current.name} has no .ends")
-    if not found:
-        raise BenchError(f"{source}: no subcircuit {cell}")
-    if len(found) > 1:
-        raise BenchError(f"{source}: {len(found)} subcircuits named {cell}")
-    return found[0]
-
-
-def read_element(subcircuit, words, where):
-    letter = words[0][0].lower()
-    nodes = [w for w in words[1:] if "=" not in w]
-    settings = dict(w.lower().split("=", 1) for w in words[1:] if "=" in w)
-    if letter == "c":
-        if len(nodes) != 3:
-            raise BenchError(f"{where}: capacitor {words[0]} needs two nets and a value")
-        subcircuit.capacitors.append((nodes[0], nodes[1], spice_value(nodes[2], where)))
-    elif letter in "xm":
-        if len(nodes) < 3:
-            raise BenchError(f"{where}: instance {words[0]} has too few nets")
-        model = nodes[-1].lower()
-        kind = "nmos" if "nmos" in model else "pmos" if "pmos" in model else None
-        if kind is None:
-            return
-        if len(nodes) != 5:
-            raise BenchError(f"{where}: transistor {words[0]} needs drain, gate, source and bulk")
-        if "w" not in settings or "l" not in settings:
-            raise BenchError(f"{where}: transistor {words[0]} has no w or l")
-        subcircuit.transistors.append(Transistor(words[0], kind, *nodes[:4], spice_value(settings["w"], where),
-                                                 spice_value(settings["l"], where)))
-    elif letter != "r":
-        raise BenchError(f"{where}: cannot read {' '.join(words)[:60]!r}")
-
-
-def port(subcircuit, name):
-    for net in subcircuit.ports:
-        if net.lower() == name.lower():
-            return net
-    raise BenchError(f"subcircuit {subcircuit.name} has no port {name}")
+def cell_subcircuit(text, cell=CELL, source="netlist"):
+    # Take the cell's one subcircuit, holding sized transistors, resistors and capacitors alone
+    try:
+        subcircuit = spice.parse(text, source).subcircuit(cell)
+        transistors = subcircuit.transistors()
+    except spice.SpiceError as error:
+        raise BenchError(str(error)) from error
+    for element in subcircuit.elements:
+        if element.letter not in "mxrc":
+            raise BenchError(f"{source}:{element.line}: cannot read {element.text[:60]!r}")
+    for device in transistors:
+        if device.width_um is None or device.length_um is None:
+            raise BenchError(f"{source}:{device.line}: transistor {device.name} has no w or l")
+    return subcircuit
 
 
 def state_node(subcircuit, output=OUTPUT):
     # Take the gate of the inverter that drives the output, since extraction renames nets
-    out, high, low = (port(subcircuit, name).lower() for name in (output, SUPPLY, GROUND))
+    try:
+        out, high, low = (subcircuit.port(name).lower() for name in (output, SUPPLY, GROUND))
+    except spice.SpiceError as error:
+        raise BenchError(str(error)) from error
     gates = {}
-    for device in subcircuit.transistors:
+    for device in subcircuit.transistors():
         rail = low if device.kind == "nmos" else high
         if {device.drain.lower(), device.source.lower()} == {out, rail}:
             gates.setdefault(device.gate, set()).add(device.kind)
@@ -209,53 +125,13 @@ def header_vdd(text, source="header"):
     return vdd
 
 
-def spice_environment(folder):
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    if "SPICE_USERINIT_DIR" in environment:
-        return environment
-
-    # Outside signoff, start from the kit's .spiceinit and hold ngspice to one thread
-    pdk_root = environment.get("PDK_ROOT")
-    if not pdk_root:
-        raise BenchError("PDK_ROOT is not set")
-    path = Path(pdk_root) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
+def simulate(deck, folder, name, figures=()):
+    # Run one deck in the bench's folder under signoff's start-up file, and read the figures it prints
     try:
-        text = path.read_text()
-    except OSError as error:
-        raise BenchError(f"cannot read the kit's .spiceinit ({error.strerror})") from error
-    (Path(folder) / ".spiceinit").write_text(text + "\nset num_threads=1\n")
-    return dict(environment, SPICE_USERINIT_DIR=str(folder), PDK=KIT)
-
-
-def run_ngspice(deck, folder, name):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"{name}.sp").write_text(deck)
-    try:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=spice_environment(folder),
-                                capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    except OSError as error:
-        raise BenchError(f"cannot start ngspice ({error.strerror})") from error
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exited with {result.returncode} on {name}.sp; see {folder / name}.log")
-    if found := ERRORS.search(log):
-        line = log[found.start():].splitlines()[0].strip()
-        raise BenchError(f"ngspice on {name}.sp: {line[:120]}")
-    return log
-
-
-def printed(log, names, source):
-    values = {}
-    for name in names:
-        lines = re.findall(rf"(?im)^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", log)
-        if len(lines) != 1:
-            raise BenchError(f"{source}: {name} printed {len(lines)} times")
-        if not re.fullmatch(NUMBER, lines[0]):
-            raise BenchError(f"{source}: garbled value of {name}: {lines[0]!r}")
-        values[name] = float(lines[0])
-    return values
+        run = ngspice.run(deck, folder, name, inherit=True, fresh=False)
+        return ngspice.read_measures(run.log, figures, str(run.log_path))
+    except ngspice.NgspiceError as error:
+        raise BenchError(f"ngspice on {name}.sp: {error}") from error
 
 
 # Bench decks
@@ -384,7 +260,7 @@ def load_cell(netlist_path, header_path):
     except OSError as error:
         raise BenchError(f"cannot read {error.filename} ({error.strerror})") from error
     vdd = header_vdd(header_text, str(header_path))
-    subcircuit = read_subcircuit(netlist_text, CELL, str(netlist_path))
+    subcircuit = cell_subcircuit(netlist_text, CELL, str(netlist_path))
     return vdd, subcircuit, state_node(subcircuit)
 
 
@@ -394,16 +270,16 @@ def measure(netlist_path, header_path, folder, progress=print):
     progress(f"hold: {CELL} state node {node}, vdd {vdd:g} V")
 
     # Measure the node capacitance of each held state
-    log = run_ngspice(capacitance_deck(subcircuit, node, header_path.resolve(), vdd), folder, "capacitance")
     count = len(states())
-    values = printed(log, [f"cnode{k}" for k in range(count)], str(folder / "capacitance.log"))
+    values = simulate(capacitance_deck(subcircuit, node, header_path.resolve(), vdd), folder, "capacitance",
+                      [f"cnode{k}" for k in range(count)])
     capacitances = [values[f"cnode{k}"] for k in range(count)]
     for state, capacitance in zip(states(), capacitances):
         plausible_capacitance(state, capacitance)
 
     # Inject the pulses
     pulses = [pulse_current(c, vdd) for c in capacitances]
-    run_ngspice(disturbance_deck(subcircuit, node, header_path.resolve(), vdd, pulses), folder, "disturbance")
+    simulate(disturbance_deck(subcircuit, node, header_path.resolve(), vdd, pulses), folder, "disturbance")
     try:
         text = (folder / "hold.dat").read_text()
     except OSError as error:

@@ -8,7 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from hold import (CELL, GROUND, HOLD_STATES, INPUTS, OUTPUT, SUPPLY, WRITE_STATE, BenchError, bench_paths,
-                  connection, exposed, load_cell, printed, run_ngspice)
+                  connection, exposed, load_cell, simulate)
 
 
 @dataclass(frozen=True)
@@ -95,9 +95,8 @@ def measure(netlist_path, header_path, folder, progress=print):
     progress(f"keeper: {CELL} state node {node} held at {vdd / 2:g} V")
 
     # Read the source current at every point
-    log = run_ngspice(ratio_deck(subcircuit, node, header_path.resolve(), vdd), folder, "keeper")
     labels = [f"drawn_{label}" for label, _, _ in operating_points()]
-    values = printed(log, labels, str(folder / "keeper.log"))
+    values = simulate(ratio_deck(subcircuit, node, header_path.resolve(), vdd), folder, "keeper", labels)
     found = ratios({name.removeprefix("drawn_"): value for name, value in values.items()})
     for ratio in found:
         progress(f"keeper: {ratio.direction.name}: main {ratio.main * 1e6:.2f} uA, keeper {ratio.keeper * 1e6:.2f} uA, "

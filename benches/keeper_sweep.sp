@@ -2,7 +2,7 @@ Keeper ratio of ug_c2_1 at $corner, PMOS keeper depth $pmos_depth, NMOS keeper d
 * Filled in by unison.keeper. The state node _q is held at half the supply in
 * each write direction, and each network reaches it through its own ammeter.
 
-.lib cornerMOSlv.lib mos_$process
+$models
 .temp $temperature
 .param vdd=$vdd
 

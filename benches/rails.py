@@ -5,12 +5,15 @@ import re
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+# Put this tree ahead of the installed package, since a fault run works in a copy of the project
+BENCHES = Path(__file__).resolve().parent
+sys.path[:0] = [str(BENCHES), str(BENCHES.parent)]
 
-from hold import BenchError, bench_paths, header_vdd, joined_lines, printed, run_ngspice  # noqa: E402
+from hold import BenchError, bench_paths, header_vdd, simulate  # noqa: E402
+from unison.formats import spice  # noqa: E402
+from unison.kit import RAILS  # noqa: E402
 
-SUPPLY = "VDD"
-GROUND = "VSS"
+SUPPLY, GROUND = RAILS
 SOURCES = ("supply", "ground")
 LEVELS = ("full", "half")
 REFERENCE_OHMS = 1e12
@@ -19,30 +22,11 @@ REFERENCE_TOLERANCE = 0.01
 
 def rail_ports(text, cell, source="netlist"):
     """The ports of the cell's one subcircuit, which must be its two rails and nothing else."""
-    found, inside = [], None
-    for number, line in joined_lines(text):
-        words = line.split()
-        if not words or line.startswith("*"):
-            continue
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            if inside is not None:
-                raise BenchError(f"{source}:{number}: .subckt inside subcircuit {inside}")
-            if len(words) < 2:
-                raise BenchError(f"{source}:{number}: .subckt without a name")
-            inside = words[1]
-            if inside.lower() == cell.lower():
-                found.append([word for word in words[2:] if "=" not in word])
-        elif keyword == ".ends":
-            if inside is None:
-                raise BenchError(f"{source}:{number}: .ends outside a subcircuit")
-            inside = None
-    if inside is not None:
-        raise BenchError(f"{source}: subcircuit {inside} has no .ends")
-    if len(found) != 1:
-        raise BenchError(f"{source}: {len(found) or 'no'} subcircuit{'s' * (len(found) > 1)} named {cell}")
-    ports = found[0]
-    if sorted(port.upper() for port in ports) != [SUPPLY, GROUND]:
+    try:
+        ports = spice.parse(text, source).subcircuit(cell).ports
+    except spice.SpiceError as error:
+        raise BenchError(str(error)) from error
+    if sorted(port.upper() for port in ports) != sorted(RAILS):
         raise BenchError(f"{source}: {cell} has ports {' '.join(ports) or 'none'}; this bench takes cells with "
                          f"only {SUPPLY} and {GROUND}")
     return ports
@@ -98,9 +82,9 @@ def measure(cell, netlist_path, header_path, folder, progress=print):
     progress(f"rails: {cell} ports {' '.join(ports)}, vdd {vdd:g} V")
 
     name = f"rails_{cell}"
-    log = run_ngspice(rails_deck(cell, ports, netlist_path.resolve(), header_path.resolve(), vdd), folder, name)
     wanted = [f"{source}_{level}" for level in LEVELS for source in SOURCES]
-    currents = printed(log, wanted + ["reference"], str(folder / f"{name}.log"))
+    deck = rails_deck(cell, ports, netlist_path.resolve(), header_path.resolve(), vdd)
+    currents = simulate(deck, folder, name, wanted + ["reference"])
     check_reference(currents.pop("reference"), vdd)
     for key in wanted:
         progress(f"rails: {key.replace('_', ' current at ')} supply {currents[key]:.4g} A")

@@ -16,6 +16,7 @@ import hold  # noqa: E402
 import keeper  # noqa: E402
 from hold import BenchError, Outcome, State  # noqa: E402
 from netlists import extracted, project_cdl  # noqa: E402
+from unison.formats import ngspice, spice  # noqa: E402
 
 LIMITS = ROOT / "signoff" / "central.limits.toml"
 EPSILON_0 = 8.8541878128e-12
@@ -82,17 +83,18 @@ def model_oxide(kind):
 # Netlist reading
 
 def test_reads_extracted_netlist():
-    cell = hold.read_subcircuit(EXTRACTED)
-    print(f"{cell.name}: ports {cell.ports}, {len(cell.transistors)} transistors, {len(cell.capacitors)} capacitors")
+    cell = hold.cell_subcircuit(EXTRACTED)
+    transistors, capacitors = cell.transistors(), cell.passives("c")
+    print(f"{cell.name}: ports {cell.ports}, {len(transistors)} transistors, {len(capacitors)} capacitors")
     assert cell.ports == ["Q", "A", "B", "VDD", "VSS"]
-    assert len(cell.transistors) == 14 and len(cell.capacitors) == len(CAPACITORS)
-    assert sum(1 for t in cell.transistors if t.kind == "nmos") == 8
-    assert cell.capacitors[0] == ("A", "B", pytest.approx(CAPACITORS[0][2]))
+    assert len(transistors) == 14 and len(capacitors) == len(CAPACITORS)
+    assert sum(1 for t in transistors if t.kind == "nmos") == 8
+    assert capacitors[0][1:] == ("A", "B", pytest.approx(CAPACITORS[0][2]))
 
 
 def test_finds_state_node_by_structure_in_both_namings():
-    extracted = hold.state_node(hold.read_subcircuit(EXTRACTED))
-    schematic = hold.state_node(hold.read_subcircuit(SCHEMATIC))
+    extracted = hold.state_node(hold.cell_subcircuit(EXTRACTED))
+    schematic = hold.state_node(hold.cell_subcircuit(SCHEMATIC))
     print(f"state node: {extracted} after extraction, {schematic} in the schematic")
     assert (extracted, schematic) == ("q_", "_q")
 
@@ -100,28 +102,29 @@ def test_finds_state_node_by_structure_in_both_namings():
 @pytest.mark.parametrize("token, value", [("0.204p", 0.204e-12), ("71.99999f", 71.99999e-15), ("1.2u", 1.2e-6),
                                           ("1.7626e-16", 1.7626e-16), ("2meg", 2e6), ("3pF", 3e-12)])
 def test_spice_values(token, value):
-    print(f"{token} -> {hold.spice_value(token)}")
-    assert hold.spice_value(token) == pytest.approx(value)
+    print(f"{token} -> {spice.number(token)}")
+    assert spice.number(token) == pytest.approx(value)
 
 
 GARBLED = [
-    ("empty", "", "no subcircuit ug_c2_1"),
-    ("other cell", EXTRACTED.replace("ug_c2_1", "ug_inv_1"), "no subcircuit ug_c2_1"),
-    ("unclosed", EXTRACTED.replace(".ends ug_c2_1", ""), "has no .ends"),
+    ("empty", "", "no .SUBCKT"),
+    ("other cell", EXTRACTED.replace("ug_c2_1", "ug_inv_1"), "no subcircuit named ug_c2_1"),
+    ("unclosed", EXTRACTED.replace(".ends ug_c2_1", ""), "is not closed by .ENDS"),
     ("two copies", EXTRACTED + EXTRACTED, "2 subcircuits"),
-    ("stray line", EXTRACTED.replace("C0 A B", "garbage A B"), "cannot read"),
-    ("bad value", EXTRACTED.replace("C0 A B 2e-16", "C0 A B 2x-16"), "not a number"),
-    ("bad width", EXTRACTED.replace("w=0.6u", "w=0..6u", 1), "not a number"),
+    ("stray line", EXTRACTED.replace("C0 A B", "garbage A B"), "unsupported statement 'garbage'"),
+    ("bad value", EXTRACTED.replace("C0 A B 2e-16", "C0 A B 2x-16"), "is not NAME NET NET VALUE"),
+    ("bad width", EXTRACTED.replace("w=0.6u", "w=0..6u", 1), "is not a length"),
     ("no width", EXTRACTED.replace(" w=0.6u", "", 1), "no w or l"),
-    ("short transistor", EXTRACTED.replace("X0 q_ A q_n0 VSS", "X0 q_ A q_n0", 1), "drain, gate, source and bulk"),
-    ("nested", EXTRACTED.replace("C0 A B", ".subckt inner a\nC0 A B"), ".subckt inside"),
+    ("short transistor", EXTRACTED.replace("X0 q_ A q_n0 VSS", "X0 q_ A q_n0", 1), "needs drain, gate, source, bulk"),
+    ("nested", EXTRACTED.replace("C0 A B", ".subckt inner a\nC0 A B"), ".SUBCKT inside"),
+    ("diode", EXTRACTED.replace("C0 A B 2e-16", "D0 A B dantenna"), "cannot read 'D0 A B dantenna'"),
 ]
 
 
 @pytest.mark.parametrize("label, text, message", GARBLED, ids=[case[0] for case in GARBLED])
 def test_garbled_netlist_fails(label, text, message):
     with pytest.raises(BenchError, match=re.escape(message)):
-        hold.state_node(hold.read_subcircuit(text))
+        hold.state_node(hold.cell_subcircuit(text))
     print(f"{label}: rejected")
 
 
@@ -129,14 +132,14 @@ def test_netlist_without_state_node_fails():
     # Drop the output inverter, so Q has no driver
     text = "\n".join(line for line in EXTRACTED.splitlines() if not re.match(r"X\d+ Q q_ ", line))
     with pytest.raises(BenchError, match="0 inverters drive Q"):
-        hold.state_node(hold.read_subcircuit(text))
+        hold.state_node(hold.cell_subcircuit(text))
     print("netlist without an output inverter rejected")
 
 
 def test_output_driven_from_a_port_fails():
     text = EXTRACTED.replace(" Q q_ ", " Q A ")
     with pytest.raises(BenchError, match="from the port A"):
-        hold.state_node(hold.read_subcircuit(text))
+        hold.state_node(hold.cell_subcircuit(text))
     print("inverter gated by a port rejected")
 
 
@@ -227,20 +230,20 @@ cnode1 = 5.022790e-15
 
 
 def test_printed_values():
-    values = hold.printed(LOG, ["cnode0", "cnode1"], "log")
+    values = ngspice.read_measures(LOG, ["cnode0", "cnode1"], "log")
     print(values)
     assert values == {"cnode0": 6.535759e-15, "cnode1": 5.022790e-15}
 
 
 @pytest.mark.parametrize("label, text, message", [
-    ("missing", LOG.replace("cnode1 = 5.022790e-15\n", ""), "printed 0 times"),
-    ("repeated", LOG + "cnode1 = 5.0e-15\n", "printed 2 times"),
+    ("missing", LOG.replace("cnode1 = 5.022790e-15\n", ""), "no value printed for cnode1"),
+    ("repeated", LOG + "cnode1 = 5.0e-15\n", "2 values printed for cnode1"),
     ("complex", LOG.replace("5.022790e-15", "5.022790e-15,0.000000e+00"), "garbled"),
     ("garbled", LOG.replace("5.022790e-15", "5.02z790e-15"), "garbled"),
 ])
 def test_printed_values_bad(label, text, message):
-    with pytest.raises(BenchError, match=message):
-        hold.printed(text, ["cnode0", "cnode1"], "log")
+    with pytest.raises(ngspice.NgspiceError, match=message):
+        ngspice.read_measures(text, ["cnode0", "cnode1"], "log")
     print(f"{label} value rejected")
 
 
@@ -389,9 +392,10 @@ def test_disturbance_against_hand_calculation(tmp_path):
     outcomes = hold.measure(write_netlist(tmp_path), header, tmp_path / "run")
 
     # Add the capacitors this test wrote on the node and the full oxide capacitance of the gates it drives
-    cell = hold.read_subcircuit(EXTRACTED)
+    cell = hold.cell_subcircuit(EXTRACTED)
     wiring = sum(farads for a, b, farads in CAPACITORS if "_q" in (a, b))
-    gates = sum(model_oxide(t.kind) * t.width * t.length for t in cell.transistors if t.gate.lower() == "q_")
+    gates = sum(model_oxide(t.kind) * t.width_um * t.length_um * 1e-12 for t in cell.transistors()
+                if t.gate.lower() == "q_")
     estimate = wiring + gates
     print(f"wiring {wiring * 1e15:.3f} fF, gates {gates * 1e15:.3f} fF, estimate {estimate * 1e15:.3f} fF")
 
@@ -412,7 +416,7 @@ def test_bare_node_moves_by_half_the_supply(tmp_path):
     header, corner = write_header(tmp_path)
     vdd = corner["vdd"]
     bare = "\n".join(line for line in EXTRACTED.splitlines() if not re.match(r"X\S+ \S+ Q ", line))
-    assert len(hold.read_subcircuit(bare).transistors) == 6
+    assert len(hold.cell_subcircuit(bare).transistors()) == 6
     outcomes = hold.measure(write_netlist(tmp_path, bare), header, tmp_path / "run")
     time, waves = hold.read_waveforms((tmp_path / "run" / "hold.dat").read_text(), len(outcomes))
     before = max(i for i, t in enumerate(time) if t <= hold.PULSE_AT_S)

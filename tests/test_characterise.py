@@ -1,16 +1,24 @@
 # Characteriser and library assembler tests
 
+import dataclasses
 import os
 import re
 from pathlib import Path
 
 import pytest
 
+from unison import kit
 from unison.characterise import CharacteriseError, decks, figures, liberty, runs, spice
-from unison.characterise.decks import LOADS_PF, SLEWS_NS, Corner, Deck
+from unison.characterise.decks import Corner, Deck
 from unison.characterise.figures import Entry, internal_energy, merge_rows, settled, slowest
-from unison.characterise.library import TEMPLATES, assemble, read_fragment
+from unison.characterise.library import assemble, read_fragment, templates
 from unison.characterise.logic import load
+from unison.formats import liberty as reader
+from unison.formats.lef import LefError
+from unison.formats.liberty import LibertyError
+from unison.formats import ngspice
+from unison.formats.ngspice import NgspiceError
+from unison.formats.spice import SpiceError
 
 from netlists import extracted, project_cdl
 
@@ -18,6 +26,8 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 TYP = Corner("typ_1p20V_25C", "tt", 1.2, 25.0)
 CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C")
+TEMPLATES = templates(TYP.name)
+SLEWS_NS, LOADS_PF = decks.slews_ns(TYP), decks.loads_pf(TYP)
 
 # ug_inv_1 from its committed schematic in the form signoff extract writes; the capacitances are
 # made up for these tests, of the size extraction gives this cell
@@ -31,20 +41,33 @@ def inverter_netlist():
 
 # Kit indices and thresholds
 
-def test_indices_and_thresholds_are_the_kits():
-    path = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
+@pytest.mark.parametrize("corner", CORNERS)
+def test_indices_and_thresholds_are_the_kits(corner):
+    # Read the kit's Liberty with plain regexes, apart from the kit module's reader
+    path = Path(os.environ["PDK_ROOT"]) / f"ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{corner}.lib"
     head = path.read_text()[:20000]
     template = re.search(r"lu_table_template \(TIMING_DELAY_7x7ds1\) \{(.*?)\}", head, re.DOTALL)[1]
     slews, loads = (tuple(float(v) for v in re.search(rf'index_{k} \("([^"]*)"\)', template)[1].split(","))
                     for k in (1, 2))
     print(f"kit slews {slews}, loads {loads}")
-    assert slews == SLEWS_NS and loads == LOADS_PF
-    for name, share in (("slew_lower", decks.SLEW_LOW), ("slew_upper", decks.SLEW_HIGH),
-                        ("input", decks.MIDDLE), ("output", decks.MIDDLE)):
+    named = {locked.name: locked for locked in runs.load_config()[1]}[corner]
+    assert slews == decks.slews_ns(named) and loads == decks.loads_pf(named)
+    levels = decks.thresholds(named)
+    for name, share in (("slew_lower", levels.slew_low), ("slew_upper", levels.slew_high),
+                        ("input", levels.input), ("output", levels.output)):
         for edge in ("rise", "fall"):
-            kit = float(re.search(rf"{name}_threshold_pct_{edge} : ([\d.]+);", head)[1])
-            assert kit == share * 100, f"{name} {edge}"
+            found = float(re.search(rf"{name}_threshold_pct_{edge} : ([\d.]+);", head)[1])
+            assert found == share * 100, f"{name} {edge}"
     assert "slew_derate_from_library : 1;" in head
+
+
+def test_uneven_thresholds_refused(monkeypatch):
+    facts = kit.library(TYP.name)
+    uneven = dict(facts.thresholds, slew_lower_threshold_pct_fall=10.0)
+    monkeypatch.setattr(kit, "library", lambda corner: dataclasses.replace(facts, thresholds=uneven))
+    with pytest.raises(CharacteriseError, match="slew_lower threshold 20 % on rise and 10 % on fall"):
+        decks.thresholds(TYP)
+    print("thresholds that differ between rise and fall refused")
 
 
 # Cell functions
@@ -88,7 +111,7 @@ GOOD_NAMES = ("d0_0", "s0_0", "c0_0", "i0_0", "u0_0", "v0_0", "d1_0", "s1_0", "c
 
 
 def test_read_good_measures():
-    values = spice.read_measures((CASES / "characterise_measures_good.out").read_text(), GOOD_NAMES)
+    values = ngspice.read_measures((CASES / "characterise_measures_good.out").read_text(), GOOD_NAMES)
     print(f"read {values}")
     assert values["d1_0"] == 2.704803e-10 and values["c1_0"] == -3.17305e-14 and values["v1_0"] == 1.2
 
@@ -98,29 +121,29 @@ def test_read_good_measures():
                                            ("failed", "measure d1_0 failed")])
 def test_read_bad_measures(case, message):
     text = (CASES / f"characterise_measures_{case}.out").read_text()
-    with pytest.raises(CharacteriseError, match=message):
-        spice.read_measures(text, GOOD_NAMES)
+    with pytest.raises(NgspiceError, match=message):
+        ngspice.read_measures(text, GOOD_NAMES)
     print(f"{case} measure rejected")
 
 
 @pytest.mark.parametrize("token", ["nan", "inf", "", "1.2e-10,0.0"])
 def test_read_unusable_value(token):
     text = (CASES / "characterise_measures_good.out").read_text().replace("2.704803e-10", token, 1)
-    with pytest.raises(CharacteriseError, match="garbled value for d1_0"):
-        spice.read_measures(text, GOOD_NAMES)
+    with pytest.raises(NgspiceError, match="garbled value for d1_0"):
+        ngspice.read_measures(text, GOOD_NAMES)
     print(f"value {token!r} rejected")
 
 
 def test_read_repeated_measure():
     text = (CASES / "characterise_measures_good.out").read_text() + "d1_0 = 1.0e-10\n"
-    with pytest.raises(CharacteriseError, match="2 values printed for d1_0"):
-        spice.read_measures(text, GOOD_NAMES)
+    with pytest.raises(NgspiceError, match="2 values printed for d1_0"):
+        ngspice.read_measures(text, GOOD_NAMES)
     print("repeated measure rejected")
 
 
 def test_ngspice_error_fails_the_run(tmp_path):
     deck = Deck("broken", "* no such cell\nx0 a b nokit_cell\n.tran 1p 1n\n.end\n", ("d0_0",))
-    with pytest.raises(CharacteriseError):
+    with pytest.raises(NgspiceError):
         spice.run(deck, tmp_path / "broken", "* empty\n", "nokit_cell")
     print("ngspice error raised")
 
@@ -136,7 +159,7 @@ def test_netlist_ports_of_the_case():
 
 def test_netlist_without_the_cell():
     text = inverter_netlist().replace("ug_inv_1", "nokit_inv")
-    with pytest.raises(CharacteriseError, match="0 subcircuits named ug_inv_1"):
+    with pytest.raises(SpiceError, match="no subcircuit named ug_inv_1"):
         decks.subcircuit_ports(text, "ug_inv_1")
     print("netlist without the cell rejected")
 
@@ -170,9 +193,11 @@ def test_area_from_lef(tmp_path):
     lef.write_text("MACRO ug_inv_1\n  CLASS CORE ;\n  SIZE 1.44 BY 3.78 ;\nEND ug_inv_1\n")
     assert runs.read_area(lef, "ug_inv_1") == pytest.approx(5.4432)
     lef.write_text("MACRO ug_inv_1\n  CLASS CORE ;\nEND ug_inv_1\n")
-    with pytest.raises(CharacteriseError, match="no SIZE"):
+    with pytest.raises(LefError, match="0 SIZE statements"):
         runs.read_area(lef, "ug_inv_1")
-    print("area read, LEF without SIZE rejected")
+    with pytest.raises(CharacteriseError, match="no LEF; run make cells"):
+        runs.read_area(tmp_path / "absent.lef", "ug_inv_1")
+    print("area read, LEF without SIZE and missing LEF rejected")
 
 
 def test_listed_cells_with_logic():
@@ -293,17 +318,17 @@ def test_table_out_of_order_refused():
                                    'index_1 ("2.5074, 1.263, 0.6408, 0.3294, 0.174, 0.0966, 0.0186")',
                                    'index_1 ("-0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074")'])
 def test_table_index_rules(index):
-    group = liberty.parse(f"cell_fall ({liberty.DELAY_TEMPLATE}) {{ {index}; values (\"{', '.join(['1'] * 49)}\"); }}")
+    group = reader.parse(f"cell_fall ({liberty.DELAY_TEMPLATE}) {{ {index}; values (\"{', '.join(['1'] * 49)}\"); }}")
     with pytest.raises(CharacteriseError, match="out of order"):
         liberty.check_table(group.groups[0], TEMPLATES, "case")
     print(f"{index}: rejected")
 
 
 def test_table_value_count_and_slew():
-    short = liberty.parse(f'cell_fall ({liberty.DELAY_TEMPLATE}) {{ values ("{", ".join(["1"] * 48)}"); }}')
+    short = reader.parse(f'cell_fall ({liberty.DELAY_TEMPLATE}) {{ values ("{", ".join(["1"] * 48)}"); }}')
     with pytest.raises(CharacteriseError, match="48 values for a table of 7 by 7"):
         liberty.check_table(short.groups[0], TEMPLATES, "case")
-    zero = liberty.parse(f'fall_transition ({liberty.DELAY_TEMPLATE}) {{ values ("{", ".join(["0"] * 49)}"); }}')
+    zero = reader.parse(f'fall_transition ({liberty.DELAY_TEMPLATE}) {{ values ("{", ".join(["0"] * 49)}"); }}')
     with pytest.raises(CharacteriseError, match="slew of zero"):
         liberty.check_table(zero.groups[0], TEMPLATES, "case")
     print("short table and zero slew rejected")
@@ -341,7 +366,7 @@ def test_assembler_writes_each_corner(tmp_path):
     assert "nom_voltage : 1.08;" in text and "nom_temperature : 125;" in text
     assert "default_operating_conditions : slow_1p08V_125C;" in text
     assert "cell (ug_inv_1)" in text and "cell (ug_c2_1)" in text and "cell (ug_tap)" not in text
-    liberty.parse(text, "assembled")
+    reader.library_of(reader.parse(text, "assembled"), "assembled")
 
 
 def test_assembler_fails_on_a_missing_fragment(tmp_path):
@@ -356,7 +381,7 @@ def test_assembler_fails_on_a_missing_fragment(tmp_path):
 def test_assembler_fails_on_a_garbled_fragment(tmp_path):
     every_fragment(tmp_path)
     place(tmp_path, (CASES / "characterise_garbled.lib").read_text(), "ug_c2_1", "slow_1p08V_125C")
-    with pytest.raises(CharacteriseError, match="is not closed"):
+    with pytest.raises(LibertyError, match="is not closed"):
         assemble("signoff/central.toml", ROOT, tmp_path)
     assert not list(tmp_path.glob("*.lib"))
     print("garbled fragment rejected, no library written")
@@ -373,9 +398,10 @@ def test_assembler_refuses_a_table_out_of_order(tmp_path):
 def test_read_fragment_names_the_file(tmp_path):
     path = tmp_path / "ug_inv_1.lib"
     path.write_text("/* Generated by unison.characterise for ug_inv_1 at typ_1p20V_25C */\ncell (ug_inv_1) { area : 1 }\n")
-    with pytest.raises(CharacteriseError, match="ug_inv_1.lib"):
+    # The Liberty reader takes a simple attribute without its semicolon, so the missing output pin fails it
+    with pytest.raises(CharacteriseError, match="ug_inv_1.lib") as caught:
         read_fragment(path, "ug_inv_1", "typ_1p20V_25C")
-    print("fragment with a bad statement rejected")
+    print(f"fragment with a bad statement rejected: {caught.value}")
 
 
 # ngspice comparisons
@@ -398,7 +424,7 @@ def inverter(tmp_path_factory):
     ramp = SLEWS_NS[SLEW_AT] / 0.6
     single = "\n".join([
         "* ug_inv_1 at typ_1p20V_25C, A falling at one slew onto one load",
-        ".lib cornerMOSlv.lib mos_tt", ".temp 25", '.include "ug_inv_1.spice"', decks.OPTIONS,
+        kit.mos_library_line("tt"), ".temp 25", '.include "ug_inv_1.spice"', decks.OPTIONS,
         f"va a 0 pwl(0 1.2 1n 1.2 {1 + ramp:.6g}n 0)", "vdd vdd 0 1.2",
         "x0 y a vdd 0 ug_inv_1", f"cload y 0 {LOADS_PF[LOAD_AT]}p",
         ".meas tran delay TRIG v(a) VAL=0.6 FALL=1 TARG v(y) VAL=0.6 RISE=1",

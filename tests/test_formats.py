@@ -181,3 +181,19 @@ def test_lef_missing(tmp_path):
     (tmp_path / "x.lef").write_text(LEF)
     with pytest.raises(lef.LefError, match="no MACRO ug_y"):
         lef.macro(tmp_path / "x.lef", "ug_y")
+
+
+def test_measure_with_trailing_times():
+    text = "tpd                 =  1.234e-10 targ=  2.300e-09 trig=  2.177e-09\nenergy = -3.1e-15 from= 0 to= 5e-09\n"
+    assert ngspice.read_measures(text, ["tpd", "energy"], "run.log") == {"tpd": 1.234e-10, "energy": -3.1e-15}
+
+
+@pytest.mark.parametrize("token", ["1_831e-08", "0x10", "inf", "1.2.3"])
+def test_measure_strict_number(token):
+    with pytest.raises(ngspice.NgspiceError, match="garbled value"):
+        ngspice.read_measures(f"tpd = {token}\n", ["tpd"], "run.log")
+
+
+@pytest.mark.parametrize("token", ["0.6x", "1.5uu", "2q"])
+def test_number_with_stray_letters(token):
+    assert spice.number(token) is None

@@ -1,11 +1,12 @@
 # Keeper sweep tests
 
+import re
 import stat
 
 import pytest
 
 from unison import keeper
-from unison.keeper import (Corner, KeeperError, least_depth, load_limits, parse_currents, render_deck,
+from unison.keeper import (Corner, KeeperError, least_depth, load_limits, read_currents, render_deck,
                            run_deck, worst_corner)
 
 GOOD_OUTPUT = """
@@ -25,7 +26,7 @@ TYP = Corner("typ_1p20V_25C", "tt", 1.2, 25.0)
 
 
 def test_parse_good_output():
-    currents = parse_currents(GOOD_OUTPUT)
+    currents = read_currents(GOOD_OUTPUT)
     print(f"parsed {currents}")
     assert currents == {"vmain_w0": 1.108641e-04, "vkeep_w0": 1.831314e-05,
                         "vmain_w1": 1.031905e-04, "vkeep_w1": 3.769027e-05}
@@ -34,36 +35,36 @@ def test_parse_good_output():
 
 def test_parse_missing_current():
     text = GOOD_OUTPUT.replace("i(vkeep_w1) = 3.769027e-05\n", "")
-    with pytest.raises(KeeperError, match="no current printed for vkeep_w1"):
-        parse_currents(text)
+    with pytest.raises(KeeperError, match=re.escape("no value printed for i(vkeep_w1)")):
+        read_currents(text)
     print("missing keeper current rejected")
 
 
 def test_parse_empty_output():
-    with pytest.raises(KeeperError, match="no current"):
-        parse_currents("")
+    with pytest.raises(KeeperError, match="no value printed"):
+        read_currents("")
     print("empty output rejected")
 
 
 @pytest.mark.parametrize("token", ["1.83l314e-05", "", "nan", "inf", "1_831e-08", "1.8e-05 A", "-", "e-05"])
 def test_parse_garbled_current(token):
     text = GOOD_OUTPUT.replace("1.831314e-05", token)
-    with pytest.raises(KeeperError, match="garbled|positive"):
-        parse_currents(text)
-    print(f"garbled token {token!r} rejected")
+    with pytest.raises(KeeperError, match="garbled|positive") as caught:
+        read_currents(text)
+    print(f"garbled token {token!r} rejected: {caught.value}")
 
 
 @pytest.mark.parametrize("token", ["-1.831314e-05", "0.000000e+00"])
 def test_parse_reversed_or_zero_current(token):
     text = GOOD_OUTPUT.replace("1.831314e-05", token)
     with pytest.raises(KeeperError, match="expected a positive value"):
-        parse_currents(text)
+        read_currents(text)
     print(f"keeper current {token} rejected")
 
 
 def test_parse_repeated_current():
-    with pytest.raises(KeeperError, match="2 currents printed"):
-        parse_currents(GOOD_OUTPUT + "i(vmain_w0) = 1.0e-04\n")
+    with pytest.raises(KeeperError, match="2 values printed"):
+        read_currents(GOOD_OUTPUT + "i(vmain_w0) = 1.0e-04\n")
     print("repeated current rejected")
 
 
@@ -111,7 +112,7 @@ def test_no_depth_reaches_the_target():
 
 
 def test_command_fails_when_no_depth_reaches_the_target(monkeypatch, capsys):
-    def short_sweep(kit, template, corners):
+    def short_sweep(template, corners):
         return {half: sweep_table(3.0, 3.9) for half in keeper.HALVES}
 
     monkeypatch.setattr(keeper, "sweep", short_sweep)
@@ -150,21 +151,30 @@ def fake_ngspice(tmp_path, output, code):
 def test_run_exiting_non_zero_fails(tmp_path):
     ngspice = fake_ngspice(tmp_path, GOOD_OUTPUT, 1)
     with pytest.raises(KeeperError, match="exited with 1"):
-        run_deck(render_deck(TYP, 3, 3), tmp_path / "run", "ihp-sg13g2", ngspice=ngspice)
+        run_deck(render_deck(TYP, 3, 3), tmp_path / "run", ngspice)
     print("non-zero exit rejected although the currents were printed")
 
 
 def test_run_without_numbers_fails(tmp_path):
     ngspice = fake_ngspice(tmp_path, "Circuit: keeper\nNo. of Data Rows : 1", 0)
-    with pytest.raises(KeeperError, match="no current printed"):
-        run_deck(render_deck(TYP, 3, 3), tmp_path / "run", "ihp-sg13g2", ngspice=ngspice)
+    with pytest.raises(KeeperError, match="no value printed"):
+        run_deck(render_deck(TYP, 3, 3), tmp_path / "run", ngspice)
     print("run without currents rejected")
 
 
-def test_run_on_a_wrong_kit_fails(tmp_path):
-    with pytest.raises(KeeperError, match="cannot read the kit's .spiceinit"):
-        run_deck(render_deck(TYP, 3, 3), tmp_path / "run", "nokit")
-    print("kit nokit rejected")
+def test_run_on_a_wrong_kit_fails(tmp_path, monkeypatch):
+    # A limits file of another kit is refused, and so is a run whose kit is not under PDK_ROOT
+    text = keeper.LIMITS_PATH.read_text()
+    assert 'kit = "ihp-sg13g2"' in text
+    limits = tmp_path / "nokit.limits.toml"
+    limits.write_text(text.replace('kit = "ihp-sg13g2"', 'kit = "nokit"'))
+    with pytest.raises(KeeperError, match="kit nokit"):
+        load_limits(limits)
+    deck = render_deck(TYP, 3, 3)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(KeeperError, match="start-up file is missing"):
+        run_deck(deck, tmp_path / "run")
+    print("kit nokit rejected, and a run without the kit")
 
 
 def test_keeper_current_against_a_single_device(tmp_path):
@@ -180,7 +190,7 @@ def test_keeper_current_against_a_single_device(tmp_path):
     assert "XKP_3 kp_2 vss keep_w0 vdd sg13_lv_pmos w=0.3u l=0.13u" in stack_deck
 
     print("running ngspice: PMOS keeper of depth 3 and one PMOS of 0.39 um at typ_1p20V_25C")
-    stack = run_deck(stack_deck, tmp_path / "stack", "ihp-sg13g2")["vkeep_w0"]
-    single = run_deck(single_deck, tmp_path / "single", "ihp-sg13g2")["vkeep_w0"]
+    stack = run_deck(stack_deck, tmp_path / "stack")["vkeep_w0"]
+    single = run_deck(single_deck, tmp_path / "single")["vkeep_w0"]
     print(f"stack {stack * 1e6:.2f} uA, single device {single * 1e6:.2f} uA, ratio {stack / single:.3f}")
     assert 0.7 <= stack / single <= 1.3

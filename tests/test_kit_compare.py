@@ -1,18 +1,19 @@
 # Kit comparison tests
 
 import math
-import os
 import shutil
 from pathlib import Path
 
 import pytest
 
-from unison import kit_compare
+from unison import kit, kit_compare
 from unison.characterise import CharacteriseError, decks, runs
 from unison.characterise.decks import Corner
 from unison.characterise.figures import Entry, Figures
-from unison.characterise.liberty import Group
 from unison.characterise.logic import load
+from unison.formats.lef import LefError
+from unison.formats.liberty import Group, LibertyError
+from unison.formats.spice import SpiceError
 from unison.kit_compare import Point, bench_point, device_sizes, leakage_summary, ratio, read_kit
 
 from netlists import extracted, kit_cdl
@@ -22,7 +23,6 @@ CASES = ROOT / "tests" / "cases"
 LIBERTY = CASES / "kit_compare_stdcell.lib"
 TYP = Corner("typ_1p20V_25C", "tt", 1.2, 25.0)
 SLOW = Corner("slow_1p08V_125C", "ss", 1.08, 125.0)
-PDK = Path(os.environ.get("PDK_ROOT", "/nonexistent"))
 
 # sg13g2_inv_1 from the kit's schematic, read at test time, in the form signoff extract writes; the
 # capacitances are made up for these tests, of the size extraction gives this cell
@@ -81,9 +81,9 @@ def test_kit_missing_related_pin():
 
 
 def test_kit_garbled_and_missing_file(tmp_path):
-    with pytest.raises(CharacteriseError, match="not closed"):
+    with pytest.raises(LibertyError, match="not closed"):
         read_kit(CASES / "kit_compare_garbled.lib", "sg13g2_inv_1", "A", TYP)
-    with pytest.raises(CharacteriseError, match="cannot read"):
+    with pytest.raises(LibertyError, match="cannot read"):
         read_kit(tmp_path / "none.lib", "sg13g2_inv_1", "A", TYP)
     print("garbled and missing Liberty rejected")
 
@@ -105,10 +105,19 @@ def test_kit_other_units_refused(tmp_path, old, new):
     print(f"{new} refused")
 
 
+def test_kit_units_in_si():
+    _, scale = kit_compare.kit_units(TYP)
+    print(f"kit units at typ in SI: {scale}")
+    assert scale == {"time_unit": 1e-9, "voltage_unit": 1.0, "leakage_power_unit": 1e-12,
+                     "capacitive_load_unit": 1e-12, "energy": 1e-12}
+    with pytest.raises(CharacteriseError, match="not a multiple of s"):
+        kit_compare.si_factor("1 hour", "s", "case")
+
+
 def test_kit_garbled_table_value(tmp_path):
     path = tmp_path / "value.lib"
     path.write_text(LIBERTY.read_text().replace('"0.011, 0.012, 0.013"', '"0.011, x, 0.013"'))
-    with pytest.raises(CharacteriseError, match="not a number"):
+    with pytest.raises(LibertyError, match="not a number"):
         read_kit(path, "sg13g2_inv_1", "A", TYP)
     print("garbled table value rejected")
 
@@ -116,8 +125,8 @@ def test_kit_garbled_table_value(tmp_path):
 @pytest.mark.parametrize("slew, passes", [(0.0186, True), (0.0186 * (1 + 0.9e-6), True),
                                           (0.0186 * (1 + 1.1e-6), False)])
 def test_kit_index_tolerance(slew, passes):
-    table = Group("cell_rise", ["T"], complex={"index_1": ["0.0186, 0.0966"], "index_2": ["0.001, 0.0234"],
-                                              "values": ["1, 2", "3, 4"]})
+    table = Group("cell_rise", ["T"], 1, complex={"index_1": [["0.0186, 0.0966"]], "index_2": [["0.001, 0.0234"]],
+                                                 "values": [["1, 2", "3, 4"]]})
     print(f"slew {slew!r}: {'found' if passes else 'refused'}")
     if passes:
         assert kit_compare.entry(table, slew, 0.001, "case") == 1
@@ -127,15 +136,15 @@ def test_kit_index_tolerance(slew, passes):
 
 
 def test_kit_table_of_the_wrong_size():
-    table = Group("cell_rise", ["T"], complex={"index_1": ["0.0186, 0.0966"], "index_2": ["0.001, 0.0234"],
-                                              "values": ["1, 2", "3"]})
+    table = Group("cell_rise", ["T"], 1, complex={"index_1": [["0.0186, 0.0966"]], "index_2": [["0.001, 0.0234"]],
+                                                 "values": [["1, 2", "3"]]})
     with pytest.raises(CharacteriseError, match="3 values"):
         kit_compare.entry(table, 0.0186, 0.001, "case")
     print("short table rejected")
 
 
 def test_kit_library_of_the_pdk():
-    point = read_kit(kit_compare.kit_library(TYP, PDK), "sg13g2_inv_1", "A", TYP)
+    point = read_kit(kit.liberty_path(TYP.name), "sg13g2_inv_1", "A", TYP)
     print(f"sg13g2_inv_1 at typ from the kit: {point}")
     assert point.rise_delay == pytest.approx(0.0205647e-9)
     assert point.fall_slew == pytest.approx(0.0103667e-9)
@@ -204,14 +213,14 @@ def test_area_of_the_named_macro(tmp_path):
                    "MACRO sg13g2_inv_1\n  SIZE 1.44 BY 3.78 ;\nEND sg13g2_inv_1\n")
     assert runs.read_area(lef, "sg13g2_inv_1") == pytest.approx(5.4432)
     assert runs.read_area(lef, "sg13g2_inv_16") == pytest.approx(21.7728)
-    with pytest.raises(CharacteriseError, match="no SIZE for MACRO sg13g2_inv_2"):
+    with pytest.raises(LefError, match="no MACRO sg13g2_inv_2"):
         runs.read_area(lef, "sg13g2_inv_2")
     print("areas of two macros read, missing macro rejected")
 
 
 def test_area_of_both_cells():
     ours = runs.read_area(ROOT / kit_compare.LEF, "ug_inv_1")
-    theirs = runs.read_area(PDK / kit_compare.KIT_LEF, "sg13g2_inv_1")
+    theirs = runs.read_area(kit.kit_path(kit.STDCELL_LEF), "sg13g2_inv_1")
     print(f"ug_inv_1 {ours} um2, sg13g2_inv_1 {theirs} um2")
     assert theirs == pytest.approx(1.44 * 3.78)
     assert ours > 0
@@ -221,7 +230,7 @@ def test_area_of_both_cells():
 
 def test_device_sizes_of_both_cells():
     ours = device_sizes(ROOT / kit_compare.CDL, "ug_inv_1")
-    theirs = device_sizes(PDK / kit_compare.KIT_CDL, "sg13g2_inv_1")
+    theirs = device_sizes(kit.kit_path(kit.STDCELL_CDL), "sg13g2_inv_1")
     print(f"ug_inv_1 {ours}, sg13g2_inv_1 {theirs}")
     assert theirs == [("nmos", pytest.approx(0.74), pytest.approx(0.13)),
                       ("pmos", pytest.approx(1.12), pytest.approx(0.13))]
@@ -230,10 +239,11 @@ def test_device_sizes_of_both_cells():
 
 def test_device_sizes_missing_and_garbled(tmp_path):
     cdl = tmp_path / "cells.cdl"
-    cdl.write_text(".SUBCKT nokit_inv Y A VDD VSS\nMN0 Y A VSS VSS sg13_lv_nmos m=1 w=0.6x l=130.00n\n.ENDS\n")
-    with pytest.raises(CharacteriseError, match="no subcircuit sg13g2_inv_1"):
+    cdl.write_text(".SUBCKT nokit_inv Y A VDD VSS\nMN0 Y A VSS VSS sg13_lv_nmos m=1 w=0.6u l=130.00n\n.ENDS\n")
+    with pytest.raises(SpiceError, match="no subcircuit named sg13g2_inv_1"):
         device_sizes(cdl, "sg13g2_inv_1")
-    with pytest.raises(CharacteriseError, match="not a length"):
+    cdl.write_text(".SUBCKT nokit_inv Y A VDD VSS\nMN0 Y A VSS VSS sg13_lv_nmos m=1 w=0.6x l=130.00n\n.ENDS\n")
+    with pytest.raises(SpiceError, match="not a length"):
         device_sizes(cdl, "nokit_inv")
     cdl.write_text(".SUBCKT nokit_inv Y A VDD VSS\nMN0 Y A VSS VSS sg13_lv_nmos m=1 l=130.00n\n.ENDS\n")
     with pytest.raises(CharacteriseError, match="no w or l"):

@@ -7,11 +7,14 @@ from types import SimpleNamespace
 import klayout.db as kdb
 import pytest
 
-from unison import layers
+from unison import kit, layers
 from unison.layout import dualrow
+from unison.layout.checking import rule_errors
 from unison.layout.geometry import Box, Drawing, Shape
+from unison.layout.placement import LayoutError, breaks, fingers_of, order_columns, pair_columns
+from unison.layout.writing import write_gds
 from unison.lef import LefError, write_lef, write_site_lef
-from unison.template import TemplateError, load_template
+from unison.template import Template, TemplateError, load_template
 
 TEMPLATE = load_template()
 CASES = Path(__file__).parent / "cases"
@@ -28,7 +31,7 @@ def inverter(n_width=0.6, p_width=1.2):
 
 
 def landings_of(drawing, net):
-    t = dualrow.Template(TEMPLATE)
+    t = Template(TEMPLATE)
     metal = [s.box for s in drawing.shapes if s.layer == layers.METAL1 and s.net == net]
     count = 0
     for x in t.metal2_tracks(drawing.width):
@@ -46,37 +49,37 @@ def test_inverter_draws_in_three_sites():
     print("drawing ug_inv_1")
     drawing = dualrow.draw_logic(inverter(), TEMPLATE)
     assert drawing.width == 1440 and drawing.height == 3780
-    assert dualrow.rule_errors(drawing) == []
+    assert rule_errors(drawing) == []
     for pin in ("A", "Y"):
         assert landings_of(drawing, pin) >= 2, pin
 
 
 def test_wide_device_folds_into_fingers():
     print("folding a 2.4 um PMOS")
-    t = dualrow.Template(TEMPLATE)
-    fingers = dualrow.fingers_of(inverter(p_width=2.4), t)
+    t = Template(TEMPLATE)
+    fingers = fingers_of(inverter(p_width=2.4), t)
     pmos = [f for f in fingers if f.kind == "pmos"]
     assert len(pmos) == 2 and all(f.width == 1200 for f in pmos)
 
 
 def test_device_one_step_past_the_row_folds():
     print("folding a PMOS 0.01 um past the row")
-    t = dualrow.Template(TEMPLATE)
+    t = Template(TEMPLATE)
     limit = (t.pmos_row[1] - t.pmos_row[0]) / 1000
-    assert len([f for f in dualrow.fingers_of(inverter(p_width=limit), t) if f.kind == "pmos"]) == 1
-    assert len([f for f in dualrow.fingers_of(inverter(p_width=limit + 0.01), t) if f.kind == "pmos"]) == 2
+    assert len([f for f in fingers_of(inverter(p_width=limit), t) if f.kind == "pmos"]) == 1
+    assert len([f for f in fingers_of(inverter(p_width=limit + 0.01), t) if f.kind == "pmos"]) == 2
 
 
 def test_column_order_keeps_fewest_breaks_in_either_input_order():
     print("ordering a NAND2 pull-down stack both ways")
-    t = dualrow.Template(TEMPLATE)
+    t = Template(TEMPLATE)
     netlist = SimpleNamespace(name="nand", ports=["Y", "A", "B", "VDD", "VSS"], devices=[
         device("MN0", "nmos", "Y", "A", "n1", 0.6), device("MN1", "nmos", "n1", "B", "VSS", 0.6),
         device("MP0", "pmos", "Y", "A", "VDD", 0.6), device("MP1", "pmos", "Y", "B", "VDD", 0.6)])
     for devices in (netlist.devices, list(reversed(netlist.devices))):
         netlist.devices = devices
-        columns = dualrow.order_columns(dualrow.pair_columns(dualrow.fingers_of(netlist, t)))
-        assert dualrow.breaks(columns) == 0
+        columns = order_columns(pair_columns(fingers_of(netlist, t)))
+        assert breaks(columns) == 0
 
 
 def nand2():
@@ -88,7 +91,7 @@ def nand2():
 def test_router_joins_nets_across_columns():
     print("drawing a NAND2, whose output joins straps in two columns")
     drawing = dualrow.draw_logic(nand2(), TEMPLATE)
-    assert dualrow.rule_errors(drawing) == []
+    assert rule_errors(drawing) == []
     for pin in ("A", "B", "Y"):
         assert landings_of(drawing, pin) >= 2, pin
 
@@ -100,7 +103,7 @@ def test_back_end_refuses_rows_with_no_channel():
     data["devices"]["pmos_row"] = [2.06, 3.26]
     wide = SimpleNamespace(name="ug_inv_1", ports=["Y", "A", "VDD", "VSS"], devices=[
         device("MN0", "nmos", "Y", "A", "VSS", 1.48), device("MP0", "pmos", "Y", "A", "VDD", 1.2)])
-    with pytest.raises(dualrow.LayoutError):
+    with pytest.raises(LayoutError):
         dualrow.draw_logic(wide, data)
 
 
@@ -108,13 +111,13 @@ def test_rule_check_finds_metal_short_and_space():
     print("own rule check on two Metal1 boxes")
     close = Drawing("t", shapes=[Shape(layers.METAL1, Box(0, 0, 160, 1000), "A"),
                                  Shape(layers.METAL1, Box(330, 0, 490, 1000), "B")])
-    assert any("Metal1 space" in e for e in dualrow.rule_errors(close))
+    assert any("Metal1 space" in e for e in rule_errors(close))
     apart = Drawing("t", shapes=[Shape(layers.METAL1, Box(0, 0, 160, 1000), "A"),
                                  Shape(layers.METAL1, Box(340, 0, 500, 1000), "B")])
-    assert dualrow.rule_errors(apart) == []
+    assert rule_errors(apart) == []
     short = Drawing("t", shapes=[Shape(layers.METAL1, Box(0, 0, 160, 1000), "A"),
                                  Shape(layers.METAL1, Box(100, 0, 260, 1000), "B")])
-    assert any("short" in e for e in dualrow.rule_errors(short))
+    assert any("short" in e for e in rule_errors(short))
 
 
 def test_tap_and_fill_are_one_site():
@@ -135,7 +138,7 @@ MP0 Y A VDD VDD sg13_lv_pmos m=1 w=1.20u l=130.00n ng=1
 def lef_of(tmp_path, cdl=CDL, drawing=None):
     drawing = drawing or dualrow.draw_logic(inverter(), TEMPLATE)
     gds, cdl_path, lef = tmp_path / "c.gds", tmp_path / "c.cdl", tmp_path / "c.lef"
-    dualrow.write_gds(drawing, gds)
+    write_gds(drawing, gds)
     cdl_path.write_text(cdl)
     write_lef(gds, cdl_path, lef, "ug_inv_1", "logic", "CoreSite")
     return lef.read_text()
@@ -205,11 +208,28 @@ def test_rule_check_finds_wide_metal_space():
     print("Metal1 beside a rail: 0.21 um fails over 1.5 um of run, 0.22 um passes")
     rail = Shape(layers.METAL1, Box(0, -220, 3000, 220), "VSS")
     near = Drawing("t", shapes=[rail, Shape(layers.METAL1, Box(500, 430, 2000, 590), "A")])
-    assert any("wide" in e for e in dualrow.rule_errors(near))
+    assert any("wide" in e for e in rule_errors(near))
     clear = Drawing("t", shapes=[rail, Shape(layers.METAL1, Box(500, 440, 2000, 600), "A")])
-    assert dualrow.rule_errors(clear) == []
+    assert rule_errors(clear) == []
     short_run = Drawing("t", shapes=[rail, Shape(layers.METAL1, Box(500, 430, 1400, 590), "A")])
-    assert dualrow.rule_errors(short_run) == []
+    assert rule_errors(short_run) == []
+
+
+def test_wide_metal_check_uses_the_kit_width():
+    rules = kit.rules()
+    wide, gap = rules.nm("M1_e_w"), (rules.nm("M1_b") + rules.nm("M1_e")) // 2
+    print(f"Metal1 {wide + 5} nm and {wide - 5} nm wide, {gap} nm from a line, over 2 um of run")
+    assert rules.nm("M1_b") < gap < rules.nm("M1_e")
+
+    # just wider than M1_e_w is wide metal
+    line = Shape(layers.METAL1, Box(wide + 5 + gap, 0, wide + 5 + gap + rules.nm("M1_a"), 2000), "B")
+    over = Drawing("t", shapes=[Shape(layers.METAL1, Box(0, 0, wide + 5, 2000), "A"), line])
+    assert any("wide" in e for e in rule_errors(over))
+
+    # just narrower keeps the plain space
+    line = Shape(layers.METAL1, Box(wide - 5 + gap, 0, wide - 5 + gap + rules.nm("M1_a"), 2000), "B")
+    under = Drawing("t", shapes=[Shape(layers.METAL1, Box(0, 0, wide - 5, 2000), "A"), line])
+    assert rule_errors(under) == []
 
 
 def test_three_high_stack_gets_its_middle_contact():
@@ -219,12 +239,12 @@ def test_three_high_stack_gets_its_middle_contact():
         device("MN2", "nmos", "n2", "C", "VSS", 0.6), device("MP0", "pmos", "Y", "A", "VDD", 0.6),
         device("MP1", "pmos", "Y", "B", "VDD", 0.6), device("MP2", "pmos", "Y", "C", "VDD", 0.6)])
     drawing = dualrow.draw_logic(netlist, TEMPLATE)
-    assert dualrow.rule_errors(drawing) == []
+    assert rule_errors(drawing) == []
     for pin in ("A", "B", "C", "Y"):
         assert landings_of(drawing, pin) >= 2, pin
 
 
-@pytest.mark.xfail(strict=True, raises=dualrow.LayoutError,
+@pytest.mark.xfail(strict=True, raises=LayoutError,
                    reason="miss: the back end finds no route for ug_c2_1 when its A NMOS is 0.90 um and folds")
 def test_c_element_with_folded_input_device_draws():
     print("drawing ug_c2_1 with a 0.90 um A NMOS, folded into two fingers")
@@ -237,4 +257,4 @@ def test_c_element_with_folded_input_device_draws():
         + [device(f"MP{3 + i}", "pmos", a, "Q", b, 0.3)
            for i, (a, b) in enumerate(zip(["_q", "j0", "j1"], ["j0", "j1", "VDD"]))])
     drawing = dualrow.draw_logic(netlist, TEMPLATE)
-    assert dualrow.rule_errors(drawing) == []
+    assert rule_errors(drawing) == []

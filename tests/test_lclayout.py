@@ -9,15 +9,15 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from unison import layers
-from unison.lclayout_tech import (TechError, derive, load_rules, render, rules_path,
-                                  write_tech_file)
+from unison import kit, layers
+from unison.lclayout_tech import TechError, derive, render, rule_values, write_tech_file
 from unison.layout import lclayout as driver
+from unison.layout import lclayout_finish as finish
 from unison.template import load_template
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATE = load_template()
-RULES = load_rules(rules_path())
+RULES = rule_values()
 
 
 def template_with(**changes):
@@ -142,70 +142,70 @@ def test_lone_pad_meets_metal1_area():
 
 def test_rules_missing_file_fails(tmp_path):
     with pytest.raises(TechError, match="missing"):
-        load_rules(tmp_path / "none.json")
+        rule_values(tmp_path / "none.json")
 
 
 def test_rules_garbled_fails(tmp_path):
     path = tmp_path / "rules.json"
     path.write_text('{"drc_rules": {"M1_b": 0.18,')
     with pytest.raises(TechError):
-        load_rules(path)
+        rule_values(path)
 
 
 def test_rules_missing_value_fails(tmp_path):
-    table = json.loads(rules_path().read_text())
+    table = json.loads(kit.kit_path(kit.RULES_FILE).read_text())
     del table["drc_rules"]["Cnt_f"]
     path = tmp_path / "rules.json"
     path.write_text(json.dumps(table))
     with pytest.raises(TechError, match="Cnt_f"):
-        load_rules(path)
+        rule_values(path)
 
 
 def test_rules_wrong_kit_fails(tmp_path):
     with pytest.raises(TechError):
-        load_rules(rules_path(tmp_path / "nokit"))
+        rule_values(kit.kit_path(kit.RULES_FILE, tmp_path / "nokit"))
 
 
 def test_rules_without_pdk_root_fails(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(TechError, match="PDK_ROOT"):
-        rules_path()
+        rule_values()
 
 
 # Site padding
 
 def test_width_on_site_boundary_stays():
-    assert driver.padded_width(1440, 480) == 1440
+    assert finish.padded_width(1440, 480) == 1440
 
 
 def test_width_just_past_site_boundary_pads_up():
-    assert driver.padded_width(1441, 480) == 1920
+    assert finish.padded_width(1441, 480) == 1920
 
 
 def test_one_unit_inverter_pads_to_three_sites():
-    assert driver.padded_width(1020, 480) == 1440
-    assert driver.centring_offset(1020, 1440, 5) == 210
+    assert finish.padded_width(1020, 480) == 1440
+    assert finish.centring_offset(1020, 1440, 5) == 210
 
 
 def test_centring_offset_stays_on_grid():
-    assert driver.centring_offset(1535, 1920, 5) == 190
+    assert finish.centring_offset(1535, 1920, 5) == 190
 
 
 def test_zero_width_fails():
     with pytest.raises(ValueError):
-        driver.padded_width(0, 480)
+        finish.padded_width(0, 480)
 
 
 def test_activ_at_left_edge_adds_a_site():
-    assert driver.site_frame(1440, 480, 5, 105, 1300, 110) == (1920, 240)
+    assert finish.site_frame(1440, 480, 5, 105, 1300, 110) == (1920, 240)
 
 
 def test_activ_at_right_edge_adds_a_site():
-    assert driver.site_frame(1440, 480, 5, 200, 1335, 110) == (1920, 240)
+    assert finish.site_frame(1440, 480, 5, 200, 1335, 110) == (1920, 240)
 
 
 def test_activ_at_clearance_keeps_width():
-    assert driver.site_frame(1440, 480, 5, 110, 1330, 110) == (1440, 0)
+    assert finish.site_frame(1440, 480, 5, 110, 1330, 110) == (1440, 0)
 
 
 # Notch filling
@@ -224,19 +224,19 @@ def same(first, second):
 
 
 def test_narrow_notch_filled():
-    filled = driver.fill_notches(poly_with_stub(40), 180, 180)
+    filled = finish.fill_notches(poly_with_stub(40), 180, 180)
     print(filled)
     assert filled.notch_check(180).is_empty()
     assert same(filled, db.Region(db.Box(105, 1530, 445, 1830)) + db.Region(db.Box(445, 340, 575, 3440)))
 
 
 def test_notch_just_under_rule_filled():
-    assert driver.fill_notches(poly_with_stub(175), 180, 180).notch_check(180).is_empty()
+    assert finish.fill_notches(poly_with_stub(175), 180, 180).notch_check(180).is_empty()
 
 
 def test_notch_at_rule_left_open():
     region = poly_with_stub(180)
-    assert same(driver.fill_notches(region, 180, 180), region)
+    assert same(finish.fill_notches(region, 180, 180), region)
 
 
 UPPER_NOTCH = db.Region(db.Box(405, 1745, 445, 1830))
@@ -246,27 +246,27 @@ LOWER_NOTCH = db.Region(db.Box(405, 1530, 445, 1615))
 def test_fill_near_other_shape_skipped():
     # the shape sits 179 nm above the upper notch and farther from the lower one
     region = poly_with_stub(40) + db.Region(db.Box(-200, 2009, 405, 2100))
-    filled = driver.fill_notches(region, 180, 180)
+    filled = finish.fill_notches(region, 180, 180)
     assert not (UPPER_NOTCH - filled).is_empty()
     assert (LOWER_NOTCH - filled).is_empty()
 
 
 def test_fill_at_space_from_other_shape_kept():
     region = poly_with_stub(40) + db.Region(db.Box(-200, 2010, 405, 2100))
-    assert driver.fill_notches(region, 180, 180).notch_check(180).is_empty()
+    assert finish.fill_notches(region, 180, 180).notch_check(180).is_empty()
 
 
 def test_fill_near_keep_out_skipped():
     # Activ 69 nm above the upper notch and farther from the lower one
     activ = db.Region(db.Box(300, 1899, 900, 2400))
-    filled = driver.fill_notches(poly_with_stub(40), 180, 180, activ, 70)
+    filled = finish.fill_notches(poly_with_stub(40), 180, 180, activ, 70)
     assert not (UPPER_NOTCH - filled).is_empty()
     assert (LOWER_NOTCH - filled).is_empty()
 
 
 def test_fill_at_keep_out_distance_kept():
     activ = db.Region(db.Box(300, 1900, 900, 2400))
-    assert driver.fill_notches(poly_with_stub(40), 180, 180, activ, 70).notch_check(180).is_empty()
+    assert finish.fill_notches(poly_with_stub(40), 180, 180, activ, 70).notch_check(180).is_empty()
 
 
 # Geometry comparison
@@ -274,7 +274,7 @@ def test_fill_at_keep_out_distance_kept():
 def test_same_geometry(tmp_path):
     first = write_gds(tmp_path / "a.gds", boxes=INVERTER_BOXES, labels=INVERTER_LABELS)
     second = write_gds(tmp_path / "b.gds", boxes=list(reversed(INVERTER_BOXES)), labels=INVERTER_LABELS)
-    assert driver.compare_geometry(first, second) == []
+    assert finish.compare_geometry(first, second) == []
 
 
 def test_split_shapes_normalise_to_same(tmp_path):
@@ -283,7 +283,7 @@ def test_split_shapes_normalise_to_same(tmp_path):
         + INVERTER_BOXES[2:] + [(layers.CONT, (175, 590, 335, 750))]
     first = write_gds(tmp_path / "a.gds", boxes=whole)
     second = write_gds(tmp_path / "b.gds", boxes=split)
-    assert driver.compare_geometry(first, second) == []
+    assert finish.compare_geometry(first, second) == []
 
 
 def test_one_shape_moved(tmp_path):
@@ -291,7 +291,7 @@ def test_one_shape_moved(tmp_path):
              for layer, box in INVERTER_BOXES]
     first = write_gds(tmp_path / "a.gds", boxes=INVERTER_BOXES)
     second = write_gds(tmp_path / "b.gds", boxes=moved)
-    differences = driver.compare_geometry(first, second)
+    differences = finish.compare_geometry(first, second)
     print(differences)
     assert len(differences) == 1 and "5/0" in differences[0]
 
@@ -300,49 +300,49 @@ def test_one_label_moved(tmp_path):
     moved = [(layer, text, x + 255 if text == "A" else x, y) for layer, text, x, y in INVERTER_LABELS]
     first = write_gds(tmp_path / "a.gds", boxes=INVERTER_BOXES, labels=INVERTER_LABELS)
     second = write_gds(tmp_path / "b.gds", boxes=INVERTER_BOXES, labels=moved)
-    assert driver.compare_geometry(first, second) == ["layer 8/25 labels differ"]
+    assert finish.compare_geometry(first, second) == ["layer 8/25 labels differ"]
 
 
 def test_layer_missing_from_second(tmp_path):
     fewer = [(layer, box) for layer, box in INVERTER_BOXES if layer != layers.GATPOLY]
     first = write_gds(tmp_path / "a.gds", boxes=INVERTER_BOXES)
     second = write_gds(tmp_path / "b.gds", boxes=fewer)
-    assert driver.compare_geometry(first, second) == ["layer 5/0 only in the first"]
+    assert finish.compare_geometry(first, second) == ["layer 5/0 only in the first"]
 
 
 def test_layer_missing_from_first(tmp_path):
     fewer = [(layer, box) for layer, box in INVERTER_BOXES if layer != layers.GATPOLY]
     first = write_gds(tmp_path / "a.gds", boxes=fewer)
     second = write_gds(tmp_path / "b.gds", boxes=INVERTER_BOXES)
-    assert driver.compare_geometry(first, second) == ["layer 5/0 only in the second"]
+    assert finish.compare_geometry(first, second) == ["layer 5/0 only in the second"]
 
 
 def test_other_top_cell_differs(tmp_path):
     first = write_gds(tmp_path / "a.gds", boxes=INVERTER_BOXES)
     second = write_gds(tmp_path / "b.gds", name="ug_inv_2", boxes=INVERTER_BOXES)
-    assert driver.compare_geometry(first, second) == ["top cell ug_inv_1 against ug_inv_2"]
+    assert finish.compare_geometry(first, second) == ["top cell ug_inv_1 against ug_inv_2"]
 
 
 def test_garbled_gds_fails(tmp_path):
     good = write_gds(tmp_path / "a.gds", boxes=INVERTER_BOXES)
     garbled = tmp_path / "garbled.gds"
     garbled.write_bytes(good.read_bytes()[:len(good.read_bytes()) // 2])
-    differences = driver.compare_geometry(good, garbled)
+    differences = finish.compare_geometry(good, garbled)
     print(differences)
     assert differences and "cannot read" in differences[0]
-    assert driver.compare_geometry(garbled, good)
+    assert finish.compare_geometry(garbled, good)
 
 
 def test_text_file_as_gds_fails(tmp_path):
     good = write_gds(tmp_path / "a.gds", boxes=INVERTER_BOXES)
     text = tmp_path / "text.gds"
     text.write_text("not a layout\n")
-    assert driver.compare_geometry(good, text)
+    assert finish.compare_geometry(good, text)
 
 
 def test_missing_gds_fails(tmp_path):
     good = write_gds(tmp_path / "a.gds", boxes=INVERTER_BOXES)
-    assert driver.compare_geometry(good, tmp_path / "none.gds")
+    assert finish.compare_geometry(good, tmp_path / "none.gds")
 
 
 # Run verdicts
@@ -440,6 +440,19 @@ def test_other_cell_refused(tmp_path):
         driver.read_cell_netlist(write_cdl(tmp_path), "ug_inv_2")
 
 
+def test_multiplied_device_refused(tmp_path):
+    netlist = driver.read_cell_netlist(write_cdl(tmp_path, INVERTER_CDL.replace("m=1 w=600.00n", "m=2 w=600.00n")),
+                                       "ug_inv_1")
+    problems = driver.check_devices(netlist, limits())
+    assert len(problems) == 1 and "MN0 m=2" in problems[0]
+
+
+def test_cell_instance_refused(tmp_path):
+    text = INVERTER_CDL.replace(".ENDS", "X0 Y A VDD VSS sg13g2_inv_1\n.ENDS")
+    with pytest.raises(driver.LayoutInputError, match="X0"):
+        driver.read_cell_netlist(write_cdl(tmp_path, text), "ug_inv_1")
+
+
 def test_garbled_cdl_refused(tmp_path):
     with pytest.raises(driver.LayoutInputError):
         driver.read_cell_netlist(write_cdl(tmp_path, ".SUBCKT ug_inv_1 Y A VDD VSS\nMN0 Y A\n"), "ug_inv_1")
@@ -470,7 +483,7 @@ def test_equal_runs_accepted(tmp_path, monkeypatch):
     print(result.verdict())
     assert result.accepted and result.width_sites == 3
 
-    name, _, shapes = driver.read_geometry(result.gds)
+    name, _, shapes = finish.read_geometry(result.gds)
     assert name == "ug_inv_1"
     assert shapes[layers.BOUNDARY][0].bbox() == db.Box(0, 0, 1440, 3780)
     assert shapes[layers.ACTIV][0].bbox() == db.Box(315, 520, 1125, 3260)
@@ -488,7 +501,7 @@ def test_poly_notch_filled_in_drawn_cell(tmp_path, monkeypatch):
     fake_runs(monkeypatch, [boxes, boxes])
     result = draw(tmp_path)
     assert result.accepted
-    _, _, shapes = driver.read_geometry(result.gds)
+    _, _, shapes = finish.read_geometry(result.gds)
     poly = shapes[layers.GATPOLY][0]
     assert poly.notch_check(180).is_empty()
     assert same(poly, db.Region(db.Box(315, 1530, 655, 1830)) + db.Region(db.Box(655, 340, 785, 3440)))
@@ -564,8 +577,8 @@ def test_lclayout_draws_inverter_twice_alike(tmp_path):
 
     # compare the two runs here as well, not only through the driver
     runs = [work / f"run{index}" / "ug_inv_1.gds" for index in (1, 2)]
-    assert driver.compare_geometry(*runs) == []
-    name, _, shapes = driver.read_geometry(result.gds)
+    assert finish.compare_geometry(*runs) == []
+    name, _, shapes = finish.read_geometry(result.gds)
     assert name == "ug_inv_1"
     assert {text for text, _, _ in shapes[layers.METAL1_LABEL][1]} == {"A", "Y", "VDD", "VSS"}
     for layer in (layers.ACTIV, layers.GATPOLY, layers.CONT, layers.METAL1, layers.METAL1_PIN,

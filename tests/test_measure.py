@@ -67,12 +67,21 @@ def test_read_sizes():
 
 
 @pytest.mark.parametrize("name, reason", [
-    ("garbled.sp", "garbled.sp:3: device MN0 needs drain, gate, source, bulk and model"),
-    ("unclosed.sp", "unclosed.sp:4: .SUBCKT unclosed is not closed by .ENDS"),
-    ("no_such_netlist.sp", "no_such_netlist.sp: cannot read netlist"),
+    ("garbled.sp", "garbled.sp:3: element MN0 has too few nets"),
+    ("unclosed.sp", "unclosed.sp:2: .SUBCKT unclosed is not closed by .ENDS"),
+    ("no_such_netlist.sp", "no_such_netlist.sp: cannot read the netlist"),
 ])
 def test_bad_netlist_fails(name, reason):
     with pytest.raises(NetlistError) as caught:
         read_spice_netlist(CASES / name)
     print(f"{name}: {caught.value}")
     assert str(caught.value).startswith(f"{CASES}/{reason}")
+
+
+def test_element_other_than_a_transistor_fails(tmp_path):
+    path = tmp_path / "resistor.sp"
+    path.write_text(".SUBCKT resistor Y A VDD VSS\nMN0 Y A VSS VSS nmos\nR0 Y A 1k\n.ENDS\n")
+    with pytest.raises(NetlistError) as caught:
+        read_spice_netlist(path)
+    print(f"resistor.sp: {caught.value}")
+    assert str(caught.value) == f"{path}:3: element R0 is not a transistor"

@@ -48,17 +48,22 @@ def corner(process="tt"):
     return next(row for row in tomllib.loads(LIMITS.read_text())["corner"] if row["process"] == process)
 
 
-def write_header(folder, process="tt"):
+def write_header(folder, process="tt", extra=""):
     chosen = corner(process)
     models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
     path = Path(folder) / "header.spice"
     path.write_text(f"* {chosen['name']}\n.lib {models / 'cornerMOSlv.lib'} mos_{process}\n.option seed=1\n"
-                    f".temp {chosen['temp']}\n.param vdd={chosen['vdd']}\n")
+                    f".temp {chosen['temp']}\n.param vdd={chosen['vdd']}\n{extra}")
     return path, chosen
 
 
-def run(folder, text, cell="ug_tap", process="tt"):
-    header, chosen = write_header(folder, process)
+def held_source(volts):
+    # A planted source goes in the header as a subcircuit, since the bench reads no V line in a cell netlist
+    return f".subckt held_source plus minus\nVheld plus minus {volts}\n.ends held_source\n"
+
+
+def run(folder, text, cell="ug_tap", process="tt", extra=""):
+    header, chosen = write_header(folder, process, extra)
     netlist = Path(folder) / "cells.spice"
     netlist.write_text(text)
     return rails.measure(cell, netlist, header, Path(folder) / "run", progress=print), chosen
@@ -79,12 +84,12 @@ def test_reads_rail_ports():
 
 
 GARBLED = [
-    ("empty", "", "no subcircuit named ug_tap"),
+    ("empty", "", "no .SUBCKT"),
     ("other cell", TAP.replace("ug_tap", "ug_fill_1"), "no subcircuit named ug_tap"),
     ("two copies", TAP + TAP, "2 subcircuits named ug_tap"),
-    ("unclosed", TAP.replace(".ends ug_tap", ""), "has no .ends"),
-    ("stray ends", TAP + ".ends\n", ".ends outside"),
-    ("nested", TAP.replace("Cw0", ".subckt inner a\nCw0"), ".subckt inside"),
+    ("unclosed", TAP.replace(".ends ug_tap", ""), "is not closed by .ENDS"),
+    ("stray ends", TAP + ".ends\n", ".ENDS without an open .SUBCKT"),
+    ("nested", TAP.replace("Cw0", ".subckt inner a\nCw0"), ".SUBCKT inside subcircuit ug_tap"),
     ("signal pin", TAP.replace("VDD VSS\n", "A VDD VSS\n", 1), "has ports A VDD VSS"),
     ("one rail", TAP.replace("VDD VSS\n", "VDD\n", 1), "has ports VDD"),
 ]
@@ -155,8 +160,8 @@ def test_conductance_just_past_the_limit(tmp_path, share, passes):
     # Hold the far end of the resistor at the supply, so it leaks only once the supply is halved
     limit = spec_limit("conductance_ug_tap")
     ohms = 1 / (share * limit * 1e-12)
-    text = planted(f"Rleak VDD far {ohms:.6g}\nVfar far VSS {corner()['vdd']}")
-    (leakage, conductance), _ = run(tmp_path, text)
+    text = planted(f"Rleak VDD far {ohms:.6g}\nXfar far VSS held_source")
+    (leakage, conductance), _ = run(tmp_path, text, extra=held_source(corner()["vdd"]))
     print(f"{ohms:.4g} Ohm: {conductance:.4g} pS against {limit} pS, leakage {leakage:.4g} pA")
     assert conductance == pytest.approx(share * limit, rel=1e-4)
     assert (conductance <= limit) == passes
@@ -165,7 +170,7 @@ def test_conductance_just_past_the_limit(tmp_path, share, passes):
 
 def test_leak_to_ground_rail_only(tmp_path):
     # A leak from VSS to a node held at 1 V is seen by the ground source alone
-    (leakage, _), _ = run(tmp_path, planted("Rleak VSS held 1e12\nVheld held 0 1"))
+    (leakage, _), _ = run(tmp_path, planted("Rleak VSS held 1e12\nXheld held 0 held_source"), extra=held_source(1))
     print(f"ground-side leak: {leakage:.4g} pA")
     assert leakage == pytest.approx(1.0, rel=1e-4)
 

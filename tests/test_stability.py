@@ -147,12 +147,34 @@ def test_signal_limit():
 
 @pytest.mark.parametrize("name, reason", [
     ("stability_garbled_model", "line 5: model nokit_switch of MN0 is neither nmos nor pmos"),
-    ("stability_garbled_short", "line 5: device MN0 needs drain, gate, source, bulk and model"),
+    ("stability_garbled_short", "line 5: element MN0 has too few nets"),
     ("stability_garbled_element", "line 7: unsupported statement 'D0'"),
-    ("stability_garbled_unclosed", "line 6: .SUBCKT stability_garbled_unclosed is not closed by .ENDS"),
+    ("stability_garbled_unclosed", "line 3: .SUBCKT stability_garbled_unclosed is not closed by .ENDS"),
 ])
 def test_garbled_netlist_fails(name, reason):
     result = report(check_netlist(CASES / f"{name}.cdl"))
+    assert not result.passed and result.message.endswith(f"cannot check, {reason}")
+
+
+INVERTER = """.SUBCKT inverter Y A VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MN0 Y A VSS VSS sg13_lv_nmos w=600.00n l=130.00n
+MP0 Y A VDD VDD sg13_lv_pmos w=1.20u l=130.00n
+.ENDS
+"""
+
+
+@pytest.mark.parametrize("label, text, reason", [
+    ("instance", INVERTER.replace(".ENDS", "Xbuffer Y A VDD VSS nokit_buffer\n.ENDS"),
+     "line 5: model nokit_buffer of Xbuffer is neither nmos nor pmos"),
+    ("directive", ".include nokit.lib\n" + INVERTER, "line 1: '.include' outside .SUBCKT"),
+    ("two cells", INVERTER + INVERTER.replace("inverter", "other"), "2 subcircuits, expected one"),
+    ("joined ports", INVERTER.replace(".ENDS", "R0 Y A 10\n.ENDS"), "line 5: resistor joins ports Y and A"),
+])
+def test_netlist_beyond_the_switch_model_fails(tmp_path, label, text, reason):
+    path = tmp_path / "inverter.cdl"
+    path.write_text(text)
+    result = report(check_netlist(path))
     assert not result.passed and result.message.endswith(f"cannot check, {reason}")
 
 

@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from unison import verilog
-from unison.verilog import LibertyError
+from unison.formats.liberty import LibertyError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -130,7 +130,7 @@ def test_refused_case(tmp_path, name, message):
 
 
 GARBLED = [
-    ("value not a number", '"0.4, 0.41, 0.42, 0.43', '"0.4, 0.41, 0.42, 0.4x3', "is not a list of numbers"),
+    ("value not a number", '"0.4, 0.41, 0.42, 0.43', '"0.4, 0.41, 0.42, 0.4x3', "holds '0.4x3', which is not a number"),
     ("short row", '"0.4, 0.41, 0.42, 0.43, 0.44, 0.45, 0.46"', '"0.4, 0.41, 0.42, 0.43, 0.44, 0.45"',
      "not 7 rows of 7"),
     ("missing row", '"0.4, 0.41, 0.42, 0.43, 0.44, 0.45, 0.46", \\\n', "", "not 7 rows of 7"),
@@ -328,6 +328,13 @@ def test_stale_models_removed(tmp_path):
     names = sorted(path.name for path in out.glob("*.v"))
     print(names)
     assert names == ["kept.v", "ug_c2_1.v", "ug_inv_1.v"]
+
+
+def test_middle_is_the_kits():
+    middle = verilog.kit_middle()
+    print(middle)
+    assert (middle[verilog.SLEW].points, middle[verilog.SLEW].middle, middle[verilog.SLEW].value) == (7, 3, 0.3294)
+    assert (middle[verilog.LOAD].points, middle[verilog.LOAD].middle, middle[verilog.LOAD].value) == (7, 3, 0.0648)
 
 
 def test_default_library_is_the_typical_corner():

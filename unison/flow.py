@@ -6,9 +6,12 @@ import sys
 import time
 from pathlib import Path
 
+from unison import kit
 from unison.checks import check_cell
+from unison.formats import lef
 from unison.generate import generate_cdl
 from unison.layout import dualrow
+from unison.layout.writing import write_gds
 from unison.lef import write_lef, write_site_lef
 from unison.measure import NetlistError, read_spice_netlist, size_measure
 from unison.prs import SourceError, parse_file
@@ -71,7 +74,7 @@ def layout_cell(source, template):
         drawing = dualrow.draw_logic(netlist, template)
     GDS_DIR.mkdir(parents=True, exist_ok=True)
     gds = GDS_DIR / f"{cell.name}.gds"
-    dualrow.write_gds(drawing, gds)
+    write_gds(drawing, gds)
     write_lef(gds, CDL_DIR / f"{cell.name}.cdl", LEF_DIR / f"{cell.name}.lef", cell.name, cell.kind,
               template["site"]["name"])
     return cell, drawing
@@ -94,14 +97,11 @@ def build_cells(names, template):
 def kit_width_sites(kit_cell, template):
     if kit_cell is None:
         return "none"
-    import os
-    lef = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
-    text = lef.read_text()
-    marker = text.find(f"MACRO {kit_cell}\n")
-    if marker < 0:
-        raise FlowError(f"{kit_cell} not in the kit's LEF")
-    size = text[marker:].split("SIZE", 1)[1].split("BY", 1)[0]
-    return f"{round(float(size) / template['site']['width_um'])} ({kit_cell})"
+    try:
+        macro = lef.macro(kit.kit_path(kit.STDCELL_LEF), kit_cell)
+    except lef.LefError as error:
+        raise FlowError(str(error)) from error
+    return f"{round(macro.width_um / template['site']['width_um'])} ({kit_cell})"
 
 
 def report_row(cell, cdl, drawing, template):
@@ -171,7 +171,7 @@ def main(argv=None):
             print(f"cell {args.name}: layout and LEF written")
         else:
             copy_views()
-    except (SourceError, TemplateError, FlowError, NetlistError, dualrow.LayoutError) as error:
+    except (SourceError, TemplateError, FlowError, NetlistError, dualrow.LayoutError, kit.KitError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -2,10 +2,7 @@
 
 import math
 import os
-import re
 import resource
-import shutil
-import subprocess
 import sys
 import time
 import tomllib
@@ -14,7 +11,9 @@ from dataclasses import dataclass
 from pathlib import Path
 from string import Template
 
+from . import kit
 from .characterise.decks import Corner
+from .formats import ngspice
 from .template import TemplateError, load_template
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -22,7 +21,6 @@ DECK_PATH = ROOT / "benches" / "keeper_sweep.sp"
 LIMITS_PATH = ROOT / "signoff" / "central.limits.toml"
 RUN_ROOT = ROOT / "build" / "keeper"
 REPORT_PATH = ROOT / "reports" / "stability.md"
-MODELS = Path("libs.tech") / "ngspice"
 
 DEPTHS = range(1, 9)
 
@@ -34,7 +32,6 @@ BENCH_HEADING = "## Extracted netlist"
 
 # Ammeters of the deck, each in the direction its network drives _q
 CURRENTS = ("vmain_w0", "vkeep_w0", "vmain_w1", "vkeep_w1")
-NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 
 # The half is named by its keeper stack, and each fights one write direction
 HALVES = {
@@ -63,6 +60,8 @@ def load_limits(path=LIMITS_PATH):
         raise KeeperError(f"{path}: cannot read limits ({error})") from error
     if "kit" not in data or not data.get("corner"):
         raise KeeperError(f"{path}: kit or corners missing")
+    if data["kit"] != kit.KIT:
+        raise KeeperError(f"{path}: kit {data['kit']}, but the runs take the models of {kit.KIT}")
     try:
         corners = [Corner(c["name"], c["process"], float(c["vdd"]), float(c["temp"])) for c in data["corner"]]
     except (KeyError, TypeError, ValueError) as error:
@@ -95,29 +94,26 @@ def render_deck(corner, pmos_depth, nmos_depth, template=None, keeper_length_um=
 
     text = Template(Path(deck_path).read_text())
     return text.substitute(
-        corner=corner.name, process=corner.process, vdd=f"{corner.vdd:g}", temperature=f"{corner.temp:g}",
-        pmos_depth=pmos_depth, nmos_depth=nmos_depth, length=f"{length:g}",
+        corner=corner.name, models=kit.mos_library_line(corner.process), vdd=f"{corner.vdd:g}",
+        temperature=f"{corner.temp:g}", pmos_depth=pmos_depth, nmos_depth=nmos_depth, length=f"{length:g}",
         nmos_width=f"{devices['default_nmos_units'] * unit:g}",
         pmos_width=f"{devices['default_pmos_units'] * unit:g}",
         pmos_keeper=pmos_keeper, nmos_keeper=nmos_keeper)
 
 
-def parse_currents(text, source="ngspice output"):
+def read_currents(text, source="ngspice output"):
+    # ngspice prints each ammeter's current as i(NAME) = VALUE
+    try:
+        printed = ngspice.read_measures(text, [f"i({name})" for name in CURRENTS], source)
+    except ngspice.NgspiceError as error:
+        raise KeeperError(str(error)) from error
+
+    # Reject a reversed or absent current, since it means the bench is wired wrong
     currents = {}
     for name in CURRENTS:
-        lines = re.findall(rf"^\s*i\({name}\)\s*=(.*)$", text, re.MULTILINE | re.IGNORECASE)
-        if not lines:
-            raise KeeperError(f"{source}: no current printed for {name}")
-        if len(lines) > 1:
-            raise KeeperError(f"{source}: {len(lines)} currents printed for {name}")
-        token = lines[0].strip()
-        if not NUMBER.fullmatch(token):
-            raise KeeperError(f"{source}: garbled current for {name}: {token!r}")
-        value = float(token)
-
-        # Reject a reversed or absent current, since it means the bench is wired wrong
+        value = printed[f"i({name})"]
         if not math.isfinite(value) or value <= 0.0:
-            raise KeeperError(f"{source}: current of {name} is {token}, expected a positive value")
+            raise KeeperError(f"{source}: current of {name} is {value:g}, expected a positive value")
         currents[name] = value
     return currents
 
@@ -142,49 +138,23 @@ def least_depth(half, ratios_by_depth, target=TARGET_RATIO):
     raise KeeperError(f"{half} keeper: no depth up to {deepest} reaches a ratio of {target:g} at the worst corner")
 
 
-def spiceinit_text(pdk_root, kit):
-    path = Path(pdk_root) / kit / MODELS / ".spiceinit"
+def run_deck(deck, folder, command="ngspice"):
     try:
-        text = path.read_text()
-    except OSError as error:
-        raise KeeperError(f"{path}: cannot read the kit's .spiceinit ({error.strerror})") from error
-    return text + "\nset num_threads=1\n"
-
-
-def run_deck(deck, folder, kit, ngspice="ngspice"):
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise KeeperError("PDK_ROOT is not set")
-
-    # prepare the run folder
-    folder = Path(folder)
-    shutil.rmtree(folder, ignore_errors=True)
-    folder.mkdir(parents=True)
-    (folder / ".spiceinit").write_text(spiceinit_text(pdk_root, kit))
-    (folder / "deck.sp").write_text(deck)
-
-    # The kit's .spiceinit names its folder through PDK, so set it to this kit
-    environment = dict(os.environ, PDK=kit, OMP_NUM_THREADS="1")
-    try:
-        result = subprocess.run([ngspice, "-b", "deck.sp"], cwd=folder, env=environment,
-                                capture_output=True, text=True)
-    except OSError as error:
-        raise KeeperError(f"{folder}: cannot start {ngspice} ({error.strerror})") from error
-    (folder / "ngspice.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise KeeperError(f"{folder}: {ngspice} exited with {result.returncode}, see ngspice.log")
-    return parse_currents(result.stdout, str(folder / "ngspice.log"))
+        done = ngspice.run(deck, folder, "deck", ngspice=command)
+    except ngspice.NgspiceError as error:
+        raise KeeperError(str(error)) from error
+    return read_currents(done.log, str(done.log_path))
 
 
 def simulate(job):
-    kit, template, corner, depth, run_root = job
+    template, corner, depth, run_root = job
     folder = Path(run_root) / f"{corner.name}_d{depth}"
-    currents = run_deck(render_deck(corner, depth, depth, template), folder, kit)
+    currents = run_deck(render_deck(corner, depth, depth, template), folder)
     return corner.name, depth, currents
 
 
-def sweep(kit, template, corners, depths=DEPTHS, run_root=RUN_ROOT):
-    jobs = [(kit, template, corner, depth, run_root) for corner in corners for depth in depths]
+def sweep(template, corners, depths=DEPTHS, run_root=RUN_ROOT):
+    jobs = [(template, corner, depth, run_root) for corner in corners for depth in depths]
     workers = min(os.cpu_count() or 1, len(jobs))
     print(f"keeper sweep: {len(jobs)} runs on {workers} workers")
 
@@ -278,12 +248,12 @@ def write_report(table, choices, corners, template, path=REPORT_PATH):
 def main():
     start = time.monotonic()
     try:
-        kit, corners = load_limits()
+        _, corners = load_limits()
         template = load_template()
-        table = sweep(kit, template, corners)
+        table = sweep(template, corners)
         choices = {half: least_depth(half, table[half]) for half in HALVES}
         write_report(table, choices, corners, template)
-    except (KeeperError, TemplateError) as error:
+    except (KeeperError, TemplateError, kit.KitError) as error:
         print(f"keeper sweep failed: {error}", file=sys.stderr)
         return 1
 

@@ -10,12 +10,12 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from .characterise import CharacteriseError
-from .characterise.decks import LOADS_PF, SLEWS_NS
-from .characterise.liberty import numbers, parse
+from . import kit
+from .characterise import FAILURES, CharacteriseError, decks
 from .characterise.logic import load
 from .characterise.runs import CONFIG, EXTRACTED, Job, gather, load_config, read_area, run_jobs
-from .characterise.spice import KIT
+from .formats import liberty, spice
+from .formats.liberty import numbers
 from .prs import ROOT
 
 GENERATOR = "unison.kit_compare"
@@ -27,19 +27,14 @@ REPORT = Path("reports") / "kit_comparison.md"
 RUN_ROOT = Path("build") / "kit_compare"
 LEF = Path("views") / "lef" / f"{CELL}.lef"
 CDL = Path("views") / "cdl" / f"{CELL}.cdl"
-STDCELL = Path(KIT) / "libs.ref" / "sg13g2_stdcell"
-KIT_LEF = STDCELL / "lef" / "sg13g2_stdcell.lef"
-KIT_CDL = STDCELL / "cdl" / "sg13g2_stdcell.cdl"
 
 # The kit's table index (1,1), its fastest input slew and lightest load. Only the row deck of this
 # slew runs, so its entries sit in the first row of the merged tables.
 SLEW_INDEX = LOAD_INDEX = 0
-SLEW_NS = SLEWS_NS[SLEW_INDEX]
-LOAD_PF = LOADS_PF[LOAD_INDEX]
 
-# Units the kit reader takes; its energies are then in pJ, from pF and V
-KIT_UNITS = {"time_unit": "1ns", "voltage_unit": "1V", "leakage_power_unit": "1pW"}
-KIT_LOAD_UNIT = ["1", "pf"]
+# Liberty units that the kit reader converts, each with its attribute and SI unit
+UNITS = (("time_unit", "s"), ("voltage_unit", "V"), ("leakage_power_unit", "W"))
+PREFIXES = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 # Share by which an index value may differ from the point asked for
 INDEX_TOLERANCE = 1e-6
@@ -86,15 +81,29 @@ def leakage_summary(watts):
 
 # Kit Liberty
 
-def pdk_root():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise CharacteriseError("PDK_ROOT is not set")
-    return Path(root)
+def kit_point(corner):
+    # Slew and load of the kit's table index (1,1) at a corner
+    return decks.slews_ns(corner)[SLEW_INDEX], decks.loads_pf(corner)[LOAD_INDEX]
 
 
-def kit_library(corner, root=None):
-    return Path(root or pdk_root()) / STDCELL / "lib" / f"sg13g2_stdcell_{corner.name}.lib"
+def si_factor(text, unit, where):
+    # Factor from a Liberty unit such as 1ns, 1pW or 1pf to the SI unit
+    match = re.fullmatch(rf"(\d+(?:\.\d*)?)([munpf]?){unit}", text.replace(" ", ""), re.IGNORECASE)
+    if not match:
+        raise CharacteriseError(f"{where}: unit {text!r} is not a multiple of {unit}")
+    return float(match[1]) * PREFIXES[match[2].lower()]
+
+
+def kit_units(corner):
+    # Factors to SI of the kit's time, voltage, leakage, load and energy units at a corner
+    facts = kit.library(corner.name)
+    header = dict(facts.header)
+    factors = {name: si_factor(header[name], unit, facts.path) for name, unit in UNITS}
+    factors["capacitive_load_unit"] = si_factor("".join(facts.load_unit), "f", facts.path)
+
+    # Internal power tables hold energy in the load unit times the square of the voltage unit
+    factors["energy"] = factors["capacitive_load_unit"] * factors["voltage_unit"] ** 2
+    return facts, factors
 
 
 def position(index, wanted, axis, where):
@@ -107,9 +116,8 @@ def position(index, wanted, axis, where):
 
 def entry(table, slew, load, where):
     # Find the entry by its index values rather than its place, so a table on other indices fails
-    first = numbers(table.complex.get("index_1", []), "index_1", where)
-    second = numbers(table.complex.get("index_2", []), "index_2", where)
-    values = numbers(table.complex.get("values", []), "values", where)
+    first, second, values = (numbers(table.arguments(name, where) or [], name, where)
+                             for name in ("index_1", "index_2", "values"))
     if not values or len(values) != len(first) * len(second):
         raise CharacteriseError(f"{where}: {len(values)} values for indices of {len(first)} and {len(second)}")
     row, column = position(first, slew, "index_1", where), position(second, load, "index_2", where)
@@ -118,34 +126,32 @@ def entry(table, slew, load, where):
 
 def one(group, kind, where, related=None):
     found = [child for child in group.all(kind)
-             if related is None or child.attributes.get("related_pin") == related]
+             if related is None or child.attribute("related_pin", where) == related]
     if len(found) != 1:
         wanted = kind if related is None else f"{kind} of related pin {related}"
         raise CharacteriseError(f"{where}: {len(found)} groups {wanted}, expected one")
     return found[0]
 
 
-def read_kit(path, cell, pin, corner, slew=SLEW_NS, load=LOAD_PF):
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise CharacteriseError(f"{path}: cannot read the kit's Liberty ({error})") from error
-    top = parse(text, str(path))
-    if len(top.all("library")) != 1:
-        raise CharacteriseError(f"{path}: {len(top.all('library'))} library groups, expected one")
-    library = top.all("library")[0]
+def read_kit(path, cell, pin, corner):
+    slew, load = kit_point(corner)
+    facts, scale = kit_units(corner)
+    library = liberty.read_library(path)
+    source = str(path)
 
-    # check the units and that the file is for this corner
-    for name, unit in KIT_UNITS.items():
-        if library.attributes.get(name) != unit:
-            raise CharacteriseError(f"{path}: {name} is {library.attributes.get(name)!r}, expected {unit!r}")
-    if [word.lower() for word in library.complex.get("capacitive_load_unit", [])] != KIT_LOAD_UNIT:
-        raise CharacteriseError(f"{path}: capacitive_load_unit is not 1 pF")
+    # check the units against the kit's and that the file is for this corner
+    for name, _ in UNITS:
+        found, wanted = library.attribute(name, source), dict(facts.header)[name]
+        if found != wanted:
+            raise CharacteriseError(f"{path}: {name} is {found!r}, the kit's is {wanted!r}")
+    found = library.arguments("capacitive_load_unit", source) or []
+    if tuple(word.lower() for word in found) != facts.load_unit:
+        raise CharacteriseError(f"{path}: capacitive_load_unit is ({', '.join(found)}), "
+                                f"the kit's is ({', '.join(facts.load_unit)})")
     for name, wanted in (("nom_voltage", corner.vdd), ("nom_temperature", corner.temp)):
-        found = numbers([library.attributes.get(name, "")], name, str(path))
+        found = numbers([library.attribute(name, source) or ""], name, source)
         if len(found) != 1 or not math.isclose(found[0], wanted, abs_tol=1e-9):
-            raise CharacteriseError(f"{path}: {name} is {library.attributes.get(name)!r}, "
+            raise CharacteriseError(f"{path}: {name} is {library.attribute(name, source)!r}, "
                                     f"not {wanted:g} of {corner.name}")
 
     cells = [group for group in library.all("cell") if group.names == [cell]]
@@ -155,7 +161,7 @@ def read_kit(path, cell, pin, corner, slew=SLEW_NS, load=LOAD_PF):
     group = cells[0]
 
     # output pin, its arc from the input and the arc's energy
-    outputs = [child for child in group.all("pin") if child.attributes.get("direction") == "output"]
+    outputs = [child for child in group.all("pin") if child.attribute("direction", where) == "output"]
     if len(outputs) != 1:
         raise CharacteriseError(f"{where}: {len(outputs)} output pins, expected one")
     timing = one(outputs[0], "timing", where, pin)
@@ -167,18 +173,19 @@ def read_kit(path, cell, pin, corner, slew=SLEW_NS, load=LOAD_PF):
     # leakage of every state
     leakage = []
     for child in group.all("leakage_power"):
-        found = numbers([child.attributes.get("value", "")], "leakage_power value", where)
+        found = numbers([child.attribute("value", where) or ""], "leakage_power value", where)
         if len(found) != 1:
             raise CharacteriseError(f"{where}: a leakage_power group has no single value")
-        leakage.append(found[0] * 1e-12)
+        leakage.append(found[0] * scale["leakage_power_unit"])
     mean, largest = leakage_summary(leakage)
 
-    area = numbers([group.attributes.get("area", "")], "area", where)
+    area = numbers([group.attribute("area", where) or ""], "area", where)
     if len(area) != 1 or area[0] <= 0:
         raise CharacteriseError(f"{where}: no area")
-    return Point(area[0], value(timing, "cell_rise") * 1e-9, value(timing, "cell_fall") * 1e-9,
-                 value(timing, "rise_transition") * 1e-9, value(timing, "fall_transition") * 1e-9,
-                 (value(power, "rise_power") + value(power, "fall_power")) * 1e-12, mean, largest)
+    time = scale["time_unit"]
+    return Point(area[0], value(timing, "cell_rise") * time, value(timing, "cell_fall") * time,
+                 value(timing, "rise_transition") * time, value(timing, "fall_transition") * time,
+                 (value(power, "rise_power") + value(power, "fall_power")) * scale["energy"], mean, largest)
 
 
 # Bench figures
@@ -189,51 +196,20 @@ def bench_point(found, pin, area):
         fall = found.tables[(pin, 0)][0][LOAD_INDEX]
     except (KeyError, IndexError):
         raise CharacteriseError(f"{found.cell} at {found.corner}: no rise and fall entry of {pin} "
-                                f"at load {LOAD_PF:g} pF") from None
+                                "at the lightest load") from None
     mean, largest = leakage_summary([watts for _, watts in found.leakage])
     return Point(area, rise.delay, fall.delay, rise.slew, fall.slew, rise.energy + fall.energy, mean, largest)
 
 
 # Device sizes
 
-WIDTH = re.compile(r"([0-9.]+(?:e[-+]?\d+)?)([unp]?)", re.IGNORECASE)
-SCALE_UM = {"": 1e6, "u": 1.0, "n": 1e-3, "p": 1e-6}
-
-
-def micrometres(text, what, where):
-    match = WIDTH.fullmatch(text)
-    try:
-        value = float(match[1]) * SCALE_UM[match[2].lower()]
-    except (TypeError, ValueError):
-        raise CharacteriseError(f"{where}: {what}={text} is not a length") from None
-    if not value > 0:
-        raise CharacteriseError(f"{where}: {what}={text} is not a length")
-    return value
-
-
 def device_sizes(path, cell):
     # Width and length of each transistor of the cell's subcircuit, by kind
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise CharacteriseError(f"{path}: cannot read the CDL ({error})") from error
-    block = re.search(rf"(?ims)^\.subckt\s+{re.escape(cell)}\s.*?^\.ends\b", text)
-    if not block:
-        raise CharacteriseError(f"{path}: no subcircuit {cell}")
     found = []
-    for line in block[0].splitlines()[1:-1]:
-        fields = line.split()
-        if not fields or not fields[0].lower().startswith("m"):
-            continue
-        where = f"{path}: {cell} {fields[0]}"
-        kinds = [kind for kind in ("nmos", "pmos") if len(fields) > 5 and kind in fields[5].lower()]
-        if len(kinds) != 1:
-            raise CharacteriseError(f"{where}: no NMOS or PMOS model")
-        parameters = dict(item.lower().partition("=")[::2] for item in fields[6:])
-        if "w" not in parameters or "l" not in parameters:
-            raise CharacteriseError(f"{where}: no w or l")
-        found.append((kinds[0], micrometres(parameters["w"], "w", where), micrometres(parameters["l"], "l", where)))
+    for device in spice.read(path).subcircuit(cell).transistors():
+        if device.width_um is None or device.length_um is None:
+            raise CharacteriseError(f"{path}:{device.line}: {cell} {device.name} has no w or l")
+        found.append((device.kind, device.width_um, device.length_um))
     if not found:
         raise CharacteriseError(f"{path}: {cell} has no transistors")
     return sorted(found)
@@ -266,6 +242,7 @@ def sizes_text(sizes):
 
 def report_text(corners, points, sizes, cpu, wall, workers):
     first = corners[0].name
+    slew_ns, load_pf = kit_point(corners[0])
     ours, theirs, _ = points[first]
     lines = [f"<!-- Generated by {GENERATOR} (make kit-compare); do not edit -->",
              f"# {CELL} against the kit's {KIT_CELL}", "",
@@ -273,7 +250,7 @@ def report_text(corners, points, sizes, cpu, wall, workers):
              f"order (Y A VDD VSS) and the same function, Y = !A. The project's characterisation benches "
              f"run on the extracted netlist of each cell, with the function of `cells/{CELL}.prs` for both, "
              "at the three locked corners. Every figure is taken at the kit's table index (1,1), "
-             f"an input slew of {SLEW_NS:g} ns and a load of {LOAD_PF:g} pF.", "",
+             f"an input slew of {slew_ns:g} ns and a load of {load_pf:g} pF.", "",
              "The figures come from this command, which `make kit-compare` runs:", "",
              f"    {COMMAND}", "",
              "It extracts the kit cell with `signoff extract signoff/central.toml "
@@ -305,7 +282,7 @@ def report_text(corners, points, sizes, cpu, wall, workers):
               "its fall delay. The kit's Liberty files do not say with which netlist, models or benches "
               "they were made, so the last column shows the combined difference of all three.", "",
               "## What was not run", "",
-              f"Only the row deck of the {SLEW_NS:g} ns input slew and the leakage deck ran, for each cell at "
+              f"Only the row deck of the {slew_ns:g} ns input slew and the leakage deck ran, for each cell at "
               "each locked corner. The row deck drives all seven loads, and only the lightest is reported. "
               "The six other slews, the input capacitance deck and the kit's other corners (typ_1p50V_25C, "
               "slow_1p35V_125C and fast_1p65V_m40C) were not run. Neither was any mismatch or Monte Carlo "
@@ -336,10 +313,9 @@ def compare(config=CONFIG, root=ROOT, out=REPORT, workers=None):
     pin = logic.inputs[0]
 
     # Read the kit's files before any run, so that a bad one costs no simulation
-    kit = pdk_root()
-    areas = {CELL: read_area(root / LEF, CELL), KIT_CELL: read_area(kit / KIT_LEF, KIT_CELL)}
-    sizes = {CELL: device_sizes(root / CDL, CELL), KIT_CELL: device_sizes(kit / KIT_CDL, KIT_CELL)}
-    libraries = {corner.name: read_kit(kit_library(corner, kit), KIT_CELL, pin, corner) for corner in corners}
+    areas = {CELL: read_area(root / LEF, CELL), KIT_CELL: read_area(kit.kit_path(kit.STDCELL_LEF), KIT_CELL)}
+    sizes = {CELL: device_sizes(root / CDL, CELL), KIT_CELL: device_sizes(kit.kit_path(kit.STDCELL_CDL), KIT_CELL)}
+    libraries = {corner.name: read_kit(kit.liberty_path(corner.name), KIT_CELL, pin, corner) for corner in corners}
     print(f"kit Liberty read at {len(libraries)} corners", flush=True)
 
     # extract the kit cell
@@ -373,7 +349,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         compare(args.config)
-    except CharacteriseError as error:
+    except FAILURES as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

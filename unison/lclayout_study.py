@@ -12,8 +12,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from unison import layers
-from unison.layers import RULES
+from unison import kit, layers
 from unison.layout import lclayout
 from unison.lef import LefError, write_lef, write_site_lef
 from unison.prs import KINDS, SourceError, parse_file
@@ -41,7 +40,6 @@ SIGNOFF_COMMAND = ["signoff", "run", CONFIG,
 SIGNOFF_REPORT = ROOT / "build" / "signoff" / f"central{VARIANT}" / "report.json"
 
 LEAST_LANDINGS = 2
-RAILS = ("VDD", "VSS")
 
 # Log lines of one lclayout run
 PLACED_MARK = "Cell placement:"
@@ -129,9 +127,10 @@ def cell_verdict(report, check, cell):
 
 def landing_boxes(x, y):
     # Enclose Via1 by V1.c on every side and by the V1.c1 endcap on one pair of opposite sides
-    half = RULES["via1"] // 2
-    side = half + RULES["via1_enclosure"]
-    end = half + RULES["via1_endcap"]
+    rules = kit.rules()
+    half = rules.nm("V1_a") // 2
+    side = half + rules.nm("V1_c")
+    end = half + rules.nm("V1_c1")
     return [db.Box(x - side, y - end, x + side, y + end), db.Box(x - end, y - side, x + end, y + side)]
 
 
@@ -170,7 +169,7 @@ def pin_landings(gds_path, cell, template):
         shape = iterator.shape()
         if shape.is_text():
             text = shape.text.transformed(iterator.trans())
-            if text.string not in RAILS:
+            if text.string not in kit.RAILS:
                 points.setdefault(text.string, []).append(db.Point(text.x, text.y))
         iterator.next()
 
@@ -441,7 +440,7 @@ def main(argv=None):
     wall = time.monotonic()
     try:
         code = study(progress)
-    except (StudyError, SourceError, TemplateError, LefError, OSError) as error:
+    except (StudyError, SourceError, TemplateError, LefError, kit.KitError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         code = 1
     times = os.times()

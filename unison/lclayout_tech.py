@@ -1,16 +1,13 @@
 # lclayout technology file
 
-import json
 import math
-import os
 import sys
 from pathlib import Path
 
-from . import layers
+from . import kit, layers
 from .template import ROOT, load_template
 
 TECH_PATH = ROOT / "tech" / "lclayout_sg13g2.py"
-RULES_RELATIVE = Path("ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json")
 GENERATOR = "unison.lclayout_tech"
 
 # Suppressing lclayout's well taps needs an enclosure larger than any well
@@ -34,31 +31,13 @@ def nm(value_um):
     return int(round(value_um * 1000))
 
 
-def rules_path(pdk_root=None):
-    pdk_root = pdk_root if pdk_root is not None else os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise TechError("PDK_ROOT is not set, so the kit's rule values cannot be read")
-    return Path(pdk_root) / RULES_RELATIVE
-
-
-def load_rules(path):
-    path = Path(path)
-    if not path.is_file():
-        raise TechError(f"{path}: rule value file missing")
+def rule_values(path=None):
+    # Every rule the file needs, by the kit's rule ID, in nm or nm2 for areas
     try:
-        data = json.loads(path.read_text())
-        table = data["drc_rules"]
-    except (json.JSONDecodeError, KeyError, TypeError) as error:
-        raise TechError(f"{path}: no drc_rules table ({error})") from error
-
-    # convert every rule the file needs to nm, or nm2 for areas
-    rules = {}
-    for name in RULE_NAMES:
-        value = table.get(name)
-        if not isinstance(value, (int, float)) or isinstance(value, bool):
-            raise TechError(f"{path}: rule {name} missing or not a number")
-        rules[name] = round(value * 1e6) if name in AREA_RULES else nm(value)
-    return rules
+        rules = kit.rules(path)
+        return {name: rules.nm2(name) if name in AREA_RULES else rules.nm(name) for name in RULE_NAMES}
+    except kit.KitError as error:
+        raise TechError(str(error)) from error
 
 
 def derive(template, rules):
@@ -307,7 +286,7 @@ multi_via = {{
 
 def write_tech_file(path=TECH_PATH, template=None, rules=None):
     template = template if template is not None else load_template()
-    rules = rules if rules is not None else load_rules(rules_path())
+    rules = rules if rules is not None else rule_values()
     text = render(template, rules)
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)

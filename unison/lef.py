@@ -4,9 +4,11 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from unison import layers
+from unison import kit, layers
+from unison.formats import spice
 
-RAILS = {"VDD": ("POWER", "VDD VDD!"), "VSS": ("GROUND", "VSS VSS!")}
+SUPPLY, GROUND = kit.RAILS
+RAIL_USE = {SUPPLY: "POWER", GROUND: "GROUND"}
 CLASSES = {"logic": "CORE", "tap": "CORE WELLTAP", "fill": "CORE SPACER"}
 DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
 
@@ -16,28 +18,15 @@ class LefError(Exception):
 
 
 def read_pininfo(cdl_path, cell):
-    text = Path(cdl_path).read_text()
-    ports, directions = None, {}
-    inside = False
-    for line in text.splitlines():
-        fields = line.split()
-        if fields[:1] == [".SUBCKT"] and len(fields) > 1 and fields[1] == cell:
-            ports = fields[2:]
-            inside = True
-        elif inside and line.startswith("*.PININFO"):
-            for item in fields[1:]:
-                name, _, direction = item.partition(":")
-                if direction not in DIRECTIONS:
-                    raise LefError(f"{cdl_path}: pin {name} has direction '{direction}'")
-                directions[name] = DIRECTIONS[direction]
-        elif inside and fields[:1] == [".ENDS"]:
-            break
-    if ports is None:
-        raise LefError(f"{cdl_path}: no subcircuit {cell}")
-    missing = [p for p in ports if p not in directions]
+    try:
+        subcircuit = spice.read(cdl_path).subcircuit(cell)
+    except spice.SpiceError as error:
+        raise LefError(str(error)) from error
+    pins = subcircuit.pins or {}
+    missing = [p for p in subcircuit.ports if p not in pins]
     if missing:
         raise LefError(f"{cdl_path}: no *.PININFO for {', '.join(missing)}")
-    return ports, directions
+    return subcircuit.ports, {port: DIRECTIONS[pins[port]] for port in subcircuit.ports}
 
 
 def rectangles(region):
@@ -117,9 +106,8 @@ def write_lef(gds_path, cdl_path, lef_path, cell, kind, site, generator="unison.
     for port in ports:
         lines.append(f"  PIN {port}")
         lines.append(f"    DIRECTION {directions[port]} ;")
-        if port in RAILS:
-            use, netexpr = RAILS[port]
-            lines += [f"    USE {use} ;", "    SHAPE ABUTMENT ;"]
+        if port in RAIL_USE:
+            lines += [f"    USE {RAIL_USE[port]} ;", "    SHAPE ABUTMENT ;"]
         else:
             lines.append("    USE SIGNAL ;")
         lines += ["    PORT", "      LAYER Metal1 ;"]

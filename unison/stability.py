@@ -1,28 +1,26 @@
 # Stability check
 
 import argparse
-import re
 import sys
 from dataclasses import dataclass, field
 from itertools import product
 from pathlib import Path
 
+from .formats import spice
+from .kit import RAILS
 from .prs import KINDS, ROOT, SourceError, display_path, parse_file
 
 # Most inputs and nodes one netlist may hold, so that at most 2**12 assignments are tried
 MAX_SIGNALS = 12
 
-RAILS = ("VDD", "VSS")
-RAIL_VALUE = {"VDD": 1, "VSS": 0}
-RAIL_KIND = {"VDD": "pmos", "VSS": "nmos"}
+SUPPLY, GROUND = RAILS
+RAIL_VALUE = {SUPPLY: 1, GROUND: 0}
+RAIL_KIND = {SUPPLY: "pmos", GROUND: "nmos"}
 NONE, WEAK, FULL = 0, 1, 2
 FLOATS, FIGHTS, UNSETTLED = "FLOATS", "FIGHTS", "UNSETTLED"
 
 # Failures named on one output line
 SHOWN_FAILURES = 4
-
-NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?(?:meg|[afpnumkgt])?", re.IGNORECASE)
-PIN = re.compile(r"([^\s:]+):([IOB])")
 
 
 class StabilityError(Exception):
@@ -66,97 +64,40 @@ class Result:
 # Netlist reader
 
 def read_netlist(path):
-    path = Path(path)
+    # Read the one subcircuit, and refuse whatever the switch model cannot hold
     try:
-        text = path.read_text()
-    except OSError as error:
-        raise StabilityError(f"cannot read the netlist ({error.strerror})") from error
+        netlist = spice.read(path)
+        subcircuit = netlist.only()
+        transistors = {device.name: device for device in subcircuit.transistors()}
+    except spice.SpiceError as error:
+        raise StabilityError(_reason(error, path)) from error
 
     def fail(number, reason):
         raise StabilityError(f"line {number}: {reason}")
 
-    # join continuation lines, keeping the pin line out of the comments
-    statements = []
-    for number, raw in enumerate(text.splitlines(), 1):
-        line = raw.strip()
-        if line.upper().startswith("*.PININFO"):
-            statements.append([number, line])
-        elif not line or line.startswith("*"):
-            continue
-        elif line.startswith("+"):
-            if not statements or statements[-1][1].startswith("*"):
-                fail(number, "continuation line without a statement")
-            statements[-1][1] += " " + line[1:]
-        else:
-            statements.append([number, line])
+    for number, statement in netlist.directives:
+        fail(number, f"'{statement.split()[0]}' outside .SUBCKT")
 
-    name, ports, pins, ended = None, [], None, False
-    devices, joins, names = [], [], set()
-    for number, line in statements:
-        fields = line.split()
-        head = fields[0].lower()
-        if head == ".subckt":
-            if name is not None:
-                fail(number, "second .SUBCKT")
-            if len(fields) < 2:
-                fail(number, ".SUBCKT without a name")
-            name, ports = fields[1], fields[2:]
-            if len(set(ports)) != len(ports):
-                fail(number, f".SUBCKT {name} names a port twice")
-            continue
-        if name is None or ended:
-            fail(number, f"'{fields[0]}' outside .SUBCKT")
-
-        if head == ".ends":
-            if len(fields) > 2 or fields[1:] not in ([], [name]):
-                fail(number, f"'{line}' does not close .SUBCKT {name}")
-            ended = True
-        elif head == "*.pininfo":
-            if pins is not None:
-                fail(number, "second *.PININFO line")
-            pins = {}
-            for item in fields[1:]:
-                match = PIN.fullmatch(item)
-                if not match:
-                    fail(number, f"pin '{item}' is not NAME:I, NAME:O or NAME:B")
-                if match[1] in pins:
-                    fail(number, f"pin {match[1]} given twice")
-                pins[match[1]] = match[2]
-        elif head[0] in "mx":
-            devices.append(_device(fields, number, names, fail))
-        elif head[0] in "cr":
-            if len(fields) != 4 or not NUMBER.fullmatch(fields[3]):
-                fail(number, f"element {fields[0]} is not NAME NET NET VALUE")
-            if head[0] == "r":
-                joins.append((number, fields[1], fields[2]))
-        else:
-            fail(number, f"unsupported statement '{fields[0]}'")
-
-    if name is None:
-        fail(1, "no .SUBCKT")
-    if not ended:
-        fail(statements[-1][0], f".SUBCKT {name} is not closed by .ENDS")
-    return Netlist(name, ports, _joined(devices, joins, set(ports), fail), pins)
+    devices, joins = [], []
+    for element in subcircuit.elements:
+        if element.letter in "mx":
+            device = transistors.get(element.name)
+            if device is None:
+                fail(element.line, f"model {element.words[-1]} of {element.name} is neither nmos nor pmos")
+            devices.append((device.name, device.kind, device.drain, device.gate, device.source, device.bulk))
+        elif element.letter == "r":
+            joins.append((element.line, element.words[0], element.words[1]))
+        elif element.letter != "c":
+            fail(element.line, f"unsupported statement '{element.name}'")
+    return Netlist(subcircuit.name, subcircuit.ports, _joined(devices, joins, set(subcircuit.ports), fail),
+                   subcircuit.pins)
 
 
-def _device(fields, number, names, fail):
-    if len(fields) < 6:
-        fail(number, f"device {fields[0]} needs drain, gate, source, bulk and model")
-    name, drain, gate, source, bulk, model = fields[:6]
-    if name.lower() in names:
-        fail(number, f"device {name} given twice")
-    names.add(name.lower())
-
-    kinds = [kind for kind in ("nmos", "pmos") if kind in model.lower()]
-    if len(kinds) != 1:
-        fail(number, f"model {model} of {name} is neither nmos nor pmos")
-    for item in fields[6:]:
-        key, equals, value = item.partition("=")
-        if not key or not equals or not value:
-            fail(number, f"parameter '{item}' of {name} is not NAME=VALUE")
-        if key.lower() == "m" and not (value.isdigit() and int(value) >= 1):
-            fail(number, f"multiplier m={value} of {name} is not a whole number of 1 or more")
-    return name, kinds[0], drain, gate, source, bulk
+def _reason(error, path):
+    # Drop the path, which the result line already shows, and name the line as the other failures do
+    text = str(error).removeprefix(f"{Path(path)}:").strip()
+    number, colon, reason = text.partition(": ")
+    return f"line {number}: {reason}" if colon and number.isdigit() else text
 
 
 def _joined(devices, joins, ports, fail):
@@ -196,8 +137,8 @@ class Circuit:
             raise StabilityError(f"ports {' '.join(netlist.ports)} differ from the pins "
                                  f"{' '.join(pins)} of the cell's CDL")
         supplies = sorted(pin for pin, direction in pins.items() if direction == "B")
-        if supplies != list(RAILS):
-            raise StabilityError(f"supply pins {' '.join(supplies) or 'none'} are not VDD and VSS")
+        if supplies != sorted(RAILS):
+            raise StabilityError(f"supply pins {' '.join(supplies) or 'none'} are not {' and '.join(RAILS)}")
         self.inputs = [pin for pin, direction in pins.items() if direction == "I"]
         self.outputs = [pin for pin, direction in pins.items() if direction == "O"]
         self.ports = set(pins)
@@ -374,7 +315,7 @@ class Circuit:
                 elif far not in self.ports and seen.get(far, NONE) < level:
                     seen[far] = level
                     stack.append((far, level))
-        return best["VDD"], best["VSS"]
+        return best[SUPPLY], best[GROUND]
 
 
 def resolve(up, down):

@@ -4,18 +4,16 @@ import argparse
 import math
 import re
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
-GENERATOR = "unison.verilog"
-LIBRARY = Path("build/views/lib/ug_central_typ_1p20V_25C.lib")
-OUTPUT = Path("build/views/verilog")
+from . import kit
+from .formats.liberty import LibertyError, numbers, read_library
 
-# The kit's middle slew and load, the fourth point of seven on each axis
-POINTS = 7
-MIDDLE = 3
-MIDDLE_SLEW_NS = 0.3294
-MIDDLE_LOAD_PF = 0.0648
+GENERATOR = "unison.verilog"
+CORNER = "typ_1p20V_25C"
+LIBRARY = Path("build/views/lib") / f"ug_central_{CORNER}.lib"
+OUTPUT = Path("build/views/verilog")
 
 SLEW = "input_net_transition"
 LOAD = "total_output_net_capacitance"
@@ -26,146 +24,27 @@ STORAGE = ("ff", "latch", "ff_bank", "latch_bank")
 MOST_TABLE_INPUTS = 9
 
 IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
-TOKEN = re.compile(r"""
-    (?P<space>(?:[ \t\r\f]|\\\r?\n)+)
-  | (?P<newline>\n)
-  | (?P<comment>/\*.*?\*/|//[^\n]*)
-  | (?P<string>"(?:[^"\\]|\\.)*")
-  | (?P<punct>[(){}:;,])
-  | (?P<word>(?!/\*)[^\s(){}:;,"\\]+)
-""", re.S | re.X)
 
 
-class LibertyError(Exception):
-    pass
+@dataclass(frozen=True)
+class Axis:
+    points: int
+    middle: int
+    value: float
+    unit: str
 
 
-# Liberty reading
-
-@dataclass
-class Group:
-    kind: str
-    names: list
-    line: int
-    simple: dict = field(default_factory=dict)
-    complex: dict = field(default_factory=dict)
-    groups: list = field(default_factory=list)
-
-    @property
-    def title(self):
-        return f"{self.kind} ({', '.join(self.names)})"
-
-    def get(self, name, source):
-        values = self.simple.get(name, [])
-        if len(values) > 1:
-            raise LibertyError(f"{source}:{self.line}: {self.title} states {name} {len(values)} times")
-        return values[0] if values else None
-
-    def all(self, *kinds):
-        return [group for group in self.groups if group.kind in kinds]
+def kit_middle(corner=CORNER):
+    # The middle entry of the kit's slew and load indices at the typical corner
+    library = kit.library(corner)
+    return {variable: Axis(len(values), len(values) // 2, values[len(values) // 2], unit)
+            for variable, values, unit in ((SLEW, library.slews_ns, "ns"), (LOAD, library.loads_pf, "pF"))}
 
 
-def tokens(text, source):
-    found, line, at = [], 1, 0
-    while at < len(text):
-        match = TOKEN.match(text, at)
-        if not match:
-            what = "an unclosed comment" if text.startswith("/*", at) else "an unclosed string" if text[at] == '"' \
-                else repr(text[at:at + 20])
-            raise LibertyError(f"{source}:{line}: cannot read {what}")
-        kind, word = match.lastgroup, match[0]
-        if kind == "string":
-            found.append(("string", re.sub(r"\\\r?\n", " ", word[1:-1]), line))
-        elif kind in ("punct", "word"):
-            found.append((kind if kind == "word" else word, word, line))
-        line += word.count("\n")
-        at = match.end()
-    return found
-
-
-class Parser:
-    def __init__(self, text, source):
-        self.source = source
-        self.tokens = tokens(text, source)
-        self.at = 0
-
-    def peek(self):
-        return self.tokens[self.at] if self.at < len(self.tokens) else ("end", "the end of the file", self.last_line())
-
-    def last_line(self):
-        return self.tokens[-1][2] if self.tokens else 1
-
-    def take(self, *kinds):
-        kind, word, line = self.peek()
-        if kind not in kinds:
-            wanted = " or ".join(repr(k) if k in "(){}:;," else f"a {k}" for k in kinds)
-            raise LibertyError(f"{self.source}:{line}: expected {wanted}, found {word!r}")
-        self.at += 1
-        return word, line
-
-    def optional(self, kind):
-        if self.peek()[0] == kind:
-            self.at += 1
-
-    def arguments(self):
-        values = []
-        if self.peek()[0] == ")":
-            self.at += 1
-            return values
-        while True:
-            values.append(self.take("string", "word")[0])
-            if self.take(",", ")")[0] == ")":
-                return values
-
-    def statement(self, parent):
-        name, line = self.take("word")
-        if self.take(":", "(")[0] == ":":
-            value, _ = self.take("string", "word")
-            self.optional(";")
-            parent.simple.setdefault(name, []).append(value)
-            return
-        values = self.arguments()
-        if self.peek()[0] == "{":
-            self.at += 1
-            group = Group(name, values, line)
-            while self.peek()[0] != "}":
-                if self.peek()[0] == "end":
-                    raise LibertyError(f"{self.source}:{line}: {group.title} is not closed")
-                self.statement(group)
-            self.at += 1
-            parent.groups.append(group)
-        else:
-            self.optional(";")
-            parent.complex.setdefault(name, []).append(values)
-
-    def library(self):
-        top = Group("file", [], 1)
-        while self.peek()[0] != "end":
-            self.statement(top)
-        if top.simple or top.complex or [group.kind for group in top.groups] != ["library"]:
-            raise LibertyError(f"{self.source}: expected one library group and nothing else")
-        return top.groups[0]
-
-
-def read_library(path):
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise LibertyError(f"cannot read {path} ({error.strerror})") from error
-    except UnicodeDecodeError as error:
-        raise LibertyError(f"{path} is not text ({error.reason})") from error
-    return Parser(text, str(path)).library()
-
-
-def numbers(text, where):
-    words = [word for word in re.split(r"[\s,]+", text.strip()) if word]
-    try:
-        values = [float(word) for word in words]
-    except ValueError as error:
-        raise LibertyError(f"{where}: {text.strip()[:40]!r} is not a list of numbers") from error
-    if not values or not all(map(math.isfinite, values)):
-        raise LibertyError(f"{where}: {text.strip()[:40]!r} is not a list of finite numbers")
+def list_of_numbers(text, what, where):
+    values = numbers([text], what, where)
+    if not values:
+        raise LibertyError(f"{where}: {what} holds no number")
     return values
 
 
@@ -299,7 +178,7 @@ class Units:
 
 
 def library_units(library, source):
-    time = (library.get("time_unit", source) or "").replace(" ", "").lower()
+    time = (library.attribute("time_unit", source) or "").replace(" ", "").lower()
     if time not in TIME_UNITS:
         raise LibertyError(f"{source}: time_unit is {time or 'missing'}, not one of {', '.join(TIME_UNITS)}")
     loads = library.complex.get("capacitive_load_unit", [])
@@ -325,38 +204,40 @@ def one_list(group, name, where):
     lists = group.complex.get(name, [])
     if len(lists) != 1 or len(lists[0]) != 1:
         raise LibertyError(f"{where}: {name} must be given once, as one quoted list")
-    return numbers(lists[0][0], f"{where} {name}")
+    return list_of_numbers(lists[0][0], name, where)
 
 
-def middle_delay(group, known, units, where):
+def middle_delay(group, known, units, where, middle):
     """The table's entry at the kit's middle slew and load, in ns."""
     where = f"{where} {group.kind}"
     if len(group.names) != 1 or group.names[0] not in known:
         raise LibertyError(f"{where}: template {', '.join(group.names) or 'missing'} is not defined in the library")
     template = known[group.names[0]]
-    variables = [template.get(f"variable_{k}", where) for k in (1, 2)]
-    if sorted(filter(None, variables)) != sorted([SLEW, LOAD]) or template.get("variable_3", where):
+    variables = [template.attribute(f"variable_{k}", where) for k in (1, 2)]
+    if sorted(filter(None, variables)) != sorted([SLEW, LOAD]) or template.attribute("variable_3", where):
         raise LibertyError(f"{where}: template {template.names[0]} is indexed by {', '.join(filter(None, variables))}, "
                            f"not by {SLEW} and {LOAD}")
     axes = [one_list(group if f"index_{k}" in group.complex else template, f"index_{k}", where) for k in (1, 2)]
 
-    # Check the fourth point of each axis against the kit's middle value
+    # Check the middle point of each axis against the kit's middle value
+    places = []
     for variable, points in zip(variables, axes):
-        wanted, scale, unit = (MIDDLE_SLEW_NS, units.time_ns, "ns") if variable == SLEW else (MIDDLE_LOAD_PF, units.load_pf, "pF")
-        if len(points) != POINTS:
-            raise LibertyError(f"{where}: {variable} has {len(points)} points, not the kit's {POINTS}")
-        if not math.isclose(points[MIDDLE] * scale, wanted, rel_tol=1e-6):
-            raise LibertyError(f"{where}: {variable} point {MIDDLE + 1} is {points[MIDDLE] * scale:g} {unit}, "
-                               f"not the kit's middle {wanted:g} {unit}")
+        axis, scale = middle[variable], units.time_ns if variable == SLEW else units.load_pf
+        if len(points) != axis.points:
+            raise LibertyError(f"{where}: {variable} has {len(points)} points, not the kit's {axis.points}")
+        if not math.isclose(points[axis.middle] * scale, axis.value, rel_tol=1e-6):
+            raise LibertyError(f"{where}: {variable} point {axis.middle + 1} is {points[axis.middle] * scale:g} "
+                               f"{axis.unit}, not the kit's middle {axis.value:g} {axis.unit}")
+        places.append(axis.middle)
 
     rows = group.complex.get("values", [])
     if len(rows) != 1:
         raise LibertyError(f"{where}: values must be given once")
-    table = [numbers(row, f"{where} values row {k + 1}") for k, row in enumerate(rows[0])]
+    table = [list_of_numbers(row, f"values row {k + 1}", where) for k, row in enumerate(rows[0])]
     if len(table) != len(axes[0]) or any(len(row) != len(axes[1]) for row in table):
         raise LibertyError(f"{where}: values are {len(table)} rows of {', '.join(str(len(row)) for row in table)}, "
                            f"not {len(axes[0])} rows of {len(axes[1])}")
-    delay = table[MIDDLE][MIDDLE] * units.time_ns
+    delay = table[places[0]][places[1]] * units.time_ns
     if delay <= 0:
         raise LibertyError(f"{where}: the middle entry is {delay:g} ns, which is no delay")
     return delay
@@ -377,7 +258,7 @@ def read_statetable(cell, source):
         raise LibertyError(f"{where}: statetable has {len(nodes)} nodes, only one is written")
     if not 0 < len(inputs) <= MOST_TABLE_INPUTS:
         raise LibertyError(f"{where}: statetable has {len(inputs)} inputs, a primitive takes 1 to {MOST_TABLE_INPUTS}")
-    text = group.get("table", where)
+    text = group.attribute("table", where)
     if not text:
         raise LibertyError(f"{where}: statetable has no table")
     levels, now, after = {"L": "0", "H": "1", "-": "?"}, {"L": "0", "H": "1", "-": "?"}, {"L": "0", "H": "1", "N": "-", "X": "x"}
@@ -394,7 +275,7 @@ def read_statetable(cell, source):
     return Statetable(inputs, nodes[0], rows)
 
 
-def read_cell(group, known, units, source):
+def read_cell(group, known, units, source, middle):
     if len(group.names) != 1 or not IDENTIFIER.fullmatch(group.names[0]):
         raise LibertyError(f"{source}:{group.line}: {group.title} is no cell name")
     name = group.names[0]
@@ -410,7 +291,7 @@ def read_cell(group, known, units, source):
         for pin_name in pin.names:
             if not IDENTIFIER.fullmatch(pin_name) or pin_name in pins:
                 raise LibertyError(f"{where}: pin {pin_name!r} is not a new plain name")
-            direction = pin.get("direction", where)
+            direction = pin.attribute("direction", where)
             if direction not in ("input", "output", "internal"):
                 raise LibertyError(f"{where}: pin {pin_name} has direction {direction or 'missing'}, "
                                    "only input, output and internal are written")
@@ -427,10 +308,11 @@ def read_cell(group, known, units, source):
     # Read each output's function and the inputs it hangs on
     functions, reads = {}, {}
     for pin in outputs:
-        text = pins[pin].get("function", where) or pins[pin].get("state_function", where) or pins[pin].get("internal_node", where)
+        text = (pins[pin].attribute("function", where) or pins[pin].attribute("state_function", where)
+                or pins[pin].attribute("internal_node", where))
         if not text:
             raise LibertyError(f"{where}: output {pin} has no function")
-        if pins[pin].get("three_state", where):
+        if pins[pin].attribute("three_state", where):
             raise LibertyError(f"{where}: output {pin} is three-state, which is not written")
         functions[pin] = expression(text, inputs + nodes, f"{where} pin {pin} function")
         used = names_in(text)
@@ -441,15 +323,15 @@ def read_cell(group, known, units, source):
     for pin in outputs:
         for timing in pins[pin].all("timing"):
             spot = f"{source}:{timing.line}: cell {name} pin {pin}"
-            kind = timing.get("timing_type", spot) or "combinational"
+            kind = timing.attribute("timing_type", spot) or "combinational"
             if kind not in EDGES:
                 raise LibertyError(f"{spot}: timing_type {kind} is not written, only {', '.join(EDGES)}")
-            related = (timing.get("related_pin", spot) or "").split()
+            related = (timing.attribute("related_pin", spot) or "").split()
             if not related:
                 raise LibertyError(f"{spot}: timing has no related_pin")
             if strange := [other for other in related if other not in inputs]:
                 raise LibertyError(f"{spot}: related_pin {', '.join(strange)} is no input pin")
-            when = timing.get("when", spot)
+            when = timing.attribute("when", spot)
             # Put each output's function in its place, since a path condition may not read an output port
             condition = expression(when, inputs + nodes + outputs, f"{spot} when", functions) if when else None
             for edge in EDGES[kind]:
@@ -457,7 +339,7 @@ def read_cell(group, known, units, source):
                 if len(tables) != 1:
                     raise LibertyError(f"{spot}: the {kind} arc from {' '.join(related)} has "
                                        f"{'no' if not tables else len(tables)} cell_{edge} table{'s' * bool(tables)}")
-                delay = middle_delay(tables[0], known, units, f"{source}:{tables[0].line}: cell {name} pin {pin}")
+                delay = middle_delay(tables[0], known, units, f"{source}:{tables[0].line}: cell {name} pin {pin}", middle)
                 for other in related:
                     key = (other, pin, condition)
                     if edge in found.setdefault(key, {}):
@@ -482,9 +364,10 @@ def read_cells(path):
     source = str(path)
     units = library_units(library, source)
     known = templates(library, source)
+    middle = kit_middle()
     cells, skipped = [], []
     for group in library.all("cell"):
-        cell = read_cell(group, known, units, source)
+        cell = read_cell(group, known, units, source, middle)
         if cell:
             cells.append(cell)
         else:
@@ -593,7 +476,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         write_models(args.lib, args.out)
-    except LibertyError as error:
+    except (LibertyError, kit.KitError) as error:
         print(f"verilog: {error}", file=sys.stderr)
         return 1
     return 0

@@ -5,7 +5,7 @@ import sys
 import time
 
 from ..prs import ROOT
-from . import CharacteriseError
+from . import FAILURES, CharacteriseError
 from .library import assemble
 from .runs import CONFIG, characterise, load_config, with_logic
 
@@ -51,7 +51,7 @@ def main(argv=None):
             print(f"  {cell} {corner}: {cpu:.1f} s")
         print(f"characterise: {len(written)} fragments, CPU {sum(item[2] for item in written):.1f} s, "
               f"wall {time.monotonic() - start:.1f} s")
-    except CharacteriseError as error:
+    except FAILURES as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

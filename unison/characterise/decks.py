@@ -4,15 +4,9 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from .. import kit
+from ..formats import spice
 from . import CharacteriseError
-
-# The kit's table indices and thresholds, as its library sg13g2_stdcell_typ_1p20V_25C states them
-SLEWS_NS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
-LOADS_PF = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
-SLEW_LOW, SLEW_HIGH, MIDDLE = 0.2, 0.8, 0.5
-
-# Edges that only lead up to a measured one use the fastest slew
-QUICK_SLEW_NS = SLEWS_NS[0]
 
 # Time before the first edge, and after an edge that leaves the output where it was
 LEAD_NS = 0.5
@@ -45,17 +39,26 @@ class Corner:
 
 
 @dataclass(frozen=True)
+class Thresholds:
+    slew_low: float
+    slew_high: float
+    input: float
+    output: float
+
+    def ramp_ns(self, slew):
+        # Full swing of a linear edge of this slew
+        return slew / (self.slew_high - self.slew_low)
+
+
+@dataclass(frozen=True)
 class Step:
     move: object
     slew: float
+    ramp: float
     start: float
     middle: float
     end: float
     measured: bool
-
-    @property
-    def ramp(self):
-        return ramp_ns(self.slew)
 
 
 @dataclass(frozen=True)
@@ -67,50 +70,70 @@ class Deck:
     copies: tuple = ()
 
 
-def ramp_ns(slew):
-    return slew / (SLEW_HIGH - SLEW_LOW)
+# Kit table indices and thresholds
+
+def slews_ns(corner):
+    return kit.library(corner.name).slews_ns
 
 
-def settle_ns(slew, loads=LOADS_PF):
-    return SETTLE_NS + SETTLE_RAMPS * ramp_ns(slew) + SETTLE_NS_PER_PF * max(loads)
+def loads_pf(corner):
+    return kit.library(corner.name).loads_pf
+
+
+def quick_slew_ns(corner):
+    # Edges that only lead up to a measured one use the fastest slew
+    return slews_ns(corner)[0]
+
+
+def thresholds(corner):
+    # The kit's thresholds as shares of the supply, one value for both edges
+    library = kit.library(corner.name)
+    shares = {}
+    for name in ("slew_lower", "slew_upper", "input", "output"):
+        rise, fall = (library.thresholds[f"{name}_threshold_pct_{edge}"] for edge in ("rise", "fall"))
+        if rise != fall:
+            raise CharacteriseError(f"{library.path}: {name} threshold {rise:g} % on rise and {fall:g} % on fall, "
+                                    "but the decks take one value for both edges")
+        shares[name] = rise / 100
+    return Thresholds(shares["slew_lower"], shares["slew_upper"], shares["input"], shares["output"])
+
+
+def settle_ns(slew, loads, levels):
+    return SETTLE_NS + SETTLE_RAMPS * levels.ramp_ns(slew) + SETTLE_NS_PER_PF * max(loads)
 
 
 def subcircuit_ports(text, cell, source="netlist"):
-    found = []
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
-            found.append([word for word in words[2:] if "=" not in word])
-    if len(found) != 1:
-        raise CharacteriseError(f"{source}: {len(found)} subcircuits named {cell}, expected one")
-    return found[0]
+    return spice.parse(text, source).subcircuit(cell).ports
 
 
 def connections(logic, ports, output_node, supply_node, inputs=None, source="netlist"):
-    wanted = set(logic.inputs) | {logic.output, "VDD", "VSS"}
+    supply, ground = kit.RAILS
+    wanted = set(logic.inputs) | {logic.output, supply, ground}
     if set(ports) != wanted or len(ports) != len(wanted):
         raise CharacteriseError(f"{source}: ports {' '.join(ports)} of {logic.name} are not "
                                 f"{' '.join(sorted(wanted))}")
     inputs = inputs or {pin: pin.lower() for pin in logic.inputs}
-    nodes = dict(inputs) | {logic.output: output_node, "VDD": supply_node, "VSS": "0"}
+    nodes = dict(inputs) | {logic.output: output_node, supply: supply_node, ground: "0"}
     return " ".join(nodes[port] for port in ports)
 
 
 def header(title, corner, cell):
-    return [f"* {title}", f".lib cornerMOSlv.lib mos_{corner.process}", f".temp {corner.temp:g}",
+    return [f"* {title}", kit.mos_library_line(corner.process), f".temp {corner.temp:g}",
             f'.include "{cell}.spice"', OPTIONS, ""]
 
 
-def schedule(logic, walk, slew_of, settle):
+def schedule(logic, corner, walk, slew_of, settle):
     # Lay the walk's edges end to end, each in its own window
+    levels, quick = thresholds(corner), quick_slew_ns(corner)
     steps, time, seen = [], LEAD_NS, set()
     for move in walk:
         slew = slew_of(move)
         measured = slew is not None and move not in seen
         seen.add(move)
-        slew = slew if slew is not None else QUICK_SLEW_NS
+        slew = slew if slew is not None else quick
+        ramp = levels.ramp_ns(slew)
         wait = settle if logic.switches(move) else IDLE_NS
-        steps.append(Step(move, slew, time, time + ramp_ns(slew) / 2, time + ramp_ns(slew) + wait, measured))
+        steps.append(Step(move, slew, ramp, time, time + levels.input * ramp, time + ramp + wait, measured))
         time = steps[-1].end
     return steps
 
@@ -138,12 +161,14 @@ def crossing(node, volts, rising, after):
     return f"v({node}) VAL={volts:.6g} TD={after:.9g}n {'RISE' if rising else 'FALL'}=1"
 
 
-def row_deck(logic, corner, ports, slew_index, loads=LOADS_PF):
+def row_deck(logic, corner, ports, slew_index, loads=None):
     # One ramp drives a copy for each load; every arc and side state is one measured edge
-    slew = SLEWS_NS[slew_index]
+    slew, levels = slews_ns(corner)[slew_index], thresholds(corner)
+    loads = loads_pf(corner) if loads is None else loads
     launches = [move for moves in logic.arcs().values() for move in moves]
     walk = logic.tour(launches)
-    steps = schedule(logic, walk, lambda move: slew if move in launches else None, settle_ns(slew, loads))
+    steps = schedule(logic, corner, walk, lambda move: slew if move in launches else None,
+                     settle_ns(slew, loads, levels))
     vdd, output = corner.vdd, logic.output.lower()
     lines = header(f"{logic.name} at {corner.name}, input slew {slew:g} ns, one copy for each load",
                    corner, logic.name)
@@ -159,11 +184,12 @@ def row_deck(logic, corner, ports, slew_index, loads=LOADS_PF):
     for j, step in enumerate(step for step in steps if step.measured):
         pin, rising_in = step.move.pin.lower(), step.move.after.vector[logic.inputs.index(step.move.pin)] == 1
         rising = logic.output_of(step.move.after) == 1
-        low, high = (SLEW_LOW * vdd, SLEW_HIGH * vdd) if rising else (SLEW_HIGH * vdd, SLEW_LOW * vdd)
+        low, high = levels.slew_low * vdd, levels.slew_high * vdd
+        low, high = (low, high) if rising else (high, low)
         for k in range(len(loads)):
             node = f"{output}{k}"
-            lines += [f".meas tran d{j}_{k} TRIG {crossing(pin, MIDDLE * vdd, rising_in, step.start)} "
-                      f"TARG {crossing(node, MIDDLE * vdd, rising, step.start)}",
+            lines += [f".meas tran d{j}_{k} TRIG {crossing(pin, levels.input * vdd, rising_in, step.start)} "
+                      f"TARG {crossing(node, levels.output * vdd, rising, step.start)}",
                       f".meas tran s{j}_{k} TRIG {crossing(node, low, rising, step.start)} "
                       f"TARG {crossing(node, high, rising, step.start)}",
                       f".meas tran c{j}_{k} INTEG i(vdd{k}) FROM={step.start:.9g}n TO={step.end:.9g}n",
@@ -176,10 +202,12 @@ def row_deck(logic, corner, ports, slew_index, loads=LOADS_PF):
     return Deck(f"row{slew_index}", "\n".join(lines), tuple(names), measured, tuple(loads))
 
 
-def capacitance_deck(logic, corner, ports, load=LOADS_PF[0]):
+def capacitance_deck(logic, corner, ports, load=None):
     # Every move from every state, each input edge at the quick slew on the lightest load
+    quick = quick_slew_ns(corner)
+    load = loads_pf(corner)[0] if load is None else load
     walk = logic.tour(logic.all_moves())
-    steps = schedule(logic, walk, lambda move: QUICK_SLEW_NS, settle_ns(QUICK_SLEW_NS, (load,)))
+    steps = schedule(logic, corner, walk, lambda move: quick, settle_ns(quick, (load,), thresholds(corner)))
     vdd, output = corner.vdd, logic.output.lower()
     lines = header(f"{logic.name} at {corner.name}, input charge of every move", corner, logic.name)
     lines += ["* inputs"] + ramps(logic, steps, vdd) + ["", "* cell"]
@@ -202,9 +230,10 @@ def state_deck(logic, corner, ports):
     # Walk one copy into each state, then write every node's voltage as a start for the operating point
     vdd, output = corner.vdd, logic.output.lower()
     lines = header(f"{logic.name} at {corner.name}, walk into every state", corner, logic.name)
+    settle = settle_ns(quick_slew_ns(corner), loads_pf(corner)[:1], thresholds(corner))
     ends = []
     for k, state in enumerate(logic.states):
-        steps = schedule(logic, logic.route_to(state), lambda move: None, settle_ns(QUICK_SLEW_NS, LOADS_PF[:1]))
+        steps = schedule(logic, corner, logic.route_to(state), lambda move: None, settle)
         inputs = {pin: f"{pin.lower()}{k}" for pin in logic.inputs}
         lines += [f"* {logic.text(state)}", f"vdd{k} vdd{k} 0 {vdd:g}"] + ramps(logic, steps, vdd, str(k))
         lines += [f"x{k} {connections(logic, ports, f'{output}{k}', f'vdd{k}', inputs)} {logic.name}"]
@@ -254,12 +283,13 @@ def leakage_deck(logic, corner, ports, starts):
 
 
 def netlist_text(path, cell):
+    # The extracted netlist as written, once its cell is found with transistors
     path = Path(path)
     try:
         text = path.read_text()
     except OSError as error:
         raise CharacteriseError(f"{path}: cannot read the extracted netlist ({error.strerror}); "
                                 f"run signoff extract signoff/central.toml {cell}") from error
-    if not re.search(r"(?im)^\s*x", text):
-        raise CharacteriseError(f"{path}: no device lines")
+    if not spice.parse(text, str(path)).subcircuit(cell).transistors():
+        raise CharacteriseError(f"{path}: {cell} has no transistors")
     return text

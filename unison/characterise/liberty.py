@@ -1,20 +1,14 @@
 # Liberty fragments
 
 import math
-import re
-from dataclasses import dataclass, field
 
+from ..formats.liberty import numbers, parse
+from ..kit import DELAY_TEMPLATE, POWER_TEMPLATE
 from . import CharacteriseError
-from .decks import LOADS_PF, SLEWS_NS
+from .decks import loads_pf, slews_ns
 
 GENERATOR = "unison.characterise"
-DELAY_TEMPLATE = "TIMING_DELAY_7x7ds1"
-POWER_TEMPLATE = "POWER_7x7ds1"
 STATE_NODE = "IQ"
-
-# Greatest input slew and output load, the last index of the kit's tables
-MAX_TRANSITION_NS = SLEWS_NS[-1]
-MAX_CAPACITANCE_PF = LOADS_PF[-1]
 
 TABLE_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
 
@@ -28,11 +22,11 @@ def number(value):
     return f"{value:.6g}"
 
 
-def table(kind, template, rows, scale, indent):
+def table(kind, template, corner, rows, scale, indent):
     pad = " " * indent
     lines = [f"{pad}{kind} ({template}) {{",
-             f'{pad}  index_1 ("{", ".join(map(number, SLEWS_NS))}");',
-             f'{pad}  index_2 ("{", ".join(map(number, LOADS_PF))}");',
+             f'{pad}  index_1 ("{", ".join(map(number, slews_ns(corner)))}");',
+             f'{pad}  index_2 ("{", ".join(map(number, loads_pf(corner)))}");',
              f"{pad}  values ( \\"]
     body = ['"' + ", ".join(number(value * scale) for value in row) + '"' for row in rows]
     lines += [f"{pad}    {text}, \\" for text in body[:-1]] + [f"{pad}    {body[-1]} \\", f"{pad}  );", f"{pad}}}"]
@@ -72,6 +66,9 @@ def fragment(logic, corner, figures, area):
     else:
         function = f'function : "{logic.function()}";'
 
+    # Greatest input slew and output load, the last index of the kit's tables
+    max_transition, max_capacitance = slews_ns(corner)[-1], loads_pf(corner)[-1]
+
     # inputs
     for pin in logic.inputs:
         charges = figures.capacitance[pin]
@@ -80,11 +77,11 @@ def fragment(logic, corner, figures, area):
                   f"    capacitance : {number(sum(every) / len(every) * 1e12)};",
                   f"    rise_capacitance : {number(sum(charges['rise']) / len(charges['rise']) * 1e12)};",
                   f"    fall_capacitance : {number(sum(charges['fall']) / len(charges['fall']) * 1e12)};",
-                  f"    max_transition : {number(MAX_TRANSITION_NS)};", "  }"]
+                  f"    max_transition : {number(max_transition)};", "  }"]
 
     # output, its arcs and their energy
     lines += [f"  pin ({logic.output}) {{", "    direction : output;", f"    {function}",
-              f"    max_capacitance : {number(MAX_CAPACITANCE_PF)};"]
+              f"    max_capacitance : {number(max_capacitance)};"]
     for pin in logic.inputs:
         edges = {edge: figures.tables[(pin, edge)] for edge in (1, 0) if (pin, edge) in figures.tables}
         if not edges:
@@ -93,123 +90,21 @@ def fragment(logic, corner, figures, area):
                   "      timing_type : combinational;"]
         for edge, rows in edges.items():
             name = "rise" if edge else "fall"
-            lines += table(f"cell_{name}", DELAY_TEMPLATE, [[entry.delay for entry in row] for row in rows], 1e9, 6)
-            lines += table(f"{name}_transition", DELAY_TEMPLATE, [[entry.slew for entry in row] for row in rows], 1e9, 6)
+            lines += table(f"cell_{name}", DELAY_TEMPLATE, corner, [[entry.delay for entry in row] for row in rows],
+                           1e9, 6)
+            lines += table(f"{name}_transition", DELAY_TEMPLATE, corner,
+                           [[entry.slew for entry in row] for row in rows], 1e9, 6)
         lines += ["    }", "    internal_power () {", f'      related_pin : "{pin}";']
         for edge, rows in edges.items():
             name = "rise" if edge else "fall"
-            lines += table(f"{name}_power", POWER_TEMPLATE, [[entry.energy for entry in row] for row in rows], 1e12, 6)
+            lines += table(f"{name}_power", POWER_TEMPLATE, corner, [[entry.energy for entry in row] for row in rows],
+                           1e12, 6)
         lines += ["    }"]
     lines += ["  }", "}", ""]
     return "\n".join(lines)
 
 
-# Reading
-
-@dataclass
-class Group:
-    kind: str
-    names: list
-    attributes: dict = field(default_factory=dict)
-    complex: dict = field(default_factory=dict)
-    groups: list = field(default_factory=list)
-
-    def all(self, kind):
-        return [group for group in self.groups if group.kind == kind]
-
-    def walk(self):
-        for group in self.groups:
-            yield group
-            yield from group.walk()
-
-
-TOKEN = re.compile(r'\s+|"(?:[^"\\\n]|\\.)*"|[(){}:;,]|[^\s(){}:;,"]+|(.)')
-
-
-def tokens(text, source):
-    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.DOTALL)
-    if "/*" in text:
-        raise CharacteriseError(f"{source}: a comment is not closed")
-    text = re.sub(r"\\[ \t]*\n", " ", text)
-    found = []
-    for match in TOKEN.finditer(text):
-        if match[1] is not None:
-            raise CharacteriseError(f"{source}: stray character {match[1]!r}")
-        if not match[0].isspace():
-            found.append(match[0])
-    return found
-
-
-def parse(text, source="Liberty"):
-    words, at = tokens(text, source), 0
-
-    def take(what=None):
-        nonlocal at
-        if at >= len(words):
-            raise CharacteriseError(f"{source}: the text ends inside a statement")
-        word = words[at]
-        at += 1
-        if what is not None and word != what:
-            raise CharacteriseError(f"{source}: expected {what!r}, found {word!r}")
-        return word
-
-    def value(word):
-        if word in "(){}:;,":
-            raise CharacteriseError(f"{source}: expected a value, found {word!r}")
-        return word[1:-1] if word.startswith('"') else word
-
-    def body(group, closed):
-        while True:
-            if at >= len(words):
-                if closed:
-                    raise CharacteriseError(f"{source}: group {group.kind} ({', '.join(group.names)}) is not closed")
-                return
-            if words[at] == "}":
-                if not closed:
-                    raise CharacteriseError(f"{source}: a '}}' closes no group")
-                take()
-                return
-            name = value(take())
-            if not re.fullmatch(r"[A-Za-z_]\w*", name):
-                raise CharacteriseError(f"{source}: {name!r} is not a name")
-            mark = take()
-            if mark == ":":
-                group.attributes[name] = value(take())
-                take(";")
-            elif mark == "(":
-                arguments = []
-                while (word := take()) != ")":
-                    if word != ",":
-                        arguments.append(value(word))
-                if at < len(words) and words[at] == "{":
-                    take()
-                    child = Group(name, arguments)
-                    group.groups.append(child)
-                    body(child, True)
-                else:
-                    take(";")
-                    group.complex[name] = arguments
-            else:
-                raise CharacteriseError(f"{source}: expected ':' or '(' after {name}, found {mark!r}")
-
-    top = Group("file", [])
-    body(top, False)
-    return top
-
-
-def numbers(texts, what, source):
-    found = []
-    for text in texts:
-        for word in filter(None, (part.strip() for part in text.split(","))):
-            try:
-                value = float(word)
-            except ValueError:
-                raise CharacteriseError(f"{source}: {what} holds {word!r}, which is not a number") from None
-            if not math.isfinite(value):
-                raise CharacteriseError(f"{source}: {what} holds {word!r}")
-            found.append(value)
-    return found
-
+# Checking
 
 def check_table(group, templates, where):
     template = group.names[0] if group.names else ""
@@ -217,11 +112,11 @@ def check_table(group, templates, where):
         raise CharacteriseError(f"{where}: {group.kind} uses template {template!r}, which the library does not hold")
     shape = []
     for axis, default in enumerate(templates[template], 1):
-        index = numbers(group.complex.get(f"index_{axis}", [default]), f"index_{axis}", where)
+        index = numbers(group.arguments(f"index_{axis}", where) or [default], f"index_{axis}", where)
         if not index or any(b <= a for a, b in zip(index, index[1:])) or index[0] < 0:
             raise CharacteriseError(f"{where}: index_{axis} of {group.kind} is out of order: {', '.join(map(number, index))}")
         shape.append(len(index))
-    values = numbers(group.complex.get("values", []), "values", where)
+    values = numbers(group.arguments("values", where) or [], "values", where)
     if len(values) != math.prod(shape):
         raise CharacteriseError(f"{where}: {group.kind} holds {len(values)} values for a table of "
                                 f"{' by '.join(map(str, shape))}")
@@ -234,14 +129,14 @@ def check_fragment(text, cell, corner, templates, source):
     if not lines or not lines[0].startswith(f"/* Generated by {GENERATOR} for {cell} at {corner} "):
         raise CharacteriseError(f"{source}: the first line does not say that {GENERATOR} wrote it for {cell} at {corner}")
     top = parse(text, source)
-    if top.attributes or top.complex or [(group.kind, group.names) for group in top.groups] != [("cell", [cell])]:
+    if top.simple or top.complex or [(group.kind, group.names) for group in top.groups] != [("cell", [cell])]:
         raise CharacteriseError(f"{source}: expected one group cell ({cell}) and nothing else")
     group = top.groups[0]
-    area = numbers([group.attributes.get("area", "")], "area", source)
+    area = numbers([group.attribute("area", source) or ""], "area", source)
     if len(area) != 1 or area[0] <= 0:
         raise CharacteriseError(f"{source}: {cell} has no area")
     pins = group.all("pin")
-    if not any(pin.attributes.get("direction") == "output" for pin in pins):
+    if not any(pin.attribute("direction", source) == "output" for pin in pins):
         raise CharacteriseError(f"{source}: {cell} has no output pin")
     tables = [child for child in group.walk() if child.kind in TABLE_KINDS]
     if not tables:

@@ -1,57 +1,56 @@
 # Library assembler
 
+import re
 from pathlib import Path
 
+from .. import kit
+from ..formats.liberty import parse
 from ..prs import ROOT
 from . import CharacteriseError
-from .decks import LOADS_PF, SLEWS_NS
-from .liberty import DELAY_TEMPLATE, GENERATOR, POWER_TEMPLATE, check_fragment, number, parse
+from .liberty import DELAY_TEMPLATE, GENERATOR, POWER_TEMPLATE, check_fragment, number
 from .runs import CONFIG, LIB_ROOT, load_config, with_logic
 
-# The kit's units, defaults and thresholds, as its library sg13g2_stdcell_typ_1p20V_25C states them
-UNITS = """  delay_model : table_lookup;
-  capacitive_load_unit (1,pf);
-  current_unit : "1uA";
-  leakage_power_unit : "1pW";
-  pulling_resistance_unit : "1kohm";
-  time_unit : "1ns";
-  voltage_unit : "1V";
-  default_cell_leakage_power : 0;
-  default_fanout_load : 1;
-  default_inout_pin_cap : 0.006;
-  default_input_pin_cap : 0.006;
-  default_leakage_power_density : 0;
-  default_max_capacitance : 0.3;
-  default_max_fanout : 8;
-  default_max_transition : 2.5074;
-  default_output_pin_cap : 0;
-  in_place_swap_mode : match_footprint;
-  input_threshold_pct_fall : 50;
-  input_threshold_pct_rise : 50;
-  output_threshold_pct_fall : 50;
-  output_threshold_pct_rise : 50;
-  slew_derate_from_library : 1;
-  slew_lower_threshold_pct_fall : 20;
-  slew_lower_threshold_pct_rise : 20;
-  slew_upper_threshold_pct_fall : 80;
-  slew_upper_threshold_pct_rise : 80;"""
+BARE = re.compile(r"[A-Za-z_]\w*|[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 
-SLEW_INDEX = ", ".join(map(number, SLEWS_NS))
-LOAD_INDEX = ", ".join(map(number, LOADS_PF))
-TEMPLATES = {DELAY_TEMPLATE: [SLEW_INDEX, LOAD_INDEX], POWER_TEMPLATE: [SLEW_INDEX, LOAD_INDEX]}
+
+def indices(corner):
+    # Slew and load index texts of the kit's table templates at a corner, by its name
+    library = kit.library(corner)
+    return ", ".join(map(number, library.slews_ns)), ", ".join(map(number, library.loads_pf))
+
+
+def templates(corner):
+    slews, loads = indices(corner)
+    return {DELAY_TEMPLATE: [slews, loads], POWER_TEMPLATE: [slews, loads]}
+
+
+def attribute_line(name, value):
+    # Names and numbers go bare, units such as 1uA in quotes
+    shown = value if BARE.fullmatch(value) else f'"{value}"'
+    return f"  {name} : {shown};"
 
 
 def header(library, corner):
-    return [f"library ({library}) {{", UNITS,
-            "  nom_process : 1;", f"  nom_temperature : {corner.temp:g};", f"  nom_voltage : {corner.vdd:g};",
-            f"  operating_conditions ({corner.name}) {{", "    process : 1;", f"    temperature : {corner.temp:g};",
-            f"    voltage : {corner.vdd:g};", "  }", f"  default_operating_conditions : {corner.name};",
-            f"  lu_table_template ({DELAY_TEMPLATE}) {{", "    variable_1 : input_net_transition;",
-            "    variable_2 : total_output_net_capacitance;", f'    index_1 ("{SLEW_INDEX}");',
-            f'    index_2 ("{LOAD_INDEX}");', "  }",
-            f"  power_lut_template ({POWER_TEMPLATE}) {{", "    variable_1 : input_transition_time;",
-            "    variable_2 : total_output_net_capacitance;", f'    index_1 ("{SLEW_INDEX}");',
-            f'    index_2 ("{LOAD_INDEX}");', "  }"]
+    facts = kit.library(corner.name)
+    slews, loads = indices(corner.name)
+
+    # The kit's units, defaults and thresholds, with the load unit after delay_model as in the kit's Liberty
+    lines = [f"library ({library}) {{"]
+    for name, value in facts.header:
+        lines.append(attribute_line(name, value))
+        if name == "delay_model":
+            lines.append(f"  capacitive_load_unit ({','.join(facts.load_unit)});")
+
+    return lines + [
+        "  nom_process : 1;", f"  nom_temperature : {corner.temp:g};", f"  nom_voltage : {corner.vdd:g};",
+        f"  operating_conditions ({corner.name}) {{", "    process : 1;", f"    temperature : {corner.temp:g};",
+        f"    voltage : {corner.vdd:g};", "  }", f"  default_operating_conditions : {corner.name};",
+        f"  lu_table_template ({DELAY_TEMPLATE}) {{", "    variable_1 : input_net_transition;",
+        "    variable_2 : total_output_net_capacitance;", f'    index_1 ("{slews}");',
+        f'    index_2 ("{loads}");', "  }",
+        f"  power_lut_template ({POWER_TEMPLATE}) {{", "    variable_1 : input_transition_time;",
+        "    variable_2 : total_output_net_capacitance;", f'    index_1 ("{slews}");',
+        f'    index_2 ("{loads}");', "  }"]
 
 
 def shown(path, root):
@@ -67,7 +66,7 @@ def read_fragment(path, cell, corner, root=ROOT):
         raise CharacteriseError(f"{name}: no fragment of {cell} at {corner}; run make characterise") from None
     except (OSError, UnicodeDecodeError) as error:
         raise CharacteriseError(f"{name}: cannot read the fragment ({error})") from error
-    check_fragment(text, cell, corner, TEMPLATES, str(name))
+    check_fragment(text, cell, corner, templates(corner), str(name))
     return text.splitlines()[1:]
 
 

@@ -1,15 +1,15 @@
 # Characterisation runs
 
 import os
-import re
 import tomllib
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
+from ..formats import lef
 from ..prs import ROOT, SourceError, parse_file
-from . import CharacteriseError, decks, figures, liberty, spice
-from .decks import SLEWS_NS, Corner
+from . import FAILURES, CharacteriseError, decks, figures, liberty, spice
+from .decks import Corner
 from .logic import load
 
 CONFIG = Path("signoff") / "central.toml"
@@ -84,16 +84,9 @@ def with_logic(names, root=ROOT):
 
 
 def read_area(path, cell):
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise CharacteriseError(f"{path}: cannot read the LEF ({error.strerror}); run make cells") from error
-    macro = re.search(rf"(?ms)^MACRO {re.escape(cell)}\s*$(.*?)^END {re.escape(cell)}\s*$", text)
-    size = macro and re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", macro[1], re.MULTILINE)
-    if not size:
-        raise CharacteriseError(f"{path}: no SIZE for MACRO {cell}")
-    return float(size[1]) * float(size[2])
+    if not Path(path).is_file():
+        raise CharacteriseError(f"{path}: no LEF; run make cells")
+    return lef.macro(path, cell).area_um2
 
 
 # One run
@@ -101,7 +94,7 @@ def read_area(path, cell):
 def work(job):
     try:
         return job, *simulate(job)
-    except (CharacteriseError, SourceError) as error:
+    except (*FAILURES, SourceError) as error:
         raise CharacteriseError(f"{job.cell} {job.corner.name} {job.label}: {error}") from None
 
 
@@ -140,8 +133,10 @@ def simulate(job):
 # All runs
 
 def jobs_for(cells, corners, root=ROOT):
+    # Reading the kit's Liberty here also leaves it cached for the forked workers
     return [Job(cell, corner, kind, index, str(root)) for corner in corners for cell in cells
-            for kind, index in [("row", i) for i in range(len(SLEWS_NS))] + [("capacitance", 0), ("leakage", 0)]]
+            for kind, index in [("row", i) for i in range(len(decks.slews_ns(corner)))]
+            + [("capacitance", 0), ("leakage", 0)]]
 
 
 def characterise(cells, corners, root=ROOT, workers=None):

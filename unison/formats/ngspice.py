@@ -11,7 +11,10 @@ from pathlib import Path
 
 from .. import kit
 
-VALUE = re.compile(r"^\s*([A-Za-z_][\w()#.:]*)\s*=\s*(\S+)\s*$")
+# A printed value, then the trig, targ, from and to words that measures add after it
+PRINTED = re.compile(r"^\s*([A-Za-z_][\w()#.:]*)\s*=(.*)$")
+VALUE = re.compile(r"\s*([^\s=]+)(?:\s+\w+\s*=\s*\S+)*\s*")
+NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?", re.IGNORECASE)
 FAILED = re.compile(r"^\s*(?:error: measure\s+(\w+)|\.?meas(?:ure)?\s+\w+\s+(\w+)\b.*failed!)", re.IGNORECASE)
 ERROR = re.compile(r"^\s*(?:error|fatal)\b|error:|simulation\(s\) aborted|timestep too small|no such vector|"
                    r"unable to open|could not find|too (?:few|many) parameters|is not a valid .* line", re.IGNORECASE)
@@ -89,8 +92,9 @@ def read_measures(text, names, source="ngspice output"):
     for line in text.splitlines():
         if match := FAILED.match(line):
             failed.add((match[1] or match[2]).lower())
-        elif match := VALUE.match(line):
-            printed.setdefault(match[1].lower(), []).append(match[2])
+        elif match := PRINTED.match(line):
+            value = VALUE.fullmatch(match[2])
+            printed.setdefault(match[1].lower(), []).append(value[1] if value else match[2].strip())
 
     found = {}
     for name in names:
@@ -102,10 +106,7 @@ def read_measures(text, names, source="ngspice output"):
         if len(printed[key]) > 1:
             raise NgspiceError(f"{source}: {len(printed[key])} values printed for {name}")
         token = printed[key][0]
-        try:
-            value = float(token)
-        except ValueError:
-            value = math.nan
+        value = float(token) if NUMBER.fullmatch(token) else math.nan
         if not math.isfinite(value):
             raise NgspiceError(f"{source}: garbled value for {name}: {token!r}")
         found[name] = value

@@ -6,7 +6,9 @@ from pathlib import Path
 
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
          "a": 1e-18}
-NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*", re.IGNORECASE)
+# A number, its scale and at most a unit after it (1.2fF, 0.6um); other trailing letters are refused
+NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?(?:f|m|s|v|a|h|ohm|hz)?",
+                    re.IGNORECASE)
 PIN = re.compile(r"([^\s:]+):([IOB])")
 KINDS = ("nmos", "pmos")
 

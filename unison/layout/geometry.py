@@ -2,6 +2,8 @@
 
 from dataclasses import dataclass, field
 
+GRID_NM = 5
+
 
 @dataclass(frozen=True)
 class Box:
@@ -51,15 +53,15 @@ def spacing(first, second):
     return dx or dy
 
 
-def snap(value, grid=5):
+def snap(value, grid=GRID_NM):
     return int(round(value / grid)) * grid
 
 
-def snap_up(value, grid=5):
+def snap_up(value, grid=GRID_NM):
     return -((-int(value)) // grid) * grid
 
 
-def snap_down(value, grid=5):
+def snap_down(value, grid=GRID_NM):
     return (int(value) // grid) * grid
 
 

@@ -1,0 +1,314 @@
+# Folding, column order and device rows
+
+import itertools
+import math
+from dataclasses import dataclass
+
+from unison import kit, layers
+from unison.layout import rules
+from unison.layout.geometry import Box, Drawing, snap, snap_down
+from unison.template import nm
+
+SEARCH_LIMIT = 200000
+MIN_FINGER_NM = 300
+FINGER_GRID_NM = 10
+
+
+class LayoutError(Exception):
+    pass
+
+
+@dataclass
+class Finger:
+    device: str
+    kind: str
+    gate: str
+    left: str
+    right: str
+    width: int
+
+
+@dataclass
+class Column:
+    gate: str
+    nmos: Finger = None
+    pmos: Finger = None
+    x: int = 0
+
+
+# folding and pairing
+
+def finger_count(device, template):
+    row = template.nmos_row if device.kind == "nmos" else template.pmos_row
+    return max(1, math.ceil(nm(device.width_um) / (row[1] - row[0])))
+
+
+def fingers_of(netlist, template):
+    # Fold each device to fit its row; a lone NMOS and PMOS pair on one gate fold alike, so they share columns
+    counts = {device.name: finger_count(device, template) for device in netlist.devices}
+    by_gate = {}
+    for device in netlist.devices:
+        by_gate.setdefault(device.gate, []).append(device)
+    for devices in by_gate.values():
+        if sorted(d.kind for d in devices) == ["nmos", "pmos"]:
+            most = max(counts[d.name] for d in devices)
+            for d in devices:
+                if nm(d.width_um) // most >= MIN_FINGER_NM:
+                    counts[d.name] = most
+
+    fingers = []
+    for device in netlist.devices:
+        width = nm(device.width_um)
+        count = counts[device.name]
+        finger_width = snap(width / count, FINGER_GRID_NM)
+        if abs(finger_width * count - width) > 0.01 * width:
+            raise LayoutError(f"{netlist.name}: {device.name} cannot fold {width} nm into {count} fingers")
+        for index in range(count):
+            left, right = (device.source, device.drain) if index % 2 == 0 else (device.drain, device.source)
+            fingers.append(Finger(f"{device.name}.{index}", device.kind, device.gate, left, right, finger_width))
+    return fingers
+
+
+def flipped(finger):
+    return Finger(finger.device, finger.kind, finger.gate, finger.right, finger.left, finger.width)
+
+
+def pair_columns(fingers):
+    nmos = [f for f in fingers if f.kind == "nmos"]
+    pmos = [f for f in fingers if f.kind == "pmos"]
+    columns = []
+    for finger in nmos:
+        match = next((p for p in pmos if p.gate == finger.gate), None)
+        if match:
+            pmos.remove(match)
+        columns.append(Column(finger.gate, finger, match))
+    columns += [Column(p.gate, None, p) for p in pmos]
+    return columns
+
+
+# diffusion sharing
+
+def net_uses(fingers, netlist):
+    uses = {}
+    for finger in fingers:
+        for net in (finger.left, finger.right):
+            uses[net] = uses.get(net, 0) + 1
+    for finger in fingers:
+        uses[finger.gate] = uses.get(finger.gate, 0) + 2
+    for port in netlist.ports:
+        uses[port] = uses.get(port, 0) + 2
+    return uses
+
+
+def row_sequence(columns, kind):
+    return [(i, getattr(c, kind)) for i, c in enumerate(columns) if getattr(c, kind) is not None]
+
+
+def breaks(columns):
+    count = 0
+    for kind in ("nmos", "pmos"):
+        sequence = row_sequence(columns, kind)
+        for (_, a), (_, b) in zip(sequence, sequence[1:]):
+            if a.right != b.left:
+                count += 1
+    return count
+
+
+def orient_row(fingers):
+    # Pick each finger's flip for the fewest breaks along one row, by dynamic programming
+    if not fingers:
+        return 0, []
+    states = [(0, [fingers[0]]), (0, [flipped(fingers[0])])]
+    for finger in fingers[1:]:
+        options = (finger, flipped(finger))
+        states = [min(((cost + (path[-1].right != option.left), path + [option]) for cost, path in states),
+                      key=lambda item: item[0]) for option in options]
+    return min(states, key=lambda item: item[0])
+
+
+def arrange(order):
+    cost, arranged = 0, [Column(c.gate, c.nmos, c.pmos) for c in order]
+    for kind in ("nmos", "pmos"):
+        present = [i for i, c in enumerate(arranged) if getattr(c, kind) is not None]
+        row_cost, oriented = orient_row([getattr(arranged[i], kind) for i in present])
+        cost += row_cost
+        for i, finger in zip(present, oriented):
+            setattr(arranged[i], kind, finger)
+    return cost, arranged
+
+
+def column_orders(columns, count=1):
+    # The column orders with the fewest diffusion breaks, mirror images dropped, searched up to a count
+    found, seen = [], set()
+    for tried, order in enumerate(itertools.permutations(columns)):
+        if tried >= SEARCH_LIMIT:
+            break
+        key = tuple(id(c) for c in order)
+        if key[::-1] in seen:
+            continue
+        seen.add(key)
+        cost, arranged = arrange(order)
+        found.append((cost, tried, arranged))
+        found.sort(key=lambda item: item[:2])
+        del found[count:]
+    return [arranged for _, _, arranged in found]
+
+
+def order_columns(columns):
+    return column_orders(columns, 1)[0]
+
+
+# horizontal placement
+
+def needs_contact(net, uses):
+    return net in kit.RAILS or uses.get(net, 0) != 2
+
+
+def gate_edge_to_contact_edge():
+    return rules.nm("Cnt_f") + rules.nm("Cnt_a") + rules.nm("Cnt_c")
+
+
+def pitch_between(a, b, uses, template):
+    if a.right != b.left:
+        return template.length + 2 * gate_edge_to_contact_edge() + rules.nm("Act_b")
+    if needs_contact(a.right, uses):
+        return template.contacted_pitch
+    return template.stacked_pitch
+
+
+def place_columns(columns, uses, template, extra=None):
+    extra = extra or [0] * len(columns)
+    x = [0] * len(columns)
+    end = gate_edge_to_contact_edge() + template.length // 2
+    x[0] = template.edge + end + extra[0]
+    for i in range(1, len(columns)):
+        x[i] = x[i - 1] + template.stacked_pitch + extra[i]
+        for kind in ("nmos", "pmos"):
+            sequence = row_sequence(columns, kind)
+            for (ia, a), (ib, b) in zip(sequence, sequence[1:]):
+                if ib == i:
+                    x[i] = max(x[i], x[ia] + pitch_between(a, b, uses, template) + extra[i])
+    right = x[-1] + end + template.edge
+    return x, right
+
+
+def best_shift(columns, xs, slack, netlist, t):
+    # Slide the columns within the site slack so that most pin straps fall on Metal2 tracks
+    pins = set(netlist.ports) - set(kit.RAILS)
+    offset = t.length // 2 + rules.nm("Cnt_f") + rules.nm("Cnt_a") // 2
+    straps = [x + side * offset for column, x in zip(columns, xs) for side in (-1, 1)
+              for finger in (column.nmos, column.pmos)
+              if finger and (finger.left if side < 0 else finger.right) in pins]
+    best = None
+    for shift in range(0, slack + 1, t.grid):
+        on_track = sum(1 for x in straps if (x + shift - t.m2_offset) % t.m2_pitch == 0)
+        score = (on_track, -abs(2 * shift - slack))
+        if best is None or score > best[0]:
+            best = (score, shift)
+    return best[1]
+
+
+# drawing
+
+class Builder:
+    def __init__(self, netlist, template):
+        self.netlist = netlist
+        self.t = template
+        self.d = Drawing(netlist.name)
+
+    def add(self, layer, box, net=""):
+        return self.d.add(layer, box, net)
+
+
+def contact_stack(x, bottom, top):
+    # Fit as many contacts as the Activ band holds, centred
+    cnt, space, enclosure = rules.nm("Cnt_a"), rules.nm("Cnt_b"), rules.nm("Cnt_c")
+    room = top - bottom - 2 * enclosure
+    count = (room + space) // (cnt + space)
+    if count < 1:
+        raise LayoutError(f"Activ band {top - bottom} nm is too narrow for a contact")
+    span = count * cnt + (count - 1) * space
+    start = snap_down(bottom + (top - bottom - span) // 2)
+    return [Box(x - cnt // 2, start + k * (cnt + space), x + cnt // 2, start + k * (cnt + space) + cnt)
+            for k in range(count)]
+
+
+def finger_band(finger, template):
+    if finger.kind == "nmos":
+        return template.nmos_row[0], template.nmos_row[0] + finger.width
+    return template.pmos_row[1] - finger.width, template.pmos_row[1]
+
+
+def draw_rows(builder, columns, uses):
+    t = builder.t
+    half = t.length // 2
+    end = gate_edge_to_contact_edge()
+    terminals = []
+    for kind in ("nmos", "pmos"):
+        sequence = row_sequence(columns, kind)
+        for index, (i, finger) in enumerate(sequence):
+            x = columns[i].x
+            bottom, top = finger_band(finger, t)
+            previous = sequence[index - 1] if index > 0 else None
+            following = sequence[index + 1] if index + 1 < len(sequence) else None
+
+            # left and right diffusion regions; a wider finger stops short of a narrower one's gate
+            if previous and previous[1].right == finger.left:
+                left = columns[previous[0]].x + half
+                if finger.width > previous[1].width:
+                    left += rules.nm("Gat_d")
+                shared_left = True
+            else:
+                left = x - half - end
+                shared_left = False
+            if following and following[1].left == finger.right:
+                right = columns[following[0]].x - half
+                if finger.width > following[1].width:
+                    right -= rules.nm("Gat_d")
+            else:
+                right = x + half + end
+            builder.add(layers.ACTIV, Box(left, bottom, right, top), kind)
+
+            # contacts of the left region, and the right one at a row end or break
+            regions = []
+            if not shared_left:
+                regions.append((x - half - rules.nm("Cnt_f") - rules.nm("Cnt_a") // 2, finger.left, bottom, top))
+            elif needs_contact(finger.left, uses):
+                previous_finger = previous[1]
+                low = max(bottom, finger_band(previous_finger, t)[0])
+                high = min(top, finger_band(previous_finger, t)[1])
+                regions.append(((columns[previous[0]].x + x) // 2, finger.left, low, high))
+            if not (following and following[1].left == finger.right):
+                regions.append((x + half + rules.nm("Cnt_f") + rules.nm("Cnt_a") // 2, finger.right, bottom, top))
+            for cx, net, low, high in regions:
+                boxes = contact_stack(cx, low, high)
+                for box in boxes:
+                    builder.add(layers.CONT, box, net)
+                strap = Box(cx - rules.nm("M1_a") // 2, boxes[0].bottom - rules.nm("M1_c1"),
+                            cx + rules.nm("M1_a") // 2, boxes[-1].top + rules.nm("M1_c1"))
+                terminals.append((net, kind, strap))
+    return terminals
+
+
+def nmos_top(columns, t):
+    return max((finger_band(c.nmos, t)[1] for c in columns if c.nmos), default=t.nmos_row[0])
+
+
+def pmos_bottom(columns, t):
+    return min((finger_band(c.pmos, t)[0] for c in columns if c.pmos), default=t.pmos_row[1])
+
+
+def draw_poly(builder, columns):
+    t = builder.t
+    half = t.length // 2
+    endcap = rules.nm("Gat_c")
+    for column in columns:
+        bottoms = [finger_band(f, t)[0] for f in (column.nmos, column.pmos) if f]
+        tops = [finger_band(f, t)[1] for f in (column.nmos, column.pmos) if f]
+        low = min(bottoms) - endcap
+        high = max(tops) + endcap
+        if column.nmos and not column.pmos:
+            high = pmos_bottom(columns, t) - rules.nm("Gat_d")
+        if column.pmos and not column.nmos:
+            low = nmos_top(columns, t) + rules.nm("Gat_d")
+        builder.add(layers.GATPOLY, Box(column.x - half, low, column.x + half, high), column.gate)
