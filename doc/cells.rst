@@ -70,6 +70,11 @@ pull-up rule and one pull-down rule. A source that breaks a rule of the front en
 its file, line and reason, and nothing is written for it. Cells without logic say ``kind tap`` or
 ``kind fill`` and hold no rules.
 
+``layout none`` marks a cell that no back end draws yet, and its comment must give the reason.
+``make cells`` then writes the cell's CDL and a "not drawn" row in ``reports/cells.md``, the
+stability check reads its CDL alone, and the characteriser leaves it out. Every check of such a
+cell stays on ``signoff/pending``.
+
 Staticizers
 -----------
 
@@ -99,8 +104,33 @@ keeper current, both at half the supply, is 4 or more at its worst corner.
 
 You can set a staticizer choice on a rule in ACT's attribute style. ``[keeper=0]`` leaves the node
 without a staticizer, for a node that you know holds its state through its own feedback.
-``[comb=1]`` asks for combinational feedback, which is rejected until the latches are built.
 A state-holding node with no inverter to feed its staticizer is rejected.
+
+Combinational feedback
+----------------------
+
+``[comb=1]`` on a rule asks for combinational feedback on its node instead of a weak keeper. The
+netlist step then puts a full-width feedback network on each side of the node, in series with the
+fewest literals that are off whenever the opposite main guard holds and on in every holding state.
+For the latch ``ug_dlhq_1`` these are its clock and the clock's inverse:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Side
+     - Stack from the node
+     - Off while
+   * - NMOS
+     - ``_gn``, then ``Q``
+     - the pull-up ``~_gn & ~D`` writes (GATE = 1)
+   * - PMOS
+     - ``GATE``, then ``Q``
+     - the pull-down ``GATE & D`` writes
+
+The feedback never fights a write, so its devices are one width unit wide like a keeper but not
+weak in the keeper's sense. A request on a node that holds no state, a node with no inverter to
+feed back, and a node where no set of literals cuts the feedback (a C-element, whose holding states
+A = 1, B = 0 and A = 0, B = 1 share no literal) are rejected with their line.
 
 Rules for cells still to be built
 ---------------------------------

@@ -180,12 +180,46 @@ def test_keeper_off_on_a_combinational_node():
     assert len(netlist.devices) == 2
 
 
+# Combinational feedback on a latch
+
+def test_latch_feedback_is_cut_by_the_clock():
+    cell = checked(CASES / "comb_latch.prs")
+    netlist = build_netlist(cell, TEMPLATE)
+    nmos, pmos = staticizer_of(netlist, 8)
+    print("nmos feedback:", [(d.gate, d.drain, d.source) for d in nmos])
+    print("pmos feedback:", [(d.gate, d.drain, d.source) for d in pmos])
+    assert chain(nmos, "_q", "VSS") == ["_q", "_q_fn0", "VSS"]
+    assert chain(pmos, "_q", "VDD") == ["_q", "_q_fp0", "VDD"]
+    assert [d.gate for d in nmos] == ["_gn", "Q"]
+    assert [d.gate for d in pmos] == ["GATE", "Q"]
+    width = TEMPLATE["staticizer"]["width_units"] * TEMPLATE["devices"]["width_unit_um"]
+    assert all(abs(d.width_um - width) < 1e-9 for d in nmos + pmos)
+
+
+def test_latch_feedback_ignores_keeper_depths():
+    cell = checked(CASES / "comb_latch.prs")
+    netlist = build_netlist(cell, with_keeper(nmos_depth=7, pmos_depth=5))
+    print(f"latch with deeper keepers: {len(netlist.devices)} devices")
+    assert len(netlist.devices) == 12
+
+
+def test_cell_latch_matches_the_case():
+    # the library's latch and the case differ in their name alone
+    case = build_netlist(checked(CASES / "comb_latch.prs"), TEMPLATE)
+    cell = build_netlist(checked(CELLS / "ug_dlhq_1.prs"), TEMPLATE)
+    key = [(d.kind, d.drain, d.gate, d.source, d.width_um) for d in case.devices]
+    assert key == [(d.kind, d.drain, d.gate, d.source, d.width_um) for d in cell.devices]
+
+
 # Rejected cells
 
 REJECTED = [
     ("keeper_no_inverse", 7, "state-holding node Q has no inverter to feed its staticizer"),
     ("keeper_near_inverse", 7, "state-holding node _q has no inverter to feed its staticizer"),
-    ("comb_feedback", 8, "combinational feedback staticizers are not built yet"),
+    ("comb_feedback", 8, "no set of literals cuts the nmos feedback of _q whenever its pull-up guard holds "
+                         "and keeps it on in every holding state"),
+    ("comb_no_inverse", 9, "state-holding node Q has no inverter to feed its staticizer"),
+    ("comb_on_inverter", 7, "node Y holds no state, so it takes no combinational feedback"),
     ("keeper_net_clash", 7, "staticizer net _q_kn0 clashes with signal _q_kn0"),
 ]
 

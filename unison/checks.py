@@ -2,6 +2,7 @@
 
 from collections import deque
 from dataclasses import replace
+from itertools import combinations
 
 from .prs import And, Literal, Not, Or, SourceError, literals_of, signals_of
 
@@ -164,3 +165,33 @@ def _non_interference(cell, fail):
     for vector in range(1 << inputs):
         if vector not in vectors:
             fail(cell.line, f"nodes never settle for inputs {_state(cell.inputs, vector)}")
+
+
+def settled_states(cell):
+    # Every assignment of the signals in which no rule can fire
+    signals = cell.signals
+    pairs = _pairs(cell)
+    nodes = [(1 << signals.index(node), _function(pairs[node]["+"].guard, signals),
+              _function(pairs[node]["-"].guard, signals)) for node in cell.nodes]
+    return [s for s in range(1 << len(signals))
+            if not any((up(s) and not s & bit) or (down(s) and s & bit) for bit, up, down in nodes)]
+
+
+def feedback_cut(cell, node, kind, avoid=()):
+    # Pick the fewest literals that are off whenever the opposite main guard holds and on in every holding state
+    signals = cell.signals
+    if len(signals) > MAX_SIGNALS:
+        raise ValueError(f"{len(signals)} signals exceed the limit of {MAX_SIGNALS}")
+    pairs = _pairs(cell)
+    up = _function(pairs[node]["+"].guard, signals)
+    down = _function(pairs[node]["-"].guard, signals)
+    opposite = up if kind == "nmos" else down
+    holding = [s for s in settled_states(cell) if not up(s) and not down(s)]
+    writes = [s for s in range(1 << len(signals)) if opposite(s)]
+    candidates = [Literal(name, kind == "pmos") for name in signals if name != node and name not in avoid]
+    for size in range(1, len(candidates) + 1):
+        for chosen in combinations(candidates, size):
+            on = _function(And(chosen), signals)
+            if all(on(s) for s in holding) and not any(on(s) for s in writes):
+                return list(chosen)
+    return None

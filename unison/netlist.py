@@ -3,7 +3,7 @@
 from dataclasses import dataclass, field
 from itertools import count
 
-from .checks import nnf, state_holding
+from .checks import feedback_cut, nnf, state_holding
 from .prs import RAILS, And, Literal, Or, SourceError
 from .template import TemplateError
 
@@ -75,29 +75,34 @@ def build_netlist(cell, template):
 
             place(nnf(rule.guard), node, rail)
 
-    # refuse combinational feedback, which has no builder yet
-    for rule in cell.rules:
-        if rule.attributes.get("comb"):
-            raise SourceError(cell.path, rule.line, "combinational feedback staticizers are not built yet")
-
     # staticizers after the main networks
+    def add(kind, drain, gate, source, units):
+        name = f"M{kind[0].upper()}{counts[kind]}"
+        counts[kind] += 1
+        netlist.devices.append(Device(name, kind, drain, gate, source, "VSS" if kind == "nmos" else "VDD",
+                                      round(units * sizes["width_unit_um"], 6), sizes["length_um"],
+                                      sizes[f"{kind}_model"]))
+
+    combinational = _combinational_nodes(cell)
     for node in _kept_nodes(cell):
         inverse = _inverse(cell, node)
         line = min((rule.line for rule in cell.rules if rule.node == node), default=cell.line)
         if inverse is None:
-            raise SourceError(cell.path, line, f"state-holding node {node} has no inverter to feed its staticizer")
+            raise SourceError(cell.path, combinational.get(node, line),
+                              f"state-holding node {node} has no inverter to feed its staticizer")
         for kind, rail in (("nmos", "VSS"), ("pmos", "VDD")):
-            depth = keeper[f"{kind}_depth"]
-            nets = [node] + [f"{node}_k{kind[0]}{i}" for i in range(depth - 1)] + [rail]
+            if node in combinational:
+                gates = _feedback_gates(cell, node, inverse, kind, combinational[node])
+                suffix = "f"
+            else:
+                gates = [inverse] * keeper[f"{kind}_depth"]
+                suffix = "k"
+            nets = [node] + [f"{node}_{suffix}{kind[0]}{i}" for i in range(len(gates) - 1)] + [rail]
             for net in nets[1:-1]:
                 if net in signals:
                     raise SourceError(cell.path, line, f"staticizer net {net} clashes with signal {net}")
-            for upper, lower in zip(nets, nets[1:]):
-                name = f"M{kind[0].upper()}{counts[kind]}"
-                counts[kind] += 1
-                netlist.devices.append(Device(name, kind, upper, inverse, lower, rail,
-                                              round(keeper["width_units"] * sizes["width_unit_um"], 6),
-                                              sizes["length_um"], sizes[f"{kind}_model"]))
+            for gate, upper, lower in zip(gates, nets, nets[1:]):
+                add(kind, upper, gate, lower, keeper["width_units"])
     return netlist
 
 
@@ -112,6 +117,29 @@ def _keeper_sizes(template):
         if isinstance(value, bool) or not isinstance(value, int) or value < 1:
             raise TemplateError(f"template [staticizer] {key} = {value!r} is not a whole number of 1 or more")
     return table
+
+
+def _combinational_nodes(cell):
+    # Nodes whose rules ask for combinational feedback; only a state-holding node takes it
+    asked = {}
+    for rule in cell.rules:
+        if rule.attributes.get("comb"):
+            asked.setdefault(rule.node, rule.line)
+    held = set(state_holding(cell))
+    for node, line in asked.items():
+        if node not in held:
+            raise SourceError(cell.path, line, f"node {node} holds no state, so it takes no combinational feedback")
+    return asked
+
+
+def _feedback_gates(cell, node, inverse, kind, line):
+    # Cut the feedback next to the node, with the inverse's device next to the rail
+    cut = feedback_cut(cell, node, kind, avoid=(inverse,))
+    if cut is None:
+        guard = "pull-up" if kind == "nmos" else "pull-down"
+        raise SourceError(cell.path, line, f"no set of literals cuts the {kind} feedback of {node} whenever its "
+                                           f"{guard} guard holds and keeps it on in every holding state")
+    return [literal.name for literal in cut] + [inverse]
 
 
 def _kept_nodes(cell):
