@@ -8,7 +8,7 @@ import klayout.db as kdb
 import pytest
 
 from unison import kit, layers
-from unison.layout import dualrow
+from unison.layout import dualrow, placement, routing
 from unison.layout.checking import rule_errors
 from unison.layout.geometry import Box, Drawing, Shape
 from unison.layout.placement import LayoutError, breaks, fingers_of, order_columns, pair_columns
@@ -258,3 +258,68 @@ def test_c_element_with_folded_input_device_draws():
            for i, (a, b) in enumerate(zip(["_q", "j0", "j1"], ["j0", "j1", "VDD"]))])
     drawing = dualrow.draw_logic(netlist, TEMPLATE)
     assert rule_errors(drawing) == []
+
+
+# Rows ordered apart and the two-layer router
+
+def latch():
+    # the latch's CDL devices, with the clock and its inverse crossing between the rows
+    return SimpleNamespace(name="ug_dlhq_1", ports=["Q", "D", "GATE", "VDD", "VSS"], devices=[
+        device("MN0", "nmos", "_gn", "GATE", "VSS", 0.6), device("MP0", "pmos", "_gn", "GATE", "VDD", 1.2),
+        device("MN1", "nmos", "_q", "GATE", "_q_n0", 0.6), device("MN2", "nmos", "_q_n0", "D", "VSS", 0.6),
+        device("MP1", "pmos", "_q", "_gn", "_q_p0", 1.2), device("MP2", "pmos", "_q_p0", "D", "VDD", 1.2),
+        device("MN3", "nmos", "Q", "_q", "VSS", 0.6), device("MP3", "pmos", "Q", "_q", "VDD", 1.2),
+        device("MN4", "nmos", "_q", "_gn", "_q_fn0", 0.3), device("MN5", "nmos", "_q_fn0", "Q", "VSS", 0.3),
+        device("MP4", "pmos", "_q", "GATE", "_q_fp0", 0.3), device("MP5", "pmos", "_q_fp0", "Q", "VDD", 0.3)])
+
+
+def test_split_rows_of_the_latch_have_no_break():
+    fingers = fingers_of(latch(), Template(TEMPLATE))
+    paired = breaks(order_columns(pair_columns(fingers)))
+    found = placement.split_orders(fingers, 1)
+    cut = [c for c in found[0][1] if placement.is_split(c)]
+    print(f"paired columns: {paired} breaks; rows apart: {found[0][0]} breaks, {len(cut)} columns cut")
+    assert paired == 2
+    assert found[0][0] == 0 and breaks(found[0][1]) == 0
+    assert sorted((c.nmos.gate, c.pmos.gate) for c in cut) == [("GATE", "_gn"), ("_gn", "GATE")]
+
+
+def test_split_orders_need_equal_rows():
+    fingers = fingers_of(latch(), Template(TEMPLATE))
+    assert placement.split_orders([f for f in fingers if f.device != "MN5.0"]) == []
+
+
+def test_cut_column_draws_two_gates():
+    t = Template(TEMPLATE)
+    fingers = fingers_of(latch(), t)
+    columns = placement.split_orders(fingers, 1)[0][1]
+    uses = placement.net_uses(fingers, latch())
+    for column, x in zip(columns, placement.place_columns(columns, uses, t)[0]):
+        column.x = x
+    builder = placement.Builder(latch(), t)
+    placement.draw_poly(builder, columns)
+    cut = next(c for c in columns if placement.is_split(c))
+    parts = sorted((s.box.bottom, s.box.top, s.net) for s in builder.d.shapes if s.box.left < cut.x < s.box.right)
+    print(f"poly of the cut column at {cut.x}: {parts}")
+    assert [net for _, _, net in parts] == [cut.nmos.gate, cut.pmos.gate]
+    assert parts[1][0] - parts[0][1] >= kit.rules().nm("Gat_b")
+
+
+def test_router_jumps_a_metal_wall_on_poly():
+    # A Metal1 wall of another net splits the channel; the net crosses under it on GatPoly
+    t = Template(TEMPLATE)
+    builder = placement.Builder(SimpleNamespace(name="wall", ports=[]), t)
+    builder.d.width, builder.d.height = 4800, t.height
+    builder.add(layers.METAL1, Box(2320, 0, 2480, t.height), "other")
+    left, right = Box(800, 1500, 960, 1700), Box(3840, 1500, 4000, 1700)
+    builder.add(layers.METAL1, left, "n")
+    builder.add(layers.METAL1, right, "n")
+    metal_only = routing.shortest(builder, "n", [(routing.METAL, left)], [[(routing.METAL, right)]], (routing.METAL,))
+    reached, path, grids = routing.shortest(builder, "n", [(routing.METAL, left)], [[(routing.METAL, right)]])
+    shapes = routing.path_shapes(path, grids, "n")
+    layers_used = sorted({s.layer for s in shapes})
+    print(f"Metal1 alone: {metal_only[1] is not None}; two layers: {len(path)} points on {layers_used}")
+    assert metal_only[1] is None
+    assert reached == 0 and layers.GATPOLY in layers_used and layers.CONT in layers_used
+    builder.d.shapes += shapes
+    assert rule_errors(builder.d) == []

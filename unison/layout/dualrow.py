@@ -9,9 +9,9 @@ from unison.layout import rules
 from unison.layout.checking import rule_errors
 from unison.layout.geometry import Box
 from unison.layout.pads import PadError, place_pads
-from unison.layout.placement import (Builder, LayoutError, best_shift, column_orders, draw_poly, draw_rows,
-                                     fingers_of, net_uses, pair_columns, place_columns)
-from unison.layout.routing import RouteError, draw_straps, metal_of, pin_access, route
+from unison.layout.placement import (Builder, LayoutError, best_shift, breaks, column_orders, draw_poly,
+                                     draw_rows, fingers_of, net_uses, pair_columns, place_columns, split_orders)
+from unison.layout.routing import ROUTE_GRID_NM, RouteError, draw_straps, metal_of, pin_access, route
 from unison.template import Template, nm
 
 SUPPLY, GROUND = kit.RAILS
@@ -19,6 +19,10 @@ ORDER_CHOICES = 4
 ATTEMPTS = 24
 PAD_RETRIES = 4
 GAP_STEP_NM = 90
+# Drawing styles, tried in turn: contact stacks (all, or the two next to the channel), whether facing straps
+# join straight across, and which gates get a contact before routing (all, the pins' or none)
+STYLES = ((None, True, "all"),)
+SPLIT_STYLES = ((2, True, "none"), (2, False, "none"))
 
 
 # cell frame
@@ -57,32 +61,49 @@ def label_pins(builder, ports):
 # search
 
 def draw_logic(netlist, template):
-    # Try the best few column orders and keep the narrowest layout
+    # Try the best few column orders and keep the narrowest layout. Rows ordered apart, with columns whose
+    # poly is cut between the rows, come first when they have fewer diffusion breaks
     t = Template(template)
     fingers = fingers_of(netlist, t)
     uses = net_uses(fingers, netlist)
     best, failures = None, []
+    paired = column_orders(pair_columns(fingers), ORDER_CHOICES)
+    split = split_orders(fingers, ORDER_CHOICES)
+    candidates = [(columns, STYLES) for columns in paired]
+    if split and split[0][0] < breaks(paired[0]):
+        candidates = [(columns, SPLIT_STYLES) for _, columns in split] + candidates
     orders = []
-    for columns in column_orders(pair_columns(fingers), ORDER_CHOICES):
+    for rank, (columns, styles) in enumerate(candidates):
         right = place_columns(columns, uses, t)[1]
-        orders.append((-(-right // t.site) * t.site, columns))
-    orders.sort(key=lambda item: item[0])
-    for least, columns in orders:
+        orders.append((-(-right // t.site) * t.site, rank, columns, styles))
+    orders.sort(key=lambda item: item[:2])
+    for least, _, columns, styles in orders:
         if best is not None and best.width <= least:
             break
         try:
-            drawing = search_layout(netlist, columns, uses, t)
+            drawing = search_layout(netlist, columns, uses, t, styles)
         except LayoutError as error:
             failures.append(str(error))
             continue
         if best is None or drawing.width < best.width:
             best = drawing
     if best is None:
-        raise LayoutError(f"{netlist.name}: no layout in {ORDER_CHOICES} column orders; last: {failures[-1]}")
+        raise LayoutError(f"{netlist.name}: no layout in {len(orders)} column orders; last: {failures[-1]}")
     return best
 
 
-def search_layout(netlist, columns, uses, t):
+def search_layout(netlist, columns, uses, t, styles):
+    # Each drawing style in turn, from the plainest
+    failures = []
+    for style in styles:
+        try:
+            return search_gaps(netlist, columns, uses, t, style)
+        except LayoutError as error:
+            failures.append(str(error))
+    raise LayoutError(failures[-1])
+
+
+def search_gaps(netlist, columns, uses, t, style):
     # Search gap widenings by the width they add; at each, try several contact places
     queue, seen, failures = [(0, (0,) * len(columns))], set(), []
     attempts = 0
@@ -94,7 +115,8 @@ def search_layout(netlist, columns, uses, t):
         for choice in range(PAD_RETRIES):
             attempts += 1
             try:
-                return attempt_layout(netlist, columns, uses, t, list(extra), random.Random(choice), choice)
+                return attempt_layout(netlist, columns, uses, t, list(extra), random.Random(choice), choice,
+                                      style)
             except PadError as error:
                 failures.append(str(error))
                 first, last = error.columns
@@ -118,34 +140,45 @@ def search_layout(netlist, columns, uses, t):
 def widen_around(columns, net):
     # Gaps beside the columns that hold a net, where a wider gap may open a route
     touched = [i for i, c in enumerate(columns)
-               if c.gate == net or any(f and net in (f.left, f.right) for f in (c.nmos, c.pmos))]
+               if net in (c.gate, c.pmos and c.pmos.gate) or any(f and net in (f.left, f.right) for f in (c.nmos, c.pmos))]
     if not touched:
         return []
     gaps = {touched[0], touched[-1] + 1}
     return sorted(i for i in gaps if i < len(columns))
 
 
-def attempt_layout(netlist, columns, uses, t, extra, rng, attempt):
+def attempt_layout(netlist, columns, uses, t, extra, rng, attempt, style=STYLES[0]):
     xs, right = place_columns(columns, uses, t, extra)
+
+    # Put the columns on the routing grid where GatPoly is routed from bare gates, so a poly wire can run
+    # along a column
+    step = t.grid
+    if style[2] == "none":
+        step = ROUTE_GRID_NM
+        extra = list(extra)
+        for index in range(len(columns)):
+            extra[index] += -xs[index] % step
+            xs, right = place_columns(columns, uses, t, extra)
 
     # fit whole sites, and slide the columns so pin straps fall on Metal2 tracks
     sites = -(-right // t.site)
     width = sites * t.site
-    shift = best_shift(columns, xs, width - right, netlist, t)
+    shift = best_shift(columns, xs, width - right, netlist, t, step)
     for column, x in zip(columns, xs):
         column.x = x + shift
 
     builder = Builder(netlist, t)
+    builder.strap_contacts, join, padded = style
     builder.d.width = width
     builder.d.height = t.height
     terminals = draw_rows(builder, columns, uses)
     draw_poly(builder, columns)
     pins = set(netlist.ports) - set(kit.RAILS)
     draw_rails(builder)
-    pieces = draw_straps(builder, terminals)
-    pads = place_pads(builder, columns, pins, rng, attempt)
+    pieces = draw_straps(builder, terminals, join)
+    pads = place_pads(builder, columns, pins, rng, attempt, padded)
     try:
-        route(builder, pieces, pads)
+        route(builder, pieces, pads, pins if padded != "all" else ())
     except RouteError as error:
         error.drawing = builder.d
         raise

@@ -4,6 +4,9 @@ from dataclasses import dataclass, field
 
 GRID_NM = 5
 
+# routing layers
+METAL, POLY = 0, 1
+
 
 @dataclass(frozen=True)
 class Box:

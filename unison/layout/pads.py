@@ -5,8 +5,8 @@ import numpy
 from unison import layers
 from unison.layout import rules
 from unison.layout.checking import NEIGHBOURHOOD_NM, fits
-from unison.layout.geometry import Box, Shape, snap
-from unison.layout.placement import LayoutError, nmos_top, pmos_bottom
+from unison.layout.geometry import METAL, POLY, Box, Shape, snap
+from unison.layout.placement import LayoutError, is_split, nmos_top, pmos_bottom
 
 PAD_CHOICES = 6
 PAD_STEP_NM = 40
@@ -107,10 +107,24 @@ def open_pad_places(builder, columns, indexes, net, pins):
             for r, out in zip(ranked, blocked) if not out]
 
 
-def place_pads(builder, columns, pins, rng, attempt):
+def place_pads(builder, columns, pins, rng, attempt, padded="all"):
     # Place the most constrained groups first, those with the fewest open places before any pad
     metals = {}
     groups = gate_groups(columns)
+
+    # Leave the other gates to the router as bare GatPoly: those that drive no pin, or every gate
+    if padded == "none":
+        for shape in builder.d.shapes:
+            if shape.layer == layers.GATPOLY:
+                metals.setdefault(shape.net, []).append([(POLY, shape.box)])
+        return metals
+    if padded == "pins":
+        groups = [(net, indexes) for net, indexes in groups
+                  if net in pins and not any(is_split(columns[i]) for i in indexes)]
+        padded_at = {(net, columns[i].x) for net, indexes in groups for i in indexes}
+        for shape in builder.d.shapes:
+            if shape.layer == layers.GATPOLY and (shape.net, (shape.box.left + shape.box.right) // 2) not in padded_at:
+                metals.setdefault(shape.net, []).append([(POLY, shape.box)])
     options = {tuple(indexes): open_pad_places(builder, columns, indexes, net, pins) for net, indexes in groups}
     groups.sort(key=lambda g: (len(options[tuple(g[1])]), -len(g[1])))
     for net, indexes in groups:
@@ -127,5 +141,8 @@ def place_pads(builder, columns, pins, rng, attempt):
             raise error
         shapes = chosen[0] if attempt == 0 else rng.choice(chosen)
         builder.d.shapes += shapes
-        metals.setdefault(net, []).append(shapes[-1].box)
+        bar = shapes[0].box
+        poly = [(POLY, sh.box) for sh in builder.d.shapes
+                if sh.layer == layers.GATPOLY and sh.net == net and sh.box.touches(bar)]
+        metals.setdefault(net, []).append([(METAL, shapes[-1].box)] + poly)
     return metals

@@ -10,6 +10,7 @@ from unison.layout.geometry import Box, Drawing, snap, snap_down
 from unison.template import nm
 
 SEARCH_LIMIT = 200000
+SPLIT_ROW_CHOICES = 6
 MIN_FINGER_NM = 300
 FINGER_GRID_NM = 10
 
@@ -154,6 +155,46 @@ def column_orders(columns, count=1):
     return [arranged for _, _, arranged in found]
 
 
+def row_orders(fingers, count):
+    # Orders of one row's fingers with the fewest breaks, mirror images dropped, searched up to a count
+    found, seen = [], set()
+    for tried, order in enumerate(itertools.permutations(fingers)):
+        if tried >= SEARCH_LIMIT:
+            break
+        key = tuple(id(f) for f in order)
+        if key[::-1] in seen:
+            continue
+        seen.add(key)
+        cost, oriented = orient_row(list(order))
+        found.append((cost, tried, oriented))
+        found.sort(key=lambda item: item[:2])
+        del found[count:]
+    return [(cost, oriented) for cost, _, oriented in found]
+
+
+def split_orders(fingers, count=1):
+    # Order the two rows apart and stack them, so a column may carry one gate in each row (its poly is cut
+    # between the rows); rank by breaks, then by columns cut
+    nmos = [f for f in fingers if f.kind == "nmos"]
+    pmos = [f for f in fingers if f.kind == "pmos"]
+    if len(nmos) != len(pmos) or not nmos:
+        return []
+    ranked = []
+    for n_cost, lower in row_orders(nmos, SPLIT_ROW_CHOICES):
+        for p_cost, upper in row_orders(pmos, SPLIT_ROW_CHOICES):
+            for flip in (False, True):
+                upper_row = [flipped(f) for f in reversed(upper)] if flip else upper
+                cuts = sum(1 for a, b in zip(lower, upper_row) if a.gate != b.gate)
+                ranked.append((n_cost + p_cost, cuts, len(ranked), lower, upper_row))
+    ranked.sort(key=lambda item: item[:3])
+    return [(breaks, [Column(a.gate, a, b) for a, b in zip(lower, upper)])
+            for breaks, _, _, lower, upper in ranked[:count]]
+
+
+def is_split(column):
+    return column.nmos is not None and column.pmos is not None and column.nmos.gate != column.pmos.gate
+
+
 def order_columns(columns):
     return column_orders(columns, 1)[0]
 
@@ -192,7 +233,7 @@ def place_columns(columns, uses, template, extra=None):
     return x, right
 
 
-def best_shift(columns, xs, slack, netlist, t):
+def best_shift(columns, xs, slack, netlist, t, step=None):
     # Slide the columns within the site slack so that most pin straps fall on Metal2 tracks
     pins = set(netlist.ports) - set(kit.RAILS)
     offset = t.length // 2 + rules.nm("Cnt_f") + rules.nm("Cnt_a") // 2
@@ -200,7 +241,7 @@ def best_shift(columns, xs, slack, netlist, t):
               for finger in (column.nmos, column.pmos)
               if finger and (finger.left if side < 0 else finger.right) in pins]
     best = None
-    for shift in range(0, slack + 1, t.grid):
+    for shift in range(0, slack + 1, step or t.grid):
         on_track = sum(1 for x in straps if (x + shift - t.m2_offset) % t.m2_pitch == 0)
         score = (on_track, -abs(2 * shift - slack))
         if best is None or score > best[0]:
@@ -215,6 +256,7 @@ class Builder:
         self.netlist = netlist
         self.t = template
         self.d = Drawing(netlist.name)
+        self.strap_contacts = None
 
     def add(self, layer, box, net=""):
         return self.d.add(layer, box, net)
@@ -282,6 +324,10 @@ def draw_rows(builder, columns, uses):
                 regions.append((x + half + rules.nm("Cnt_f") + rules.nm("Cnt_a") // 2, finger.right, bottom, top))
             for cx, net, low, high in regions:
                 boxes = contact_stack(cx, low, high)
+
+                # Keep only the contacts next to the channel, so Metal1 can pass over the row beyond them
+                if builder.strap_contacts and net not in kit.RAILS and len(boxes) > builder.strap_contacts:
+                    boxes = boxes[-builder.strap_contacts:] if kind == "nmos" else boxes[:builder.strap_contacts]
                 for box in boxes:
                     builder.add(layers.CONT, box, net)
                 strap = Box(cx - rules.nm("M1_a") // 2, boxes[0].bottom - rules.nm("M1_c1"),
@@ -303,6 +349,15 @@ def draw_poly(builder, columns):
     half = t.length // 2
     endcap = rules.nm("Gat_c")
     for column in columns:
+        if is_split(column):
+            low_band, high_band = finger_band(column.nmos, t), finger_band(column.pmos, t)
+            if high_band[0] - low_band[1] - 2 * endcap < rules.nm("Gat_b"):
+                raise LayoutError(f"{builder.d.name}: no room to cut the poly of a column between the rows")
+            builder.add(layers.GATPOLY, Box(column.x - half, low_band[0] - endcap, column.x + half,
+                                            low_band[1] + endcap), column.nmos.gate)
+            builder.add(layers.GATPOLY, Box(column.x - half, high_band[0] - endcap, column.x + half,
+                                            high_band[1] + endcap), column.pmos.gate)
+            continue
         bottoms = [finger_band(f, t)[0] for f in (column.nmos, column.pmos) if f]
         tops = [finger_band(f, t)[1] for f in (column.nmos, column.pmos) if f]
         low = min(bottoms) - endcap

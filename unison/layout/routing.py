@@ -8,8 +8,8 @@ import numpy
 from unison import kit, layers
 from unison.layout import rules
 from unison.layout.checking import fits
-from unison.layout.geometry import Box, Shape, snap_down, snap_up, spacing
-from unison.layout.placement import LayoutError
+from unison.layout.geometry import METAL, POLY, Box, Shape, snap_down, snap_up, spacing
+from unison.layout.placement import Builder, LayoutError
 
 SUPPLY, GROUND = kit.RAILS
 ROUTE_GRID_NM = 20
@@ -32,124 +32,215 @@ def metal_of(builder, net):
     return [s.box for s in builder.d.shapes if s.layer == layers.METAL1 and s.net == net]
 
 
-# grid search
+# grid search on two layers
 
-def blocked_grid(builder, net, size):
+LAYER_OF = {METAL: layers.METAL1, POLY: layers.GATPOLY}
+VIA_COST = 24
+POLY_STEP_COST = 2
+RIP_UP_LIMIT = 40
+HISTORY_COST = 8
+
+
+def wire_half(layer):
+    return rules.nm("M1_a") // 2 if layer == METAL else rules.nm("Gat_a") // 2
+
+
+def via_sizes():
+    # Half sizes of a poly contact, its GatPoly pad and its Metal1 landing (long side carries the endcap)
+    cnt = rules.nm("Cnt_a") // 2
+    return cnt, cnt + rules.nm("Cnt_d"), (cnt, cnt + rules.nm("M1_c1"))
+
+
+class Grids:
+    # Blocked points of one net on Metal1 and GatPoly, and the points where a poly contact may stand
+    def __init__(self, builder, net):
+        t = builder.t
+        self.size = (builder.d.width // ROUTE_GRID_NM + 1, t.height // ROUTE_GRID_NM + 1)
+        nx, ny = self.size
+        width = builder.d.width
+        metal = numpy.zeros((nx, ny), dtype=bool)
+        poly = numpy.zeros((nx, ny), dtype=bool)
+        via = numpy.zeros((nx, ny), dtype=bool)
+        landing_v = numpy.zeros((nx, ny), dtype=bool)
+        landing_h = numpy.zeros((nx, ny), dtype=bool)
+
+        def mark(grid, box, grow_x, grow_y=None):
+            grow_y = grow_x if grow_y is None else grow_y
+            left, right = box.left - grow_x, box.right + grow_x
+            bottom, top = box.bottom - grow_y, box.top + grow_y
+            low_i, high_i = max(0, -(-left // ROUTE_GRID_NM)), min(nx - 1, right // ROUTE_GRID_NM)
+            low_j, high_j = max(0, -(-bottom // ROUTE_GRID_NM)), min(ny - 1, top // ROUTE_GRID_NM)
+            if low_i <= high_i and low_j <= high_j:
+                grid[low_i:high_i + 1, low_j:high_j + 1] = True
+
+        # keep wires off the cell sides, where a neighbour's shapes may stand
+        m1_half, poly_half = wire_half(METAL), wire_half(POLY)
+        cnt, pad, (land_short, land_long) = via_sizes()
+        outside = 10 * t.height
+        for grid, margin in ((metal, rules.nm("M1_b") // 2 + m1_half), (poly, rules.nm("Gat_b") // 2 + poly_half),
+                             (via, rules.nm("Gat_b") // 2 + pad)):
+            mark(grid, Box(-outside, -outside, 0, t.height + outside), margin - 1)
+            mark(grid, Box(width, -outside, width + outside, t.height + outside), margin - 1)
+
+        # keep GatPoly within the rows' end caps, clear of the rails and of the next row's cells
+        endcap = rules.nm("Gat_c")
+        for grid, half in ((poly, poly_half), (via, pad)):
+            mark(grid, Box(-outside, -outside, width + outside, t.nmos_row[0] - endcap), half - 1)
+            mark(grid, Box(-outside, t.pmos_row[1] + endcap, width + outside, t.height + outside), half - 1)
+
+        # other nets' Metal1, GatPoly and every contact and Activ
+        for shape in builder.d.shapes:
+            box = shape.box
+            if shape.layer == layers.METAL1 and shape.net != net:
+                space = metal_space(box)
+                mark(metal, box, space + m1_half - 1)
+                mark(landing_v, box, space + land_short - 1, space + land_long - 1)
+                mark(landing_h, box, space + land_long - 1, space + land_short - 1)
+            elif shape.layer == layers.GATPOLY and shape.net != net:
+                mark(poly, box, rules.nm("Gat_b") + poly_half - 1)
+                mark(via, box, rules.nm("Gat_b") + pad - 1)
+            elif shape.layer == layers.ACTIV:
+                mark(poly, box, rules.nm("Gat_d") + poly_half - 1)
+                mark(via, box, max(rules.nm("Gat_d") + pad, rules.nm("Cnt_e") + cnt) - 1)
+            elif shape.layer == layers.CONT:
+                mark(via, box, rules.nm("Cnt_b") + cnt - 1)
+        self.via_vertical = (~(via | landing_v | metal)).tolist()
+        self.via_horizontal = (~(via | landing_h | metal)).tolist()
+        self.blocked = (metal.tolist(), poly.tolist())
+
+    def via_open(self, i, j):
+        return self.via_vertical[i][j] or self.via_horizontal[i][j]
+
+
+def grid_points(box, size, half, open_point=None):
+    # Open grid points whose wire lies inside the box, or else any open point inside it
     nx, ny = size
-    blocked = numpy.zeros((nx, ny), dtype=bool)
-    half = rules.nm("M1_a") // 2
-    t = builder.t
-
-    def mark(box):
-        low_i, high_i = max(0, -(-box.left // ROUTE_GRID_NM)), min(nx - 1, box.right // ROUTE_GRID_NM)
-        low_j, high_j = max(0, -(-box.bottom // ROUTE_GRID_NM)), min(ny - 1, box.top // ROUTE_GRID_NM)
-        if low_i <= high_i and low_j <= high_j:
-            blocked[low_i:high_i + 1, low_j:high_j + 1] = True
-
-    # keep wires off the cell sides and clear of every other net
-    margin = rules.nm("M1_b") // 2 + half
-    mark(Box(-10 * margin, -10 * margin, margin - 1, t.height + 10 * margin))
-    mark(Box(builder.d.width - margin + 1, -10 * margin, builder.d.width + 10 * margin, t.height + 10 * margin))
-    for shape in builder.d.shapes:
-        if shape.layer != layers.METAL1 or shape.net == net:
-            continue
-        mark(shape.box.grown(metal_space(shape.box) + half - 1))
-    return blocked.tolist()
-
-
-def grid_points(box, size):
-    # Grid points whose wire lies inside the box, or else any point inside it
-    nx, ny = size
-    half = rules.nm("M1_a") // 2
     step = ROUTE_GRID_NM
     for inset in (half, 0):
         points = [(i, j)
                   for i in range(max(0, -(-(box.left + inset) // step)), min(nx - 1, (box.right - inset) // step) + 1)
-                  for j in range(max(0, -(-(box.bottom + inset) // step)), min(ny - 1, (box.top - inset) // step) + 1)]
+                  for j in range(max(0, -(-(box.bottom + inset) // step)), min(ny - 1, (box.top - inset) // step) + 1)
+                  if open_point is None or open_point(i, j)]
         if points:
             return points
     return []
 
 
-def shortest(builder, net, sources, targets):
-    # A* on the routing grid with a cost per bend, so wires keep few corners, inside a window round the ends
-    size = (builder.d.width // ROUTE_GRID_NM + 1, builder.t.height // ROUTE_GRID_NM + 1)
-    blocked = blocked_grid(builder, net, size)
+def layer_points(grids, pieces):
+    # Open grid points on each layer of a list of (layer, box) pieces
+    found = []
+    for layer, box in pieces:
+        blocked = grids.blocked[layer]
+        found += [(layer, i, j) for i, j in grid_points(box, grids.size, wire_half(layer),
+                                                         lambda i, j: not blocked[i][j])]
+    return found
+
+
+def shortest(builder, net, sources, targets, layers_used=(METAL, POLY), history=None):
+    # A* over Metal1 and GatPoly with a cost per bend and per contact, inside a window round the ends
+    grids = Grids(builder, net)
     goal = {}
-    for index, box in enumerate(targets):
-        for point in grid_points(box, size):
-            if not blocked[point[0]][point[1]]:
+    for index, piece in enumerate(targets):
+        for point in layer_points(grids, piece):
+            if point[0] in layers_used:
                 goal.setdefault(point, index)
     if not goal:
-        return None, None
-    starts = [(i, j) for box in sources for i, j in grid_points(box, size) if not blocked[i][j]]
+        return None, None, grids
+    starts = [p for p in layer_points(grids, sources) if p[0] in layers_used]
     if not starts:
-        return None, None
+        return None, None, grids
     ends = list(goal)
     reach = ROUTE_WINDOW_NM // ROUTE_GRID_NM
-    low_i = max(0, min(p[0] for p in starts + ends) - reach)
-    high_i = min(size[0] - 1, max(p[0] for p in starts + ends) + reach)
-    low_j = max(0, min(p[1] for p in starts + ends) - reach)
-    high_j = min(size[1] - 1, max(p[1] for p in starts + ends) + reach)
-    goal_i = (min(p[0] for p in ends), max(p[0] for p in ends))
-    goal_j = (min(p[1] for p in ends), max(p[1] for p in ends))
+    size = grids.size
+    low_i = max(0, min(p[1] for p in starts + ends) - reach)
+    high_i = min(size[0] - 1, max(p[1] for p in starts + ends) + reach)
+    low_j = max(0, min(p[2] for p in starts + ends) - reach)
+    high_j = min(size[1] - 1, max(p[2] for p in starts + ends) + reach)
+    goal_i = (min(p[1] for p in ends), max(p[1] for p in ends))
+    goal_j = (min(p[2] for p in ends), max(p[2] for p in ends))
 
     def estimate(i, j):
         return (max(0, goal_i[0] - i, i - goal_i[1]) + max(0, goal_j[0] - j, j - goal_j[1]))
 
     heap, best, parent = [], {}, {}
-    for i, j in starts:
+    for layer, i, j in starts:
         for direction in range(4):
-            best[(i, j, direction)] = 0
-            heap.append((estimate(i, j), 0, i, j, direction))
+            best[(layer, i, j, direction)] = 0
+            heap.append((estimate(i, j), 0, layer, i, j, direction))
     heapq.heapify(heap)
     steps = ((1, 0), (0, 1), (-1, 0), (0, -1))
     expanded = 0
     while heap:
-        _, cost, i, j, direction = heapq.heappop(heap)
-        if cost > best.get((i, j, direction), cost):
+        _, cost, layer, i, j, direction = heapq.heappop(heap)
+        if cost > best.get((layer, i, j, direction), cost):
             continue
-        if (i, j) in goal:
-            path = [(i, j)]
-            state = (i, j, direction)
+        if (layer, i, j) in goal:
+            path = [(layer, i, j)]
+            state = (layer, i, j, direction)
             while state in parent:
                 state = parent[state]
-                path.append(state[:2])
-            return goal[(i, j)], path
+                path.append(state[:3])
+            grids.path = path[::-1]
+            return goal[(layer, i, j)], path[::-1], grids
         expanded += 1
         if expanded > ROUTE_EXPANSIONS:
             break
+        blocked = grids.blocked[layer]
+        unit = 1 if layer == METAL else POLY_STEP_COST
+        moves = []
         for turn, (di, dj) in enumerate(steps):
             ni, nj = i + di, j + dj
-            if not (low_i <= ni <= high_i and low_j <= nj <= high_j) or blocked[ni][nj]:
-                continue
-            step = cost + 1 + (BEND_COST if turn != direction else 0)
-            state = (ni, nj, turn)
+            if low_i <= ni <= high_i and low_j <= nj <= high_j and not blocked[ni][nj]:
+                extra = history[layer][ni][nj] if history else 0
+                moves.append((layer, ni, nj, turn, cost + unit + extra + (BEND_COST if turn != direction else 0)))
+        other = POLY if layer == METAL else METAL
+        if other in layers_used and not grids.blocked[other][i][j] and grids.via_open(i, j):
+            moves.append((other, i, j, direction, cost + VIA_COST))
+        for state_layer, ni, nj, turn, step in moves:
+            state = (state_layer, ni, nj, turn)
             if step < best.get(state, step + 1):
                 best[state] = step
-                parent[state] = (i, j, direction)
-                heapq.heappush(heap, (step + estimate(ni, nj), step, ni, nj, turn))
-    return None, None
+                parent[state] = (layer, i, j, direction)
+                heapq.heappush(heap, (step + estimate(ni, nj), step, state_layer, ni, nj, turn))
+    return None, None, grids
 
 
-def wires(path):
-    half = rules.nm("M1_a") // 2
-    boxes = []
-    start = path[0]
+def path_shapes(path, grids, net):
+    # Wires along each layer's runs, and a poly contact with its pad and landing at each change of layer
+    shapes = []
+    cnt, pad, (land_short, land_long) = via_sizes()
+    step = ROUTE_GRID_NM
+    run = [path[0]]
     for index in range(1, len(path) + 1):
-        if index == len(path) or (path[index][0] != start[0] and path[index][1] != start[1]):
-            end = path[index - 1]
-            left, right = sorted((start[0], end[0]))
-            bottom, top = sorted((start[1], end[1]))
-            boxes.append(Box(left * ROUTE_GRID_NM - half, bottom * ROUTE_GRID_NM - half,
-                             right * ROUTE_GRID_NM + half, top * ROUTE_GRID_NM + half))
-            start = end
-    return boxes
+        point = path[index] if index < len(path) else None
+        if point is not None and point[0] == run[-1][0]:
+            run.append(point)
+            continue
+        layer = run[0][0]
+        half = wire_half(layer)
+        start = run[0]
+        for k in range(1, len(run) + 1):
+            if k == len(run) or (run[k][1] != start[1] and run[k][2] != start[2]):
+                end = run[k - 1]
+                left, right = sorted((start[1], end[1]))
+                bottom, top = sorted((start[2], end[2]))
+                shapes.append(Shape(LAYER_OF[layer], Box(left * step - half, bottom * step - half,
+                                                         right * step + half, top * step + half), net))
+                start = end
+        if point is not None:
+            _, i, j = point
+            x, y = i * step, j * step
+            shapes.append(Shape(layers.CONT, Box(x - cnt, y - cnt, x + cnt, y + cnt), net))
+            shapes.append(Shape(layers.GATPOLY, Box(x - pad, y - pad, x + pad, y + pad), net))
+            short, long = (land_short, land_long) if grids.via_vertical[i][j] else (land_long, land_short)
+            shapes.append(Shape(layers.METAL1, Box(x - short, y - long, x + short, y + long), net))
+            run = [point]
+    return shapes
 
 
 # nets
 
-def draw_straps(builder, terminals):
+def draw_straps(builder, terminals, join=True):
     # Run rail straps to their rails, and join straps of one net that face each other across the channel
     t = builder.t
     pieces = {}
@@ -166,34 +257,112 @@ def draw_straps(builder, terminals):
         lower = [s for kind, s in items if kind == "nmos"]
         upper = [s for kind, s in items if kind == "pmos"]
         boxes = [s for _, s in items]
-        for low in lower:
+        for low in lower if join else []:
             for high in upper:
                 if low.left == high.left and low.right == high.right:
                     wire = Shape(layers.METAL1, Box(low.left, low.bottom, low.right, high.top), net)
                     if fits(builder, [wire]):
                         builder.d.shapes.append(wire)
                         boxes = [b for b in boxes if b not in (low, high)] + [wire.box]
-        joined[net] = boxes
+        joined[net] = [[(METAL, box)] for box in boxes]
     return joined
 
 
-def route(builder, pieces, pads):
-    pieces = {net: list(boxes) for net, boxes in pieces.items()}
-    for net, metals in pads.items():
-        pieces.setdefault(net, []).extend(metals)
+def route(builder, pieces, pads, pins=()):
+    # Each piece is a list of (layer, box) already joined; pads bring their GatPoly and the columns they feed
+    pieces = {net: [list(piece) for piece in items] for net, items in pieces.items()}
+    for net, items in pads.items():
+        pieces.setdefault(net, []).extend(list(piece) for piece in items)
 
-    # longest nets first, each grown as a tree from its first piece
-    order = sorted(pieces, key=lambda n: (-len(pieces[n]), n))
-    for net in order:
-        connected, remaining = [pieces[net][0]], list(pieces[net][1:])
-        while remaining:
-            reached, path = shortest(builder, net, connected, remaining)
-            if path is None:
-                raise RouteError(f"{builder.d.name}: no Metal1 route for net {net}", net)
-            for box in wires(path):
-                builder.add(layers.METAL1, box, net)
-                connected.append(box)
-            connected.append(remaining.pop(reached))
+    # Route the pins on bare gates first, then the longest nets. A net left open rips up the nets in its way, which queue again; the
+    # grid points they fought over cost more each time, so that one of them moves away (a count limits it)
+    queue = sorted(pieces, key=lambda n: (not gate_only_pin(n, pieces[n], pins), -len(pieces[n]), n))
+    size = (builder.d.width // ROUTE_GRID_NM + 1, builder.t.height // ROUTE_GRID_NM + 1)
+    history = [numpy.zeros(size), numpy.zeros(size)]
+    costs = None
+    wires = {}
+    ripped = 0
+    while queue:
+        net = queue.pop(0)
+        added = join_net(builder, net, pieces[net], costs, net in pins)
+        if added is not None:
+            wires[net] = added
+            continue
+        ours = {id(shape) for shapes in wires.values() for shape in shapes[0]}
+        fixed = [shape for shape in builder.d.shapes if id(shape) not in ours]
+        trial = Builder(builder.netlist, builder.t)
+        trial.d.width, trial.d.height, trial.d.shapes = builder.d.width, builder.d.height, fixed
+        wanted = join_net(trial, net, pieces[net], None, net in pins)
+        left = " ".join(sorted([net] + queue))
+        if wanted is None or ripped >= RIP_UP_LIMIT:
+            raise RouteError(f"{builder.d.name}: no route for net {net} on Metal1 and GatPoly; "
+                             f"nets left open: {left}", net)
+        victims = [other for other, (shapes, _) in wires.items() if in_the_way(wanted[0], shapes)]
+        for other in victims:
+            shapes, _ = wires.pop(other)
+            contest(history, wanted[1], shapes)
+            gone = {id(shape) for shape in shapes}
+            builder.d.shapes = [shape for shape in builder.d.shapes if id(shape) not in gone]
+        costs = [grid.tolist() for grid in history]
+        ripped += 1
+        queue = [net] + queue + victims
+
+
+def gate_only_pin(net, pieces, pins):
+    # A pin on gates alone needs a poly contact and its landings before the channel fills
+    return net in pins and all(layer == POLY for piece in pieces for layer, _ in piece)
+
+
+def contest(history, points, shapes):
+    # Raise the cost of the grid points of a wanted path that another net's shapes hold
+    space = {METAL: rules.nm("M1_e") + wire_half(METAL), POLY: rules.nm("Gat_b") + wire_half(POLY)}
+    for layer, i, j in points:
+        x, y = i * ROUTE_GRID_NM, j * ROUTE_GRID_NM
+        if any(shape.layer == LAYER_OF[layer] and shape.box.grown(space[layer]).contains(Box(x, y, x, y))
+               for shape in shapes):
+            history[layer][i, j] += HISTORY_COST
+
+
+def in_the_way(shapes, others):
+    # Whether two nets' new shapes come closer than their layer's spacing
+    space = {layers.METAL1: rules.nm("M1_e"), layers.GATPOLY: rules.nm("Gat_b"), layers.CONT: rules.nm("Cnt_b")}
+    return any(a.layer == b.layer and a.layer in space and spacing(a.box, b.box) < space[a.layer]
+               for a in shapes for b in others)
+
+
+def join_net(builder, net, pieces, costs=None, pin=False):
+    # Grow the net as a tree from its first piece, then reach a pin's landings; on failure take its new
+    # shapes out again
+    connected, remaining = list(pieces[0]), list(pieces[1:])
+    added, points = [], []
+    while remaining:
+
+        # Try Metal1 alone first, and GatPoly jumps only where Metal1 has no way through
+        reached, path, grids = shortest(builder, net, connected, remaining, (METAL,), costs)
+        if path is None:
+            reached, path, grids = shortest(builder, net, connected, remaining, (METAL, POLY), costs)
+        if path is None:
+            gone = {id(shape) for shape in added}
+            builder.d.shapes = [shape for shape in builder.d.shapes if id(shape) not in gone]
+            return None
+        points += path
+        for shape in path_shapes(path, grids, net):
+            builder.d.shapes.append(shape)
+            added.append(shape)
+            if shape.layer in (layers.METAL1, layers.GATPOLY):
+                connected.append((METAL if shape.layer == layers.METAL1 else POLY, shape.box))
+        connected.extend(remaining.pop(reached))
+    if pin:
+        access = reach_landings(builder, net, costs)
+        if access is None:
+            gone = {id(shape) for shape in added}
+            builder.d.shapes = [shape for shape in builder.d.shapes if id(shape) not in gone]
+            return None
+        added += access
+        for shape in access:
+            x, y = (shape.box.left + shape.box.right) // 2, (shape.box.bottom + shape.box.top) // 2
+            points.append((METAL if shape.layer == layers.METAL1 else POLY, x // ROUTE_GRID_NM, y // ROUTE_GRID_NM))
+    return added, points
 
 
 # pins
@@ -213,8 +382,8 @@ def notch_fills(builder, net, extra):
     return fills
 
 
-def pin_access(builder, net):
-    # Route a pin's Metal1 to Via1 landings on track crossings until two are reached
+def landing_boxes(builder):
+    # Via1 landings on the crossings of Metal2 tracks with the pin tracks
     t = builder.t
     via, enclosure, endcap = rules.nm("V1_a"), rules.nm("V1_c"), rules.nm("V1_c1")
     clearance = rules.nm("M1_b") // 2
@@ -227,20 +396,39 @@ def pin_access(builder, net):
             y = t.metal1_track(k)
             landings.append(Box(x - via // 2 - enclosure, y - via // 2 - endcap,
                                 x + via // 2 + enclosure, y + via // 2 + endcap))
+    return landings
+
+
+def reach_landings(builder, net, costs=None):
+    # Route a pin's Metal1 to Via1 landings until two are reached; return the shapes added, or None
+    landings = landing_boxes(builder)
     reached = [l for l in landings if any(m.contains(l) for m in metal_of(builder, net))]
     others = [sh.box for sh in builder.d.shapes if sh.layer == layers.METAL1 and sh.net != net]
     open_landings = [l for l in landings if l not in reached
                      and all(spacing(l, b) >= metal_space(b) for b in others)]
+    added = []
     while len(reached) < 2 and open_landings:
-        index, path = shortest(builder, net, metal_of(builder, net), open_landings)
+        own = [(METAL, b) for b in metal_of(builder, net)]
+        own += [(POLY, sh.box) for sh in builder.d.shapes if sh.layer == layers.GATPOLY and sh.net == net]
+        index, path, grids = shortest(builder, net, own, [[(METAL, landing)] for landing in open_landings],
+                                      (METAL, POLY), costs)
         if path is None:
             break
         landing = open_landings.pop(index)
-        extra = [Shape(layers.METAL1, box, net) for box in wires(path)] + [Shape(layers.METAL1, landing, net)]
+        extra = path_shapes(path, grids, net) + [Shape(layers.METAL1, landing, net)]
         extra += notch_fills(builder, net, extra)
         if fits(builder, extra):
             builder.d.shapes += extra
+            added += extra
             reached.append(landing)
     if len(reached) < 2:
+        gone = {id(shape) for shape in added}
+        builder.d.shapes = [shape for shape in builder.d.shapes if id(shape) not in gone]
+        return None
+    return added
+
+
+def pin_access(builder, net):
+    if reach_landings(builder, net) is None:
+        reached = [l for l in landing_boxes(builder) if any(m.contains(l) for m in metal_of(builder, net))]
         raise RouteError(f"{builder.d.name}: pin {net} reaches {len(reached)} Via1 landing(s), two needed", net)
-    return reached
