@@ -43,7 +43,8 @@ characterise: $(PYTHON)
 	$(PYTHON) -m unison.characterise run $$cells
 	$(PYTHON) -m unison.characterise assemble
 
-# Run the characterisation benches on ug_inv_1 and the kit's sg13g2_inv_1 and write reports/kit_comparison.md
+# Run the characterisation benches on ug_inv_1 and ug_dlhq_1 and their kit cells, from the extracted netlists,
+# and write reports/kit_comparison.md. It stops when a cell has no extracted netlist.
 kit-compare: $(PYTHON)
 	$(PYTHON) -m unison.kit_compare
 

@@ -1,4 +1,4 @@
-# Hold bench of ug_c2_1
+# Hold bench of the state-holding cells
 
 import math
 import os
@@ -13,19 +13,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from unison.formats import ngspice, spice  # noqa: E402
 from unison.kit import RAILS  # noqa: E402
 
-CELL = "ug_c2_1"
 OUTPUT = "Q"
-INPUTS = ("A", "B")
 SUPPLY, GROUND = RAILS
-
-# Holding input vectors of the C-element, and the vector that writes each stored value
-HOLD_STATES = ((1, 0), (0, 1))
-WRITE_STATE = {0: (1, 1), 1: (0, 0)}
 
 LOAD_F = 1e-15
 EDGE_S = 20e-12
 WIDTH_S = 100e-12
 HOLD_AT_S = 0.2e-9
+MOVE_GAP_S = 0.2e-9
 PULSE_AT_S = 1.0e-9
 STOP_S = 6.0e-9
 STEP_S = 2e-12
@@ -40,13 +35,43 @@ class BenchError(Exception):
 
 
 @dataclass(frozen=True)
+class Cell:
+    name: str
+    inputs: tuple
+    holding: tuple
+    writes: dict
+    order: tuple
+
+    def moves(self, stored, holding):
+        # Give each pin that changes from the write to the holding vector its own time, in the cell's order
+        start = self.writes[stored]
+        changed = [pin for pin in self.order if start[self.inputs.index(pin)] != holding[self.inputs.index(pin)]]
+        return {pin: HOLD_AT_S + k * MOVE_GAP_S for k, pin in enumerate(changed)}
+
+
+# Holding input vectors, the vector that writes each value of the state node, and the order in which the
+# pins leave a write. The latch closes GATE before D moves, so the value it was given stays written.
+CELLS = {
+    "ug_c2_1": Cell("ug_c2_1", ("A", "B"), ((1, 0), (0, 1)), {0: (1, 1), 1: (0, 0)}, ("A", "B")),
+    "ug_dlhq_1": Cell("ug_dlhq_1", ("D", "GATE"), ((0, 0), (1, 0)), {0: (1, 1), 1: (0, 1)}, ("GATE", "D")),
+}
+
+
+def cell_named(name):
+    if name not in CELLS:
+        raise BenchError(f"no hold states for cell {name!r}; the bench knows {', '.join(CELLS)}")
+    return CELLS[name]
+
+
+@dataclass(frozen=True)
 class State:
+    pins: tuple
     inputs: tuple
     stored: int
 
     @property
     def label(self):
-        return " ".join(f"{pin}={value}" for pin, value in zip(INPUTS, self.inputs)) + f" stored {self.stored}"
+        return " ".join(f"{pin}={value}" for pin, value in zip(self.pins, self.inputs)) + f" stored {self.stored}"
 
 
 @dataclass(frozen=True)
@@ -57,13 +82,13 @@ class Outcome:
     recovery_ns: float
 
 
-def states():
-    return [State(inputs, stored) for inputs in HOLD_STATES for stored in (0, 1)]
+def states(cell):
+    return [State(cell.inputs, inputs, stored) for inputs in cell.holding for stored in (0, 1)]
 
 
 # Netlist reading
 
-def cell_subcircuit(text, cell=CELL, source="netlist"):
+def cell_subcircuit(text, cell, source="netlist"):
     # Take the cell's one subcircuit, holding sized transistors, resistors and capacitors alone
     try:
         subcircuit = spice.parse(text, source).subcircuit(cell)
@@ -110,6 +135,9 @@ def connection(subcircuit, node, nets):
     missing = [p for p in ports if p.lower() not in wanted]
     if missing:
         raise BenchError(f"subcircuit {subcircuit.name}: no bench net for port {', '.join(missing)}")
+    unused = [key for key in nets if key.lower() not in {p.lower() for p in ports}]
+    if unused:
+        raise BenchError(f"subcircuit {subcircuit.name}: no port for pin {', '.join(unused)}")
     return " ".join(wanted[p.lower()] for p in ports)
 
 
@@ -136,23 +164,25 @@ def simulate(deck, folder, name, figures=()):
 
 # Bench decks
 
-def held_deck(subcircuit, node, header, vdd, title, analysis, pulses=None):
-    lines = [f"* {title}", f'.include "{header}"', exposed(subcircuit, node, f"{CELL}_held"), "",
+def held_deck(cell, subcircuit, node, header, vdd, title, analysis, pulses=None):
+    lines = [f"* {title}", f'.include "{header}"', exposed(subcircuit, node, f"{cell.name}_held"), "",
              f"Vsupply vdd 0 {vdd:g}", "Vground vss 0 0"]
-    for k, state in enumerate(states()):
+    for k, state in enumerate(states(cell)):
         rail = vdd * state.stored
         lines += ["", f"* {state.label}"]
         nets = {OUTPUT: f"out{k}", SUPPLY: "vdd", GROUND: "vss", node: f"node{k}"}
-        for pin, value in zip(INPUTS, state.inputs):
+        moves = cell.moves(state.stored, state.inputs)
+        for pin, value in zip(cell.inputs, state.inputs):
             nets[pin] = f"{pin.lower()}{k}"
             if pulses is None:
                 lines.append(f"V{pin.lower()}{k} {pin.lower()}{k} 0 {vdd * value:g}")
             else:
                 # Write the stored value first, then move to the holding vector
-                start = vdd * WRITE_STATE[state.stored][INPUTS.index(pin)]
-                lines.append(f"V{pin.lower()}{k} {pin.lower()}{k} 0 pwl(0 {start:g} {HOLD_AT_S:g} {start:g} "
-                             f"{HOLD_AT_S + EDGE_S:g} {vdd * value:g})")
-        lines += [f"X{k} {connection(subcircuit, node, nets)} {CELL}_held", f"Cload{k} out{k} 0 {LOAD_F:g}"]
+                start = vdd * cell.writes[state.stored][cell.inputs.index(pin)]
+                at = moves.get(pin, HOLD_AT_S)
+                lines.append(f"V{pin.lower()}{k} {pin.lower()}{k} 0 pwl(0 {start:g} {at:g} {start:g} "
+                             f"{at + EDGE_S:g} {vdd * value:g})")
+        lines += [f"X{k} {connection(subcircuit, node, nets)} {cell.name}_held", f"Cload{k} out{k} 0 {LOAD_F:g}"]
         if pulses is None:
             lines.append(f"Vprobe{k} node{k} 0 dc {rail:g} ac 1")
         else:
@@ -166,21 +196,21 @@ def held_deck(subcircuit, node, header, vdd, title, analysis, pulses=None):
     return "\n".join(lines)
 
 
-def capacitance_deck(subcircuit, node, header, vdd):
+def capacitance_deck(cell, subcircuit, node, header, vdd):
     # Force each node to its rail through an AC probe, so Im(Y)/omega is its capacitance with the cell held
-    count = len(states())
+    count = len(states(cell))
     analysis = [f"ac lin 1 {PROBE_HZ:g} {PROBE_HZ:g}"]
     analysis += [f"let cnode{k} = -imag(i(vprobe{k}))/(2*pi*real(frequency))" for k in range(count)]
     analysis += [f"print cnode{k}" for k in range(count)]
-    return held_deck(subcircuit, node, header, vdd, f"{CELL} state node capacitance", analysis)
+    return held_deck(cell, subcircuit, node, header, vdd, f"{cell.name} state node capacitance", analysis)
 
 
-def disturbance_deck(subcircuit, node, header, vdd, pulses):
-    count = len(states())
+def disturbance_deck(cell, subcircuit, node, header, vdd, pulses):
+    count = len(states(cell))
     vectors = " ".join(f"v(node{k}) v(out{k})" for k in range(count))
     analysis = [f"tran {STEP_S / 2:g} {STOP_S:g} 0 {STEP_S:g}", "set wr_singlescale", "set wr_vecnames",
                 "option numdgt=7", f"wrdata hold.dat {vectors}"]
-    return held_deck(subcircuit, node, header, vdd, f"{CELL} hold disturbance", analysis, pulses)
+    return held_deck(cell, subcircuit, node, header, vdd, f"{cell.name} hold disturbance", analysis, pulses)
 
 
 def plausible_capacitance(state, capacitance):
@@ -252,7 +282,7 @@ def worst(outcomes, figure):
 
 # Bench
 
-def load_cell(netlist_path, header_path):
+def load_cell(cell, netlist_path, header_path):
     # Read the supply, the cell's subcircuit and its state node
     try:
         netlist_text = Path(netlist_path).read_text()
@@ -260,26 +290,27 @@ def load_cell(netlist_path, header_path):
     except OSError as error:
         raise BenchError(f"cannot read {error.filename} ({error.strerror})") from error
     vdd = header_vdd(header_text, str(header_path))
-    subcircuit = cell_subcircuit(netlist_text, CELL, str(netlist_path))
+    subcircuit = cell_subcircuit(netlist_text, cell.name, str(netlist_path))
     return vdd, subcircuit, state_node(subcircuit)
 
 
-def measure(netlist_path, header_path, folder, progress=print):
+def measure(name, netlist_path, header_path, folder, progress=print):
+    cell = cell_named(name)
     header_path, folder = Path(header_path), Path(folder)
-    vdd, subcircuit, node = load_cell(netlist_path, header_path)
-    progress(f"hold: {CELL} state node {node}, vdd {vdd:g} V")
+    vdd, subcircuit, node = load_cell(cell, netlist_path, header_path)
+    progress(f"hold: {cell.name} state node {node}, vdd {vdd:g} V")
 
     # Measure the node capacitance of each held state
-    count = len(states())
-    values = simulate(capacitance_deck(subcircuit, node, header_path.resolve(), vdd), folder, "capacitance",
+    count = len(states(cell))
+    values = simulate(capacitance_deck(cell, subcircuit, node, header_path.resolve(), vdd), folder, "capacitance",
                       [f"cnode{k}" for k in range(count)])
     capacitances = [values[f"cnode{k}"] for k in range(count)]
-    for state, capacitance in zip(states(), capacitances):
+    for state, capacitance in zip(states(cell), capacitances):
         plausible_capacitance(state, capacitance)
 
     # Inject the pulses
     pulses = [pulse_current(c, vdd) for c in capacitances]
-    simulate(disturbance_deck(subcircuit, node, header_path.resolve(), vdd, pulses), folder, "disturbance")
+    simulate(disturbance_deck(cell, subcircuit, node, header_path.resolve(), vdd, pulses), folder, "disturbance")
     try:
         text = (folder / "hold.dat").read_text()
     except OSError as error:
@@ -287,7 +318,7 @@ def measure(netlist_path, header_path, folder, progress=print):
     time, waves = read_waveforms(text, count, str(folder / "hold.dat"))
 
     outcomes = []
-    for state, capacitance, (node_wave, out_wave) in zip(states(), capacitances, waves):
+    for state, capacitance, (node_wave, out_wave) in zip(states(cell), capacitances, waves):
         rail = vdd * state.stored
         # A cell that loses its value before the pulse is a measured miss, not a bench failure
         if not settled(time, node_wave, out_wave, rail, vdd):
@@ -309,12 +340,16 @@ def bench_paths():
     return os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_DIR"]
 
 
-def main():
+def main(argv=None):
     def progress(text):
         print(text, file=sys.stderr, flush=True)
 
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or not re.fullmatch(r"\w+", argv[0]):
+        print("usage: python3 benches/hold.py CELL", file=sys.stderr)
+        return 2
     try:
-        outcomes = measure(*bench_paths(), progress=progress)
+        outcomes = measure(argv[0], *bench_paths(), progress=progress)
     except BenchError as error:
         print(f"hold bench failed: {error}", file=sys.stderr)
         return 1

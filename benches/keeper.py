@@ -7,8 +7,11 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from hold import (CELL, GROUND, HOLD_STATES, INPUTS, OUTPUT, SUPPLY, WRITE_STATE, BenchError, bench_paths,
-                  connection, exposed, load_cell, simulate)
+from hold import CELLS, GROUND, OUTPUT, SUPPLY, BenchError, bench_paths, connection, exposed, load_cell, simulate
+
+# Ratio the C-element's weak keeper alone, since the latch's feedback is cut during a write
+TARGET = CELLS["ug_c2_1"]
+CELL, INPUTS, HOLD_STATES, WRITE_STATE = TARGET.name, TARGET.inputs, TARGET.holding, TARGET.writes
 
 
 @dataclass(frozen=True)
@@ -91,7 +94,7 @@ def weakest(found):
 
 def measure(netlist_path, header_path, folder, progress=print):
     header_path, folder = Path(header_path), Path(folder)
-    vdd, subcircuit, node = load_cell(netlist_path, header_path)
+    vdd, subcircuit, node = load_cell(TARGET, netlist_path, header_path)
     progress(f"keeper: {CELL} state node {node} held at {vdd / 2:g} V")
 
     # Read the source current at every point

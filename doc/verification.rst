@@ -3,10 +3,10 @@ Verification rules
 
 ``signoff run`` judges the cells against the locked rows of the specification. The benches and
 the characteriser that feed it are the project's own, and the rules below fix how they measure,
-so that a bench cannot pass a weak cell by its choice of stimulus. The hold and keeper benches of
-``ug_c2_1`` are built (``benches/hold.py`` and ``benches/keeper.py``); the benches of the other
-cells and the constraint searches are not, and each has a row in ``signoff/pending`` until it
-exists and passes.
+so that a bench cannot pass a weak cell by its choice of stimulus. The hold bench of ``ug_c2_1``
+and ``ug_dlhq_1`` (``benches/hold.py CELL``) and the keeper bench of ``ug_c2_1``
+(``benches/keeper.py``) are built, and so are the constraint searches of the latch. The benches of
+the other cells are not, and each has a row in ``signoff/pending`` until it exists and passes.
 
 Hold benches
 ------------
@@ -34,6 +34,10 @@ The bench prints the worst output error and the worst recovery time over all sta
 figure of one state. The node capacitance is taken from the extracted netlist of the cell, as the
 imaginary part of the node's admittance at 100 MHz with the node held at its rail.
 
+Each state is written first, and the inputs then move to the holding vector one at a time, 0.2 ns
+apart, in an order set for each cell. ``ug_dlhq_1``'s GATE falls before D moves, because a D edge
+that meets the falling GATE could overwrite the value that was written.
+
 With this pulse the output error alone does not tell a kept node from a bare one. Without its
 staticizer, ``ug_c2_1``'s node is left beyond its rail by the input edge that enters the hold
 state, so half a supply of charge leaves it short of the output inverter's threshold and the
@@ -59,20 +63,59 @@ node to be driven by a full-strength path or by its staticizer alone. A node wit
 ``FLOATS``, a node driven to both rails at full strength ``FIGHTS``, and an input vector with no
 settled state is ``UNSETTLED``.
 
+The combinational feedback of ``ug_dlhq_1`` is not weak. GATE cuts it whenever the main network
+writes, so a feedback that is left on during a write shows as ``FIGHTS``. The line of a cell that
+passes names its held nodes, the nodes that settle at both values under one input vector (``_q``
+and ``Q`` in ``ug_c2_1`` and ``ug_dlhq_1``).
+
 Constraint searches
 -------------------
 
-Setup, hold, recovery and removal are found by bisection on the data edge. The plain criterion,
-the output 10% late, only judges arcs where the output makes a real edge. Two more criteria
-apply:
+The characteriser finds the setup and hold of a latch's data against the closing edge of its
+enable, and the narrowest pulse of the enable that writes. Every table uses the kit's constraint
+index (0.0186 to 2.5074 ns), with the data slew as ``index_1`` and the enable slew as ``index_2``,
+and the output carries the kit's lightest load (0.001 pF). Setup is the time from the data's 50%
+point to the enable's, and hold the time from the enable's 50% point to the data's, so a negative
+hold lets the data change before the clock edge.
 
-* Where the output must stay still (a clock gate that stays disabled, a latch whose output has
-  settled), a point fails when the output moves more than 10% of the supply from its rail.
-* Where ``ug_icg_1`` must pass a clock pulse, a point fails unless GCLK stays high for the full
-  high phase of CLK, within the 10% delay allowance on both edges.
+Each point is judged against a reference copy of the cell in the same deck, whose data settled far
+from the clock edge. Its data edge ends 1 ns before the enable starts to close for setup, and starts
+1 ns after the enable has closed for hold. The plain criterion, the output 10% late, only judges
+arcs where the output makes a real edge, so two more criteria apply:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - A point fails when
+   * - setup
+     - Q crosses 50% later than the reference by more than 10% of the reference's delay from D,
+       never crosses, or ends more than 10% of the supply from the new level
+   * - hold
+     - Q, which must keep its value, moves more than 10% of the supply from the reference's level
+   * - pulse width
+     - Q ends more than 10% of the supply from the value that the pulse should write. The table
+       holds the wider pulse of the two values
 
 A clipped or runt output at a searched point therefore counts as a failure, and the Liberty limit
-lies outside it.
+lies outside it. Where ``ug_icg_1`` must pass a clock pulse, a point will also fail unless GCLK
+stays high for the full high phase of CLK, within the 10% delay allowance on both edges.
+
+Each step of a search is one transient with a copy of the cell for every entry still open, so every
+entry keeps its own bracket. The first step probes both ends of the first bracket, which is -1 to
+1 ns for setup and hold and 0 ns to the enable's full ramp plus 1 ns for the pulse width. The kit's
+own latch constraints lie between -0.54 and 0.56 ns at the slow corner. An entry whose limit lies
+outside the first bracket is widened by the bracket's width, at most twice, after which the run
+fails and names the entry and the offset it reached. Later steps take a secant estimate on the
+logarithm of the push-out or of the excursion over its bound, moved toward the midpoint as in the
+ITP method ("An enhancement of the bisection method average performance preserving minmax
+optimality", section 2), and bisect where an end gives no figure, such as a point whose output
+never switched. An entry is done when its failing and passing offsets lie within 1 ps, and the
+table takes the passing one. A search that needs more than 24 steps fails.
+
+The constraint decks run with ngspice's truncation tolerance ``trtol`` at 1 instead of 0.15. On a
+setup deck of ``ug_dlhq_1`` this moved the delays by 0.05 ps at most and saved a quarter of the CPU
+time, and a search runs a dozen such decks for every table.
 
 Characterisation
 ----------------
@@ -85,7 +128,10 @@ fragments of the cells that ``signoff/central.toml`` lists into
 
 The cell's function comes from its production rules. The characteriser settles the rules for
 every input vector and stored value, which gives the cell's stable states, its arcs with their side
-states, and for a cell that holds its output the rows of a Liberty ``statetable``.
+states, and for a cell that holds its output either a Liberty ``latch`` group, when the output
+follows one input while the other is at one level and holds otherwise, or the rows of a
+``statetable``. A latch's enable arcs are ``rising_edge`` (or ``falling_edge`` for an enable that is
+active low), and its data pin carries the setup and hold tables of the constraint searches above.
 
 Tables use the kit's index values and thresholds, with straight-ramp inputs. One deck serves one
 input slew. It holds a copy of the cell for each load, all driven by one ramp, and walks through

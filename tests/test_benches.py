@@ -17,6 +17,9 @@ import keeper  # noqa: E402
 from hold import BenchError, Outcome, State  # noqa: E402
 from netlists import extracted, project_cdl  # noqa: E402
 from unison.formats import ngspice, spice  # noqa: E402
+from unison.generate import generate_cdl  # noqa: E402
+from unison.stability import check_netlist  # noqa: E402
+from unison.template import load_template  # noqa: E402
 
 LIMITS = ROOT / "signoff" / "central.limits.toml"
 EPSILON_0 = 8.8541878128e-12
@@ -25,6 +28,9 @@ EPSILON_0 = 8.8541878128e-12
 # capacitances are made up for these tests, of the size extraction gives this cell
 CAPACITORS = [("A", "B", 0.2e-15), ("A", "_q", 0.1e-15), ("_q", "VSS", 1e-15), ("Q", "VSS", 0.5e-15)]
 EXTRACTED = extracted(project_cdl("ug_c2_1"), "ug_c2_1", CAPACITORS)
+
+# The latch in the same form, built from its source, since no CDL of it is committed yet
+LATCH_CAPACITORS = [("D", "GATE", 0.2e-15), ("_gn", "VSS", 0.3e-15), ("_q", "VSS", 1e-15), ("Q", "VSS", 0.5e-15)]
 
 # The schematic of the same cell, where the state node keeps its name _q
 SCHEMATIC = """\
@@ -64,6 +70,14 @@ def write_header(folder):
     return path, corner
 
 
+def cell_cdl(name, folder):
+    return generate_cdl(ROOT / "cells" / f"{name}.prs", Path(folder) / "cdl", load_template())
+
+
+def latch_extracted(folder):
+    return extracted(cell_cdl("ug_dlhq_1", folder), "ug_dlhq_1", LATCH_CAPACITORS)
+
+
 def write_netlist(folder, text=EXTRACTED):
     path = Path(folder) / "cells.spice"
     path.write_text(text)
@@ -83,7 +97,7 @@ def model_oxide(kind):
 # Netlist reading
 
 def test_reads_extracted_netlist():
-    cell = hold.cell_subcircuit(EXTRACTED)
+    cell = hold.cell_subcircuit(EXTRACTED, "ug_c2_1")
     transistors, capacitors = cell.transistors(), cell.passives("c")
     print(f"{cell.name}: ports {cell.ports}, {len(transistors)} transistors, {len(capacitors)} capacitors")
     assert cell.ports == ["Q", "A", "B", "VDD", "VSS"]
@@ -93,8 +107,8 @@ def test_reads_extracted_netlist():
 
 
 def test_finds_state_node_by_structure_in_both_namings():
-    extracted = hold.state_node(hold.cell_subcircuit(EXTRACTED))
-    schematic = hold.state_node(hold.cell_subcircuit(SCHEMATIC))
+    extracted = hold.state_node(hold.cell_subcircuit(EXTRACTED, "ug_c2_1"))
+    schematic = hold.state_node(hold.cell_subcircuit(SCHEMATIC, "ug_c2_1"))
     print(f"state node: {extracted} after extraction, {schematic} in the schematic")
     assert (extracted, schematic) == ("q_", "_q")
 
@@ -124,7 +138,7 @@ GARBLED = [
 @pytest.mark.parametrize("label, text, message", GARBLED, ids=[case[0] for case in GARBLED])
 def test_garbled_netlist_fails(label, text, message):
     with pytest.raises(BenchError, match=re.escape(message)):
-        hold.state_node(hold.cell_subcircuit(text))
+        hold.state_node(hold.cell_subcircuit(text, "ug_c2_1"))
     print(f"{label}: rejected")
 
 
@@ -132,22 +146,22 @@ def test_netlist_without_state_node_fails():
     # Drop the output inverter, so Q has no driver
     text = "\n".join(line for line in EXTRACTED.splitlines() if not re.match(r"X\d+ Q q_ ", line))
     with pytest.raises(BenchError, match="0 inverters drive Q"):
-        hold.state_node(hold.cell_subcircuit(text))
+        hold.state_node(hold.cell_subcircuit(text, "ug_c2_1"))
     print("netlist without an output inverter rejected")
 
 
 def test_output_driven_from_a_port_fails():
     text = EXTRACTED.replace(" Q q_ ", " Q A ")
     with pytest.raises(BenchError, match="from the port A"):
-        hold.state_node(hold.cell_subcircuit(text))
+        hold.state_node(hold.cell_subcircuit(text, "ug_c2_1"))
     print("inverter gated by a port rejected")
 
 
 def test_missing_netlist_fails(tmp_path):
     header, _ = write_header(tmp_path)
-    for bench in (hold, keeper):
+    for measure in (lambda *paths, **options: hold.measure("ug_c2_1", *paths, **options), keeper.measure):
         with pytest.raises(BenchError, match="cannot read"):
-            bench.measure(tmp_path / "absent.spice", header, tmp_path / "run", progress=print)
+            measure(tmp_path / "absent.spice", header, tmp_path / "run", progress=print)
     print("missing netlist rejected by both benches")
 
 
@@ -155,9 +169,10 @@ def test_failed_simulation_fails(tmp_path):
     # A header whose model library is absent makes ngspice stop
     header = tmp_path / "header.spice"
     header.write_text(f".lib {tmp_path / 'nokit.lib'} mos_tt\n.temp 25\n.param vdd=1.2\n")
-    for bench in (hold, keeper):
+    for name, measure in (("hold", lambda *paths, **options: hold.measure("ug_c2_1", *paths, **options)),
+                          ("keeper", keeper.measure)):
         with pytest.raises(BenchError, match="ngspice"):
-            bench.measure(write_netlist(tmp_path), header, tmp_path / bench.__name__, progress=print)
+            measure(write_netlist(tmp_path), header, tmp_path / name, progress=print)
     print("simulation with a missing model library rejected by both benches")
 
 
@@ -178,7 +193,7 @@ def test_header_vdd_out_of_range_fails(vdd):
 
 @pytest.mark.parametrize("value, good", [(0.099e-15, False), (0.101e-15, True), (0.99e-12, True), (1.01e-12, False)])
 def test_capacitance_plausibility(value, good):
-    state = State((1, 0), 0)
+    state = State(("A", "B"), (1, 0), 0)
     if good:
         assert hold.plausible_capacitance(state, value) == value
     else:
@@ -204,9 +219,9 @@ def test_settled_check():
 
 def test_bench_without_signoff_exits_non_zero(tmp_path):
     environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    for script in ("hold.py", "keeper.py"):
-        done = subprocess.run([sys.executable, str(ROOT / "benches" / script)], env=environment, cwd=tmp_path,
-                              capture_output=True, text=True)
+    for script in (["hold.py", "ug_c2_1"], ["keeper.py"]):
+        done = subprocess.run([sys.executable, str(ROOT / "benches" / script[0]), *script[1:]], env=environment,
+                              cwd=tmp_path, capture_output=True, text=True)
         print(f"{script}: exit {done.returncode}, {done.stderr.strip()}")
         assert done.returncode != 0 and "SIGNOFF_NETLIST" in done.stderr and "=" not in done.stdout
 
@@ -215,8 +230,8 @@ def test_missing_netlist_exits_non_zero(tmp_path):
     header, _ = write_header(tmp_path)
     environment = dict(os.environ, SIGNOFF_NETLIST=str(tmp_path / "absent.spice"), SIGNOFF_HEADER=str(header),
                        SIGNOFF_DIR=str(tmp_path))
-    done = subprocess.run([sys.executable, str(ROOT / "benches" / "hold.py")], env=environment, cwd=tmp_path,
-                          capture_output=True, text=True)
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "hold.py"), "ug_c2_1"], env=environment,
+                          cwd=tmp_path, capture_output=True, text=True)
     print(f"hold.py: exit {done.returncode}, {done.stderr.strip()}")
     assert done.returncode == 1 and done.stdout == ""
 
@@ -320,7 +335,7 @@ def test_output_error():
 
 
 def outcome(inputs, stored, error, recovery):
-    return Outcome(State(inputs, stored), 5e-15, error, recovery)
+    return Outcome(State(("A", "B"), inputs, stored), 5e-15, error, recovery)
 
 
 @pytest.mark.parametrize("order", ["forward", "reversed"])
@@ -384,15 +399,107 @@ def test_keeper_of_nothing_fails():
     print("empty direction list rejected")
 
 
+# Cells the bench holds
+
+@pytest.mark.parametrize("name", sorted(hold.CELLS))
+def test_hold_states_are_the_cells_own(tmp_path, name):
+    # Settle the cell's CDL at switch level: a write vector gives its one stored value, a holding vector both
+    cell = hold.CELLS[name]
+    path = cell_cdl(name, tmp_path)
+    node = hold.state_node(hold.cell_subcircuit(path.read_text(), name))
+    result = check_netlist(path, cell=name)
+    assert result.passed
+    values = {}
+    for state in result.settled:
+        values.setdefault(tuple(state[pin] for pin in cell.inputs), set()).add(state[node])
+    print(f"{name}: node {node}, values by input vector {values}")
+    assert sorted(vector for vector, found in values.items() if found == {0, 1}) == sorted(cell.holding)
+    for stored, vector in cell.writes.items():
+        assert values[vector] == {stored}
+
+
+def test_latch_closes_gate_before_data_moves():
+    latch = hold.CELLS["ug_dlhq_1"]
+    later = hold.HOLD_AT_S + hold.MOVE_GAP_S
+    assert latch.moves(0, (0, 0)) == {"GATE": hold.HOLD_AT_S, "D": pytest.approx(later)}
+    assert latch.moves(1, (1, 0)) == {"GATE": hold.HOLD_AT_S, "D": pytest.approx(later)}
+    assert latch.moves(0, (1, 0)) == {"GATE": hold.HOLD_AT_S}
+    assert latch.moves(1, (0, 0)) == {"GATE": hold.HOLD_AT_S}
+    print(f"latch: GATE falls at {hold.HOLD_AT_S * 1e9:g} ns, D moves at {later * 1e9:g} ns")
+
+    # Each C-element state changes one pin, at the first time
+    c2 = hold.CELLS["ug_c2_1"]
+    for stored in (0, 1):
+        for vector in c2.holding:
+            assert list(c2.moves(stored, vector).values()) == [hold.HOLD_AT_S]
+
+
+def test_latch_deck_moves_data_after_gate(tmp_path):
+    latch = hold.CELLS["ug_dlhq_1"]
+    subcircuit = hold.cell_subcircuit(latch_extracted(tmp_path), "ug_dlhq_1")
+    deck = hold.disturbance_deck(latch, subcircuit, hold.state_node(subcircuit), tmp_path / "header.spice", 1.2,
+                                 [1e-5] * 4)
+    sources = dict(re.findall(r"(?m)^(V\w+) \S+ 0 (pwl\(.*\))$", deck))
+    print("\n".join(f"{name} {wave}" for name, wave in sources.items()))
+    assert sources["Vgate0"] == "pwl(0 1.2 2e-10 1.2 2.2e-10 0)"
+    assert sources["Vd0"] == "pwl(0 1.2 4e-10 1.2 4.2e-10 0)"
+    assert sources["Vd2"] == "pwl(0 1.2 2e-10 1.2 2.2e-10 1.2)"
+    assert "Vd3 d3 0 pwl(0 0 4e-10 0 4.2e-10 1.2)" in deck
+
+
+@pytest.mark.parametrize("name", ["ug_nokit_1", "ug_c2", "UG_DLHQ_1"])
+def test_cell_without_hold_states_fails(name):
+    with pytest.raises(BenchError, match="no hold states"):
+        hold.cell_named(name)
+    print(f"{name} rejected")
+
+
+@pytest.mark.parametrize("argv", [[], ["ug_c2_1", "ug_dlhq_1"], ["ug c2_1"], ["ug_c2_1;"]])
+def test_bench_arguments_other_than_one_cell_fail(argv, capsys):
+    assert hold.main(argv) == 2
+    captured = capsys.readouterr()
+    print(f"{argv}: {captured.err.strip()}")
+    assert "usage" in captured.err and captured.out == ""
+
+
+def test_unknown_cell_exits_non_zero(tmp_path):
+    header, _ = write_header(tmp_path)
+    environment = dict(os.environ, SIGNOFF_NETLIST=str(write_netlist(tmp_path)), SIGNOFF_HEADER=str(header),
+                       SIGNOFF_DIR=str(tmp_path))
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "hold.py"), "ug_nokit_1"], env=environment,
+                          cwd=tmp_path, capture_output=True, text=True)
+    print(f"hold.py ug_nokit_1: exit {done.returncode}, {done.stderr.strip()}")
+    assert done.returncode == 1 and "no hold states" in done.stderr and done.stdout == ""
+
+
+def test_latch_named_in_a_netlist_of_another_cell_fails(tmp_path):
+    header, _ = write_header(tmp_path)
+    with pytest.raises(BenchError, match="no subcircuit named ug_dlhq_1"):
+        hold.measure("ug_dlhq_1", write_netlist(tmp_path), header, tmp_path / "run", progress=print)
+    print("latch bench on the C-element's netlist rejected")
+
+
+@pytest.mark.parametrize("label, old, new, message", [
+    ("pin renamed", " GATE", " EN", "no bench net for port EN"),
+    ("pin not a port", ".subckt ug_dlhq_1 Q D GATE", ".subckt ug_dlhq_1 Q D", "no port for pin GATE"),
+])
+def test_latch_pins_must_be_its_ports(tmp_path, label, old, new, message):
+    latch = hold.CELLS["ug_dlhq_1"]
+    subcircuit = hold.cell_subcircuit(latch_extracted(tmp_path).replace(old, new), "ug_dlhq_1")
+    with pytest.raises(BenchError, match=message):
+        hold.capacitance_deck(latch, subcircuit, hold.state_node(subcircuit), tmp_path / "header.spice", 1.2)
+    print(f"{label}: rejected")
+
+
 # ngspice at the typical corner
 
 def test_disturbance_against_hand_calculation(tmp_path):
     header, corner = write_header(tmp_path)
     vdd = corner["vdd"]
-    outcomes = hold.measure(write_netlist(tmp_path), header, tmp_path / "run")
+    outcomes = hold.measure("ug_c2_1", write_netlist(tmp_path), header, tmp_path / "run")
 
     # Add the capacitors this test wrote on the node and the full oxide capacitance of the gates it drives
-    cell = hold.cell_subcircuit(EXTRACTED)
+    cell = hold.cell_subcircuit(EXTRACTED, "ug_c2_1")
     wiring = sum(farads for a, b, farads in CAPACITORS if "_q" in (a, b))
     gates = sum(model_oxide(t.kind) * t.width_um * t.length_um * 1e-12 for t in cell.transistors()
                 if t.gate.lower() == "q_")
@@ -416,8 +523,8 @@ def test_bare_node_moves_by_half_the_supply(tmp_path):
     header, corner = write_header(tmp_path)
     vdd = corner["vdd"]
     bare = "\n".join(line for line in EXTRACTED.splitlines() if not re.match(r"X\S+ \S+ Q ", line))
-    assert len(hold.cell_subcircuit(bare).transistors()) == 6
-    outcomes = hold.measure(write_netlist(tmp_path, bare), header, tmp_path / "run")
+    assert len(hold.cell_subcircuit(bare, "ug_c2_1").transistors()) == 6
+    outcomes = hold.measure("ug_c2_1", write_netlist(tmp_path, bare), header, tmp_path / "run")
     time, waves = hold.read_waveforms((tmp_path / "run" / "hold.dat").read_text(), len(outcomes))
     before = max(i for i, t in enumerate(time) if t <= hold.PULSE_AT_S)
     for item, (node, _) in zip(outcomes, waves):
@@ -427,6 +534,34 @@ def test_bare_node_moves_by_half_the_supply(tmp_path):
         print(f"{item.state.label}: node from {node[before]:.3f} V to {node[-1]:.3f} V, "
               f"{toward / vdd:.2f} of the supply, recovery {item.recovery_ns:.2f} ns")
         assert 0.4 < toward / vdd < 0.6
+        assert item.recovery_ns > 1
+
+
+def test_latch_holds_both_values_against_the_pulse(tmp_path):
+    header, _ = write_header(tmp_path)
+    notes = []
+
+    def progress(text):
+        print(text)
+        notes.append(text)
+
+    netlist = write_netlist(tmp_path, latch_extracted(tmp_path))
+    outcomes = hold.measure("ug_dlhq_1", netlist, header, tmp_path / "run", progress=progress)
+    assert [item.state.label for item in outcomes] == ["D=0 GATE=0 stored 0", "D=0 GATE=0 stored 1",
+                                                       "D=1 GATE=0 stored 0", "D=1 GATE=0 stored 1"]
+    assert not any("off its written value" in note or "not recovered" in note for note in notes)
+    assert hold.worst(outcomes, "output_error_pct").output_error_pct < 10
+    assert hold.worst(outcomes, "recovery_ns").recovery_ns < 1
+
+
+def test_latch_without_feedback_never_recovers(tmp_path):
+    # Strip the four feedback devices, the ones on nets named _q_f..., so the held node is undriven
+    header, _ = write_header(tmp_path)
+    bare = "\n".join(line for line in latch_extracted(tmp_path).splitlines() if " q_f" not in line)
+    assert len(hold.cell_subcircuit(bare, "ug_dlhq_1").transistors()) == 8
+    outcomes = hold.measure("ug_dlhq_1", write_netlist(tmp_path, bare), header, tmp_path / "run")
+    for item in outcomes:
+        print(f"{item.state.label}: output error {item.output_error_pct:.1f} %, recovery {item.recovery_ns:.2f} ns")
         assert item.recovery_ns > 1
 
 

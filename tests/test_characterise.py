@@ -201,10 +201,23 @@ def test_area_from_lef(tmp_path):
 
 
 def test_listed_cells_with_logic():
-    cells, left = runs.with_logic(["ug_inv_1", "ug_tap", "ug_dlhq_1", "ug_c2_1"], ROOT)
+    cells, left = runs.with_logic(["ug_inv_1", "ug_tap", "ug_dlhq_1", "ug_absent_1", "ug_c2_1"], ROOT)
     print(f"kept {cells}, left out {left}")
     assert cells == ["ug_inv_1", "ug_c2_1"]
-    assert [name for name, _ in left] == ["ug_tap", "ug_dlhq_1"]
+    assert left[0] == ("ug_tap", "kind tap, no logic")
+    assert left[1][0] == "ug_dlhq_1" and left[1][1].startswith("not drawn, so not extracted (")
+    assert left[2] == ("ug_absent_1", "no cell source cells/ug_absent_1.prs")
+
+
+def test_drawn_latch_is_kept(tmp_path):
+    # the same latch with a back end that draws it is characterised
+    (tmp_path / "cells").mkdir()
+    text = (ROOT / "cells" / "ug_dlhq_1.prs").read_text()
+    text = "\n".join("  layout klayout" if line.strip().startswith("layout") else line for line in text.splitlines())
+    (tmp_path / "cells" / "ug_dlhq_1.prs").write_text(text + "\n")
+    cells, left = runs.with_logic(["ug_dlhq_1"], tmp_path)
+    print(f"kept {cells}, left out {left}")
+    assert (cells, left) == (["ug_dlhq_1"], [])
 
 
 # Figures
@@ -352,7 +365,7 @@ def place(out, text, cell, corner):
 
 def every_fragment(out):
     for corner in CORNERS:
-        for cell in ("ug_inv_1", "ug_c2_1"):
+        for cell in ("ug_inv_1", "ug_dlhq_1", "ug_c2_1"):
             place(out, fragment_text(), cell, corner)
 
 
@@ -366,6 +379,7 @@ def test_assembler_writes_each_corner(tmp_path):
     assert "nom_voltage : 1.08;" in text and "nom_temperature : 125;" in text
     assert "default_operating_conditions : slow_1p08V_125C;" in text
     assert "cell (ug_inv_1)" in text and "cell (ug_c2_1)" in text and "cell (ug_tap)" not in text
+    assert "lu_table_template (CONSTRAINT_4x4)" in text and "lu_table_template (mpw_CONSTRAINT_4x4)" in text
     reader.library_of(reader.parse(text, "assembled"), "assembled")
 
 

@@ -78,7 +78,8 @@ def test_liberty_of_no_corner():
         kit.library("nokit_corner")
 
 
-def library_text(header=True, index="0.0186, 0.0966", threshold="20"):
+def library_text(header=True, index="0.0186, 0.0966", threshold="20", constraint="0.0186, 0.51636", pulse=True,
+                 related=None):
     lines = ["library (nokit) {", "  capacitive_load_unit (1,pf);", "  nom_voltage : 1.2;", "  nom_temperature : 25;"]
     for name in kit.HEADER_ATTRIBUTES:
         if not header and name == "time_unit":
@@ -87,7 +88,10 @@ def library_text(header=True, index="0.0186, 0.0966", threshold="20"):
         lines.append(f"  {name} : {value};")
     for kind, name in (("lu_table_template", kit.DELAY_TEMPLATE), ("power_lut_template", kit.POWER_TEMPLATE),
                        ("lu_table_template", kit.CONSTRAINT_TEMPLATE)):
-        lines += [f"  {kind} ({name}) {{", f'    index_1 ("{index}");', '    index_2 ("0.001, 0.3");', "  }"]
+        first, second = (constraint, related or constraint) if name == kit.CONSTRAINT_TEMPLATE else (index, "0.001, 0.3")
+        lines += [f"  {kind} ({name}) {{", f'    index_1 ("{first}");', f'    index_2 ("{second}");', "  }"]
+    if pulse:
+        lines += [f"  lu_table_template ({kit.PULSE_TEMPLATE}) {{", f'    index_1 ("{constraint}");', "  }"]
     return "\n".join(lines + ["}", ""])
 
 
@@ -97,6 +101,7 @@ def test_liberty_read_from_file(tmp_path, monkeypatch):
     (folder / "sg13g2_stdcell_nokit_a.lib").write_text(library_text())
     library = kit.library("nokit_a", root=tmp_path)
     assert library.slews_ns == (0.0186, 0.0966) and library.loads_pf == (0.001, 0.3)
+    assert library.constraint_ns == (0.0186, 0.51636)
 
 
 @pytest.mark.parametrize("text, message", [
@@ -104,6 +109,8 @@ def test_liberty_read_from_file(tmp_path, monkeypatch):
     (library_text(index="0.0186, fast"), "not a number"),
     (library_text(threshold="120"), "is not a percentage"),
     (library_text().replace("  }\n}", "  }\n"), "is not closed"),
+    (library_text(related="0.0186, 2.5074"), "CONSTRAINT_4x4 index_2 differs from CONSTRAINT_4x4 index_1"),
+    (library_text(pulse=False), "0 lu_table_template groups named mpw_CONSTRAINT_4x4"),
 ])
 def test_liberty_faults(tmp_path, text, message):
     folder = tmp_path / kit.KIT / kit.STDCELL / "lib"

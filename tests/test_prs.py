@@ -62,7 +62,8 @@ REJECTED = [
     ("width_fraction", 8, "width <1.5> is not a whole number of units"),
     ("prs_unclosed", 8, "prs block is not closed"),
     ("name_mismatch", 2, "cell other_name is in a file named name_mismatch.prs"),
-    ("layout_unknown", 5, "layout must be one of klayout, lclayout"),
+    ("layout_unknown", 5, "layout must be one of klayout, lclayout, none"),
+    ("layout_none_bare", 5, "layout none needs the reason in a comment"),
     ("tap_with_pins", 2, "a tap cell has no pins and no prs block"),
 ]
 

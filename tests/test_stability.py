@@ -22,6 +22,9 @@ CELLS = ROOT / "cells"
 CAPACITORS = [("A", "B", 0.2e-15), ("A", "_q", 0.1e-15), ("Q", "VDD", 0.1e-15), ("Q_1", "VSS", 0.4e-15),
               ("_q", "VSS", 1e-15)]
 
+# The latch in the same form, the first PMOS of its pull-up folded and the feedback gated from Q_1
+LATCH_CAPACITORS = [("D", "GATE", 0.2e-15), ("_gn", "VSS", 0.3e-15), ("_q", "VSS", 1e-15), ("Q_1", "VSS", 0.4e-15)]
+
 
 def write_extracted(path):
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -59,7 +62,7 @@ def test_resolve(up, down, value):
 def test_kept_c_element_passes(tmp_path):
     result = report(check_netlist(generated(CELLS / "ug_c2_1.prs", tmp_path)))
     assert result.passed
-    assert result.loop == ["_q", "Q"]
+    assert result.loop == ["_q", "Q"] and result.held == ["_q", "Q"]
     assert len(result.weak) == sum(load_template()["staticizer"][k] for k in ("nmos_depth", "pmos_depth"))
 
     # a write overrides the staticizer in either direction, and a hold keeps both states
@@ -77,8 +80,36 @@ def test_c_element_without_keeper_floats(tmp_path):
 
 def test_inverter_passes(tmp_path):
     result = report(check_netlist(generated(CELLS / "ug_inv_1.prs", tmp_path)))
-    assert result.passed and result.loop == []
+    assert result.passed and result.loop == [] and result.held == []
     assert settled_in(result, A=0) == [(("Y", 1),)] and settled_in(result, A=1) == [(("Y", 0),)]
+
+
+def test_latch_holds_through_its_feedback(tmp_path):
+    result = report(check_netlist(generated(CELLS / "ug_dlhq_1.prs", tmp_path)))
+    assert result.passed and result.loop == ["_q", "Q"] and result.held == ["_q", "Q"]
+    assert "held nodes _q Q" in result.message
+
+    # The feedback is not ratioed, because the clock cuts it during a write
+    assert result.weak == []
+
+    # A write sets one state whatever was held, and GATE = 0 keeps both with either D
+    assert settled_in(result, D=1, GATE=1) == [(("Q", 1), ("_gn", 0), ("_q", 0))]
+    assert settled_in(result, D=0, GATE=1) == [(("Q", 0), ("_gn", 0), ("_q", 1))]
+    both = [(("Q", 0), ("_gn", 1), ("_q", 1)), (("Q", 1), ("_gn", 1), ("_q", 0))]
+    assert settled_in(result, D=0, GATE=0) == both and settled_in(result, D=1, GATE=0) == both
+
+
+def test_latch_without_feedback_floats(tmp_path):
+    result = report(check_netlist(generated(CASES / "stability_latch_bare.prs", tmp_path)))
+    assert not result.passed and result.weak == []
+    assert result.message == ("stability_latch_bare stability_latch_bare.cdl: "
+                              "node _q FLOATS in state D=0 GATE=0 _gn=1 _q=0 Q=1")
+
+
+def test_latch_feedback_left_on_during_a_write_fights():
+    result = report(check_netlist(CASES / "stability_latch_uncut.cdl"))
+    assert not result.passed
+    assert "node _q FIGHTS in state D=0 GATE=1 _gn=0 _q=0 Q=1" in result.message
 
 
 # Written netlists
@@ -122,6 +153,16 @@ def test_extracted_c_element_passes(tmp_path):
                      if line.startswith("X") and line.split()[2] == "Q_1")
     assert len(keepers) == 8 and result.weak == keepers
     assert settled_in(result, A=1, B=1) == [(("Q", 1), ("q_", 0))]
+
+
+def test_extracted_latch_passes(tmp_path):
+    cdl = generated(CELLS / "ug_dlhq_1.prs", tmp_path)
+    pins = read_pins(cdl)[1]
+    netlist = tmp_path / "ug_dlhq_1.spice"
+    netlist.write_text(extracted(cdl, "ug_dlhq_1", LATCH_CAPACITORS, fold=["MP1"], split=("Q", "Q_1", 12.5)))
+    result = report(check_netlist(netlist, pins, cell="ug_dlhq_1"))
+    assert result.passed and result.loop == ["q_", "Q"] and result.held == ["q_", "Q"]
+    assert settled_in(result, D=0, GATE=1) == [(("Q", 0), ("gn_", 0), ("q_", 1))]
 
 
 def test_extracted_needs_the_cdl_pins(tmp_path):

@@ -156,9 +156,10 @@ GARBLED = [
      "related_pin Z is no input pin"),
     ("no related pin", 'related_pin : "A";\n        timing_sense : negative', 'timing_sense : negative', "timing has no related_pin"),
     ("edge arc", "timing_type : combinational;\n        cell_rise (delay_7x7) {\n          values ( \\\n          \"0.1,",
-     "timing_type : rising_edge;\n        cell_rise (delay_7x7) {\n          values ( \\\n          \"0.1,", "timing_type rising_edge is not written"),
-    ("latch group", "  cell (ug_tap) {\n", "  cell (ug_tap) {\n    latch (IQ, IQN) { enable : \"G\"; data_in : \"D\"; }\n"
-     "    pin (Q) { direction : output; function : \"IQ\"; }\n", "latch groups are not written"),
+     "timing_type : rising_edge;\n        cell_rise (delay_7x7) {\n          values ( \\\n          \"0.1,",
+     "a rising_edge arc must come from the enable of the cell's latch group"),
+    ("flip-flop group", "  cell (ug_tap) {\n", "  cell (ug_tap) {\n    ff (IQ, IQN) { clocked_on : \"G\"; next_state : \"D\"; }\n"
+     "    pin (Q) { direction : output; function : \"IQ\"; }\n", "ff groups are not written"),
     ("statetable edge", "L L : - : L", "R L : - : L", "holds an entry other than"),
     ("statetable short row", "H H : - : H", "H : - : H", "is not 'inputs : node : next'"),
     ("statetable unknown input", 'statetable ("A B", "IQ")', 'statetable ("A C", "IQ")', "statetable reads C"),
@@ -349,3 +350,75 @@ def test_command(tmp_path, name, code):
     print(f"{name}: exit {done.returncode}; {done.stdout.strip()} {done.stderr.strip()}")
     assert done.returncode == code
     assert (tmp_path / "out").exists() == (code == 0)
+
+
+# Latch
+
+LATCH = CASES / "verilog_latch.lib"
+
+
+def test_latch_model(tmp_path):
+    _, texts = write(tmp_path, LATCH)
+    text = texts["ug_dlhq_1"]
+    lines = [line.strip() for line in text.splitlines() if "=> " in line]
+    print("\n".join(lines))
+    assert lines == ["(D => Q) = (1.33, 2.13);", "(posedge GATE => (Q : D)) = (2.93, 3.73);"]
+    assert "ug_dlhq_1_iq state (IQ, D, GATE);" in text and "assign Q = IQ;" in text
+
+
+LATCH_STEPS = [  # D, GATE, Q after the step, one input changing at a time
+    (0, 0, "x"), (0, 1, "0"), (1, 1, "1"), (1, 0, "1"), (0, 0, "1"), (0, 1, "0"), (0, 0, "0"), (1, 0, "0"), (1, 1, "1"),
+]
+
+
+@pytest.mark.parametrize("specify", [False, True], ids=["zero delay", "specify"])
+def test_latch_follows_and_holds(tmp_path, specify):
+    out, _ = write(tmp_path, LATCH)
+    steps = "\n".join(f"    D = 1'b{d}; GATE = 1'b{g}; #10 $display(\"STEP %b %b %b\", D, GATE, Q);"
+                      for d, g, _ in LATCH_STEPS)
+    bench = ("`timescale 1ns/1ps\nmodule bench;\n  reg D, GATE;\n  wire Q;\n  ug_dlhq_1 dut (.Q(Q), .D(D), .GATE(GATE));\n"
+             f"  initial begin\n{steps}\n    $finish;\n  end\nendmodule\n")
+    rows = re.findall(r"^STEP (\S) (\S) (\S)$", simulate(tmp_path, [out / "ug_dlhq_1.v"], bench, specify), re.M)
+    print(rows)
+    assert rows == [(str(d), str(g), q) for d, g, q in LATCH_STEPS]
+
+
+def test_latch_delays(tmp_path):
+    # D to Q rises after 1.33 ns; GATE opening onto a new D makes Q fall after 3.73 ns
+    out, _ = write(tmp_path, LATCH)
+    bench = """`timescale 1ns/1ps
+module bench;
+  reg D, GATE;
+  wire Q;
+  ug_dlhq_1 dut (.Q(Q), .D(D), .GATE(GATE));
+  initial begin
+    D = 1'b0; GATE = 1'b1; #10;
+    D = 1'b1; #1.3 $display("D 1.30 %b", Q); #0.05 $display("D 1.35 %b", Q); #10;
+    GATE = 1'b0; #10 D = 1'b0; #10;
+    GATE = 1'b1; #3.7 $display("GATE 3.70 %b", Q); #0.05 $display("GATE 3.75 %b", Q);
+    $finish;
+  end
+endmodule
+"""
+    rows = re.findall(r"^(D|GATE) (\S+) (\S)$", simulate(tmp_path, [out / "ug_dlhq_1.v"], bench, specify=True), re.M)
+    print(rows)
+    assert rows == [("D", "1.30", "0"), ("D", "1.35", "1"), ("GATE", "3.70", "1"), ("GATE", "3.75", "0")]
+
+
+LATCH_GARBLED = [
+    ("latch with clear", 'data_in : "D";', 'data_in : "D";\n      clear : "!GATE";', "latch clear is not written"),
+    ("enable not an input", 'enable : "GATE";', 'enable : "G";', "must be two input pins"),
+    ("no data", 'data_in : "D";', "", "data_in 'missing'"),
+    ("edge arc from the data", 'related_pin : "D";\n        timing_sense : positive_unate;\n        timing_type : combinational;',
+     'related_pin : "D";\n        timing_sense : positive_unate;\n        timing_type : rising_edge;', "must come from the enable"),
+    ("latch and statetable", "    latch (IQ, IQN) {", '    statetable ("D GATE", "IQ") { table : "H H : - : H"; }\n    latch (IQ, IQN) {',
+     "a statetable and a latch group"),
+]
+
+
+@pytest.mark.parametrize("label, old, new, message", LATCH_GARBLED, ids=[case[0] for case in LATCH_GARBLED])
+def test_garbled_latch_refused(tmp_path, label, old, new, message):
+    path = variant(tmp_path, old, new, text=LATCH.read_text())
+    with pytest.raises(LibertyError, match=re.escape(message)) as caught:
+        write(tmp_path, path)
+    print(f"{label}: {caught.value}")

@@ -58,6 +58,8 @@ def sources(names=None):
 
 def layout_cell(source, template):
     cell = check_cell(parse_file(source))
+    if cell.layout == "none":
+        raise FlowError(f"{cell.name}: not drawn, {cell.layout_reason}")
     if cell.layout != "klayout":
         raise FlowError(f"{cell.name}: back end '{cell.layout}' is not built into the flow yet")
 
@@ -87,6 +89,11 @@ def build_cells(names, template):
         start = time.process_time()
         print(f"cell {source.stem}: netlist", flush=True)
         cdl = generate_cdl(source, CDL_DIR, template)
+        cell = check_cell(parse_file(source))
+        if cell.layout == "none":
+            print(f"cell {cell.name}: not drawn, {cell.layout_reason}", flush=True)
+            rows.append(report_row(cell, cdl, None, template))
+            continue
         print(f"cell {source.stem}: layout", flush=True)
         cell, drawing = layout_cell(source, template)
         rows.append(report_row(cell, cdl, drawing, template))
@@ -106,14 +113,15 @@ def kit_width_sites(kit_cell, template):
 
 def report_row(cell, cdl, drawing, template):
     w, h, t = size_measure(read_spice_netlist(cdl))
-    sites = drawing.width // round(template["site"]["width_um"] * 1000)
+    sites = "not drawn" if drawing is None else str(drawing.width // round(template["site"]["width_um"] * 1000))
+    back_end = {"klayout": "klayout.db", "none": "none"}.get(cell.layout, cell.layout)
     return {
         "cell": cell.name,
-        "back end": "klayout.db" if cell.layout == "klayout" else cell.layout,
+        "back end": back_end,
         "fallback": cell.layout_reason,
         "size": f"({w},{h},{t})",
         "document": DOCUMENT_SIZES.get(cell.name, ""),
-        "sites": str(sites),
+        "sites": sites,
         "kit": kit_width_sites(KIT_CELLS.get(cell.name), template),
     }
 

@@ -22,6 +22,7 @@ STDCELL_LIBERTY = STDCELL / "lib" / "sg13g2_stdcell_{corner}.lib"
 STDCELL_LEF = STDCELL / "lef" / "sg13g2_stdcell.lef"
 TECH_LEF = STDCELL / "lef" / "sg13g2_tech.lef"
 STDCELL_CDL = STDCELL / "cdl" / "sg13g2_stdcell.cdl"
+STDCELL_SPICE = STDCELL / "spice" / "sg13g2_stdcell.spice"
 
 # Library attributes that every unison Liberty file copies from the kit's, in the kit's order
 HEADER_ATTRIBUTES = (
@@ -39,6 +40,7 @@ THRESHOLDS = ("input_threshold_pct_rise", "input_threshold_pct_fall", "output_th
 DELAY_TEMPLATE = "TIMING_DELAY_7x7ds1"
 POWER_TEMPLATE = "POWER_7x7ds1"
 CONSTRAINT_TEMPLATE = "CONSTRAINT_4x4"
+PULSE_TEMPLATE = "mpw_CONSTRAINT_4x4"
 
 
 class KitError(Exception):
@@ -191,6 +193,11 @@ def _library(path):
             if _index(library, "power_lut_template", name, axis, source) != (slews, loads)[axis - 1]:
                 raise KitError(f"{source}: {name} index_{axis} differs from {DELAY_TEMPLATE}")
         constraint = _index(library, "lu_table_template", CONSTRAINT_TEMPLATE, 1, source)
+
+        # Take one index for both constraint axes and the pulse width, as the kit gives them
+        for name, axis in ((CONSTRAINT_TEMPLATE, 2), (PULSE_TEMPLATE, 1)):
+            if _index(library, "lu_table_template", name, axis, source) != constraint:
+                raise KitError(f"{source}: {name} index_{axis} differs from {CONSTRAINT_TEMPLATE} index_1")
     except LibertyError as error:
         raise KitError(str(error)) from error
     return Library(source, tuple(header), thresholds, slews, loads, constraint,

@@ -7,7 +7,8 @@ from pathlib import Path
 from .kit import RAILS
 
 ROOT = Path(__file__).resolve().parent.parent
-BACK_ENDS = ("klayout", "lclayout")
+# none: no back end draws the cell yet; its comment gives the reason
+BACK_ENDS = ("klayout", "lclayout", "none")
 KINDS = ("tap", "fill")
 ATTRIBUTES = ("comb", "keeper")
 NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
@@ -321,6 +322,8 @@ def parse_text(text, path="<source>"):
                 fail(number, "layout given twice")
             cell.layout = values[0]
             cell.layout_reason = _comment(raw)
+            if cell.layout == "none" and not cell.layout_reason:
+                fail(number, "layout none needs the reason in a comment")
         elif keyword == "kind":
             if len(values) != 1 or values[0] not in KINDS:
                 fail(number, f"kind must be one of {', '.join(KINDS)}")

@@ -59,6 +59,7 @@ class Result:
     loop: list = field(default_factory=list)
     settled: list = field(default_factory=list)
     weak: list = field(default_factory=list)
+    held: list = field(default_factory=list)
 
 
 # Netlist reader
@@ -377,6 +378,16 @@ def analyse(netlist, pins):
     return circuit, messages, settled, weak
 
 
+def held_nodes(circuit, settled):
+    # Name the nodes that settle at both values under one input vector
+    values = {}
+    for state in settled:
+        vector = tuple(state[name] for name in circuit.inputs)
+        for node in circuit.nodes:
+            values.setdefault(node, {}).setdefault(vector, set()).add(state[node])
+    return [node for node in circuit.nodes if any(len(found) == 2 for found in values.get(node, {}).values())]
+
+
 def check_netlist(path, pins=None, cell=None):
     shown = display_path(path)
     label = f"{cell or Path(path).stem} {shown}"
@@ -394,7 +405,8 @@ def check_netlist(path, pins=None, cell=None):
     except StabilityError as error:
         return Result(cell or Path(path).stem, shown, False, f"{label}: cannot check, {error}")
 
-    result = Result(cell or netlist.name, shown, not messages, "", circuit.loop, settled, weak)
+    held = held_nodes(circuit, settled)
+    result = Result(cell or netlist.name, shown, not messages, "", circuit.loop, settled, weak, held)
     if messages:
         extra = len(messages) - SHOWN_FAILURES
         result.message = f"{label}: " + "; ".join(messages[:SHOWN_FAILURES]) + (
@@ -402,7 +414,7 @@ def check_netlist(path, pins=None, cell=None):
     else:
         loop = " ".join(circuit.loop) or "none"
         result.message = (f"{label}: pass, {len(settled)} settled states, loop nodes {loop}, "
-                          f"{len(weak)} staticizer devices")
+                          f"held nodes {' '.join(held) or 'none'}, {len(weak)} weak-feedback devices")
     return result
 
 
@@ -417,9 +429,17 @@ def check_cell(name, root=ROOT):
     source = root / "cells" / f"{name}.prs"
     cdl, extracted = netlist_paths(name, root)
     try:
-        kind = parse_file(source).kind
+        parsed = parse_file(source)
     except SourceError as error:
         return [Result(name, display_path(source), False, f"{name} {display_path(source)}: cannot check, {error}")]
+    kind = parsed.kind
+
+    # Check the CDL of a cell that no back end draws yet, and say that its extracted netlist is not checked
+    if parsed.layout == "none":
+        result = check_netlist(cdl, cell=name)
+        if result.passed:
+            result.message += f"; extracted netlist not checked, the cell is not drawn ({parsed.layout_reason})"
+        return [result]
 
     # Check the CDL alone for a cell without devices, which is never extracted
     if kind in KINDS:
@@ -450,8 +470,11 @@ def extractable(root=ROOT):
     # List the cells with devices, and fail for any cell source without a layout
     names, missing = [], []
     for name in cell_names(root):
-        kind = parse_file(root / "cells" / f"{name}.prs").kind
-        if not (root / "build" / "gds" / f"{name}.gds").is_file():
+        parsed = parse_file(root / "cells" / f"{name}.prs")
+        kind = parsed.kind
+        if parsed.layout == "none":
+            print(f"{name}: not extracted, the cell is not drawn ({parsed.layout_reason})", file=sys.stderr)
+        elif not (root / "build" / "gds" / f"{name}.gds").is_file():
             missing.append(name)
         elif kind not in KINDS:
             names.append(name)

@@ -4,7 +4,7 @@ import argparse
 import math
 import re
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import kit
@@ -19,8 +19,11 @@ SLEW = "input_net_transition"
 LOAD = "total_output_net_capacitance"
 TIME_UNITS = {"1ns": 1.0, "100ps": 0.1, "10ps": 0.01, "1ps": 0.001}
 LOAD_UNITS = {"pf": 1.0, "ff": 0.001}
-EDGES = {"combinational": ("rise", "fall"), "combinational_rise": ("rise",), "combinational_fall": ("fall",)}
-STORAGE = ("ff", "latch", "ff_bank", "latch_bank")
+EDGES = {"combinational": ("rise", "fall"), "combinational_rise": ("rise",), "combinational_fall": ("fall",),
+         "rising_edge": ("rise", "fall"), "falling_edge": ("rise", "fall")}
+LAUNCHES = {"rising_edge": "posedge", "falling_edge": "negedge"}
+STORAGE = ("ff", "ff_bank", "latch_bank")
+LATCH_UNWRITTEN = ("clear", "preset", "clear_preset_var1", "clear_preset_var2")
 MOST_TABLE_INPUTS = 9
 
 IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
@@ -160,6 +163,10 @@ class Arc:
     rise: float
     fall: float
 
+    # posedge or negedge for an arc from a latch's enable, with the data that the output takes
+    edge: str = ""
+    data: str = ""
+
 
 @dataclass
 class Cell:
@@ -169,6 +176,9 @@ class Cell:
     functions: dict
     statetable: Statetable
     paths: list
+
+    # Nodes that hold the inverse of the state node, such as a latch's IQN
+    inverse: list = field(default_factory=list)
 
 
 @dataclass
@@ -275,6 +285,31 @@ def read_statetable(cell, source):
     return Statetable(inputs, nodes[0], rows)
 
 
+def read_latch(cell, inputs, source):
+    """A latch group as the primitive's table: the data's level while the enable is active, held otherwise."""
+    groups = cell.all("latch")
+    where = f"{source}:{groups[0].line}: cell {cell.names[0]}"
+    if len(groups) > 1:
+        raise LibertyError(f"{where}: {len(groups)} latch groups, only one is written")
+    group = groups[0]
+    if not 1 <= len(group.names) <= 2 or not all(IDENTIFIER.fullmatch(name) for name in group.names):
+        raise LibertyError(f"{where}: latch needs a node name and at most one inverse node name")
+    for name in LATCH_UNWRITTEN:
+        if group.attribute(name, where):
+            raise LibertyError(f"{where}: latch {name} is not written, only enable and data_in")
+    enable = (group.attribute("enable", where) or "").replace(" ", "")
+    data = (group.attribute("data_in", where) or "").strip()
+    active = "0" if enable.startswith("!") else "1"
+    enable = enable[1:] if active == "0" else enable
+    if enable not in inputs or data not in inputs or enable == data:
+        raise LibertyError(f"{where}: latch enable {enable or 'missing'!r} and data_in {data or 'missing'!r} must be "
+                           "two input pins, the enable plain or negated with !")
+    idle = "0" if active == "1" else "1"
+    rows = [(["0", active], "?", "0"), (["1", active], "?", "1"), (["?", idle], "?", "-"),
+            (["0", "x"], "0", "0"), (["1", "x"], "1", "1")]
+    return Statetable([data, enable], group.names[0], rows), group.names[1:]
+
+
 def read_cell(group, known, units, source, middle):
     if len(group.names) != 1 or not IDENTIFIER.fullmatch(group.names[0]):
         raise LibertyError(f"{source}:{group.line}: {group.title} is no cell name")
@@ -283,7 +318,7 @@ def read_cell(group, known, units, source, middle):
     if buses := group.all("bus", "bundle"):
         raise LibertyError(f"{where}: {buses[0].kind} groups are not written")
     if stored := group.all(*STORAGE):
-        raise LibertyError(f"{where}: {stored[0].kind} groups are not written, only statetable")
+        raise LibertyError(f"{where}: {stored[0].kind} groups are not written, only statetable and latch")
 
     # Collect the pins by direction
     pins, directions = {}, {}
@@ -301,7 +336,12 @@ def read_cell(group, known, units, source, middle):
     if not outputs:
         return None
     table = read_statetable(group, source)
-    nodes = [table.node] if table else []
+    inverse = []
+    if group.all("latch"):
+        if table:
+            raise LibertyError(f"{where}: a statetable and a latch group, only one is written")
+        table, inverse = read_latch(group, inputs, source)
+    nodes = [table.node, *inverse] if table else []
     if table and (strange := [pin for pin in table.inputs if pin not in inputs]):
         raise LibertyError(f"{where}: statetable reads {', '.join(strange)}, which is no input pin")
 
@@ -316,7 +356,7 @@ def read_cell(group, known, units, source, middle):
             raise LibertyError(f"{where}: output {pin} is three-state, which is not written")
         functions[pin] = expression(text, inputs + nodes, f"{where} pin {pin} function")
         used = names_in(text)
-        reads[pin] = (used - set(nodes)) | (set(table.inputs) if table and table.node in used else set())
+        reads[pin] = (used - set(nodes)) | (set(table.inputs) if table and used & set(nodes) else set())
 
     # Gather the rise and fall delay of each arc
     found = {}
@@ -332,6 +372,9 @@ def read_cell(group, known, units, source, middle):
             if strange := [other for other in related if other not in inputs]:
                 raise LibertyError(f"{spot}: related_pin {', '.join(strange)} is no input pin")
             when = timing.attribute("when", spot)
+            launch = LAUNCHES.get(kind, "")
+            if launch and (not group.all("latch") or related != [table.inputs[1]]):
+                raise LibertyError(f"{spot}: a {kind} arc must come from the enable of the cell's latch group")
             # Put each output's function in its place, since a path condition may not read an output port
             condition = expression(when, inputs + nodes + outputs, f"{spot} when", functions) if when else None
             for edge in EDGES[kind]:
@@ -341,22 +384,23 @@ def read_cell(group, known, units, source, middle):
                                        f"{'no' if not tables else len(tables)} cell_{edge} table{'s' * bool(tables)}")
                 delay = middle_delay(tables[0], known, units, f"{source}:{tables[0].line}: cell {name} pin {pin}", middle)
                 for other in related:
-                    key = (other, pin, condition)
+                    key = (other, pin, condition, launch)
                     if edge in found.setdefault(key, {}):
                         raise LibertyError(f"{spot}: a second cell_{edge} from {other}"
                                            + (f" when {when}" if when else ""))
                     found[key][edge] = delay
     paths = []
-    for (related, pin, condition), delays in found.items():
+    for (related, pin, condition, launch), delays in found.items():
         for edge in ("rise", "fall"):
             if edge not in delays:
                 raise LibertyError(f"{where}: the arc from {related} to {pin} has no cell_{edge} table")
-        paths.append(Arc(related, pin, condition, delays["rise"], delays["fall"]))
+        data = table.inputs[0] if launch else ""
+        paths.append(Arc(related, pin, condition, delays["rise"], delays["fall"], launch, data))
     for pin in outputs:
         timed = {path.related for path in paths if path.pin == pin}
         if untimed := sorted(reads[pin] - timed):
             raise LibertyError(f"{where}: {pin} hangs on {', '.join(untimed)} with no timing arc")
-    return Cell(name, outputs, inputs, functions, table, paths)
+    return Cell(name, outputs, inputs, functions, table, paths, inverse)
 
 
 def read_cells(path):
@@ -408,7 +452,8 @@ def specify(cell):
             conditioned = any(path.when for path in chosen)
             for path in chosen:
                 prefix = f"if ({path.when}) " if path.when else "ifnone " if conditioned else ""
-                lines.append(f"\t\t{prefix}({related} => {pin}) = ({delay_text(path.rise)}, {delay_text(path.fall)});")
+                route = f"{path.edge} {related} => ({pin} : {path.data})" if path.edge else f"{related} => {pin}"
+                lines.append(f"\t\t{prefix}({route}) = ({delay_text(path.rise)}, {delay_text(path.fall)});")
     return lines
 
 
@@ -423,8 +468,9 @@ def module_text(cell, source):
     lines += ["", "\t// Function"]
     if cell.statetable:
         table = cell.statetable
-        lines += [f"\twire {table.node};", "",
+        lines += [f"\twire {', '.join([table.node, *cell.inverse])};", "",
                   f"\t{primitive_name(cell)} state ({table.node}, {', '.join(table.inputs)});"]
+        lines += [f"\tassign {node} = ~{table.node};" for node in cell.inverse]
     lines += [f"\tassign {pin} = {cell.functions[pin]};" for pin in cell.outputs]
     lines += ["", "\t// Timing", "\tspecify", *specify(cell), "\tendspecify", "", "endmodule", "`endcelldefine", ""]
     return "\n".join(lines)
@@ -456,8 +502,8 @@ def write_models(library, folder, progress=print):
     for cell in cells:
         path = folder / f"{cell.name}.v"
         path.write_text(texts[cell.name])
-        arcs = ", ".join(f"{p.related}->{p.pin}{' if ' + p.when if p.when else ''} {p.rise:.4g}/{p.fall:.4g} ns"
-                         for p in cell.paths)
+        arcs = ", ".join(f"{p.edge + ' ' if p.edge else ''}{p.related}->{p.pin}{' if ' + p.when if p.when else ''} "
+                         f"{p.rise:.4g}/{p.fall:.4g} ns" for p in cell.paths)
         progress(f"verilog: {path} ({arcs or 'no arcs'})")
     for path in sorted(folder.glob("*.v")):
         if path.stem not in texts and generated(path):

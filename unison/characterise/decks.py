@@ -69,6 +69,9 @@ class Deck:
     steps: tuple = ()
     copies: tuple = ()
 
+    # Measures that may fail, such as an output edge that a failing point never makes
+    optional: tuple = ()
+
 
 # Kit table indices and thresholds
 
@@ -117,9 +120,9 @@ def connections(logic, ports, output_node, supply_node, inputs=None, source="net
     return " ".join(nodes[port] for port in ports)
 
 
-def header(title, corner, cell):
+def header(title, corner, cell, options=OPTIONS):
     return [f"* {title}", kit.mos_library_line(corner.process), f".temp {corner.temp:g}",
-            f'.include "{cell}.spice"', OPTIONS, ""]
+            f'.include "{cell}.spice"', options, ""]
 
 
 def schedule(logic, corner, walk, slew_of, settle):
@@ -293,3 +296,219 @@ def netlist_text(path, cell):
     if not spice.parse(text, str(path)).subcircuit(cell).transistors():
         raise CharacteriseError(f"{path}: {cell} has no transistors")
     return text
+
+
+# Constraint decks
+
+# Time for a reference copy's output to come to rest before its clock edge, and after the last edge of
+# any copy before the output is read
+REFERENCE_SETTLE_NS = 1.0
+CONSTRAINT_SETTLE_NS = 1.0
+
+# Run the constraint decks with a looser truncation bound, since a search runs a dozen of them with a copy
+# for every entry. On a setup deck of ug_dlhq_1 with 20 copies the delays moved by 0.05 ps at most and the
+# run took a quarter less CPU.
+CONSTRAINT_OPTIONS = ".option method=gear reltol=1e-3 chgtol=1e-16 trtol=1"
+
+# Rest between the edges that prepare a pulse-width copy
+PREPARE_NS = 0.5
+
+KINDS = ("setup", "hold")
+
+
+@dataclass(frozen=True)
+class Copy:
+    name: str
+    key: object
+    data_points: tuple
+    enable_points: tuple
+    start: float
+    end: float
+    edge: int
+
+
+def constraint_slews_ns(corner):
+    return kit.library(corner.name).constraint_ns
+
+
+def constraint_load_pf(corner):
+    # Constraints are taken on the lightest load of the kit's delay index
+    return loads_pf(corner)[0]
+
+
+def edge_start(middle, rising, ramp, levels):
+    # Start of a linear edge whose input-threshold crossing falls at middle
+    return middle - (levels.input if rising else 1 - levels.input) * ramp
+
+
+def edge(points, middle, ramp, levels):
+    # Add an edge to a list of (ns, level) that ends at the other level
+    level = points[-1][1]
+    start = edge_start(middle, level == 0, ramp, levels)
+    if start <= points[-1][0]:
+        raise CharacteriseError(f"an edge at {middle:.4f} ns starts at {start:.4f} ns, before the one ahead of it")
+    return points + [(start, level), (start + ramp, 1 - level)]
+
+
+def pulse(points, middle, width, ramp, levels):
+    # A pulse away from the present level, width apart at the input threshold; a pulse narrower than its
+    # ramp turns at the apex where its two edges meet
+    level = points[-1][1]
+    rising = level == 0
+    first = edge_start(middle, rising, ramp, levels)
+    second = edge_start(middle + width, not rising, ramp, levels)
+    if first <= points[-1][0]:
+        raise CharacteriseError(f"a pulse at {middle:.4f} ns starts before the edge ahead of it")
+    if second >= first + ramp:
+        return points + [(first, level), (first + ramp, 1 - level), (second, 1 - level), (second + ramp, level)]
+
+    # Meet the rising and falling lines, in shares of the full swing from the present level
+    apex = (second - first + ramp) / 2
+    if apex <= 0:
+        return points
+    return points + [(first, level), (first + apex, level + (1 - 2 * level) * apex / ramp), (first + 2 * apex, level)]
+
+
+def source(node, points, vdd):
+    text = " ".join(f"{time:.9g}n {level * vdd:.6g}" for time, level in points)
+    return f"v{node} {node} 0 pwl({text})"
+
+
+def stop(end):
+    # Run one printing step past the last reading
+    return f".tran {STEP_PS}p {end + STEP_PS / 1000:.9g}n"
+
+
+def constraint_header(logic, corner, title):
+    lines = header(f"{logic.name} at {corner.name}, {title}", corner, logic.name, CONSTRAINT_OPTIONS)
+    return lines + [f"vdd vdd 0 {corner.vdd:g}", ""]
+
+
+def place(logic, ports, copy, corner, load):
+    inputs = {pin: f"{pin.lower()}_{copy.name}" for pin in logic.inputs}
+    latch = logic.latch()
+    output = f"{logic.output.lower()}_{copy.name}"
+    return [f"* {copy.key}",
+            source(inputs[latch.data], list(copy.data_points), corner.vdd),
+            source(inputs[latch.enable], list(copy.enable_points), corner.vdd),
+            f"x{copy.name} {connections(logic, ports, output, 'vdd', inputs)} {logic.name}",
+            f"c{copy.name} {output} 0 {load:g}p"]
+
+
+def closing_copies(logic, corner, kind, rising, points):
+    """The copies of one step of a setup or hold search at the data edge rising or falling, and one
+    reference for each data slew."""
+    latch, levels = logic.latch(), thresholds(corner)
+    ramp = {index: levels.ramp_ns(slew) for index, slew in enumerate(constraint_slews_ns(corner))}
+    quick_ramp = levels.ramp_ns(quick_slew_ns(corner))
+    before, closing_rises = 0 if rising else 1, latch.active == 0
+
+    # Put every data edge of a setup step, or every clock edge of a hold step, at one anchor time, so that
+    # the copies share the time steps of their edges; the offset moves the other edge
+    def middles(offset):
+        return (0.0, offset) if kind == "setup" else (offset, 0.0)
+
+    anchor = LEAD_NS
+    for (data, enable), offset in points:
+        data_middle, clock_middle = middles(offset)
+        anchor = max(anchor, LEAD_NS - edge_start(data_middle, rising, ramp[data], levels),
+                     LEAD_NS - edge_start(clock_middle, closing_rises, ramp[enable], levels))
+
+    copies = []
+    for n, ((data, enable), offset) in enumerate(points):
+        data_middle, clock_middle = middles(offset)
+        data_points = edge([(0.0, before)], anchor + data_middle, ramp[data], levels)
+        enable_points = edge([(0.0, latch.active)], anchor + clock_middle, ramp[enable], levels)
+        start = min(data_points[1][0], enable_points[1][0])
+        copies.append(Copy(f"t{n}", ((data, enable), offset), tuple(data_points), tuple(enable_points), start,
+                           max(data_points[-1][0], enable_points[-1][0]), 1 - before))
+
+    # References: the data settles well before the clock edge for setup and well after it for hold
+    for data in sorted({key[0] for key, _ in points}):
+        if kind == "setup":
+            data_points = edge([(0.0, before)], anchor, ramp[data], levels)
+            shut_at = data_points[-1][0] + REFERENCE_SETTLE_NS - edge_start(0.0, closing_rises, quick_ramp, levels)
+            enable_points = edge([(0.0, latch.active)], shut_at, quick_ramp, levels)
+        else:
+            enable_points = edge([(0.0, latch.active)], anchor, quick_ramp, levels)
+            begin = enable_points[-1][0] + REFERENCE_SETTLE_NS
+            data_points = [(0.0, before), (begin, before), (begin + ramp[data], 1 - before)]
+        start = min(data_points[1][0], enable_points[1][0])
+        copies.append(Copy(f"r{data}", ("reference", data), tuple(data_points), tuple(enable_points), start,
+                           max(data_points[-1][0], enable_points[-1][0]), 1 - before))
+    return copies
+
+
+def closing_deck(logic, corner, ports, kind, rising, points):
+    # One copy for each search point and a reference for each data slew, judged in figures
+    if kind not in KINDS:
+        raise CharacteriseError(f"no constraint kind {kind!r}")
+    latch, levels, vdd = logic.latch(), thresholds(corner), corner.vdd
+    copies = closing_copies(logic, corner, kind, rising, points)
+    end = max(copy.end for copy in copies) + CONSTRAINT_SETTLE_NS
+    load = constraint_load_pf(corner)
+    direction = "rising" if rising else "falling"
+    lines = constraint_header(logic, corner, f"{kind} of {latch.data} {direction} at {latch.enable} closing, "
+                              f"{len(points)} points")
+    for copy in copies:
+        lines += place(logic, ports, copy, corner, load)
+
+    # Setup: the data to output delay and the level at the end; hold: the stored output's farthest excursion
+    lines += ["", "* measures"]
+    names, optional = [], []
+    for copy in copies:
+        data, output = f"{latch.data.lower()}_{copy.name}", f"{logic.output.lower()}_{copy.name}"
+        lines.append(f".meas tran u_{copy.name} FIND v({output}) AT={copy.start:.9g}n")
+        names.append(f"u_{copy.name}")
+        if kind == "setup":
+            lines += [f".meas tran d_{copy.name} TRIG {crossing(data, levels.input * vdd, rising, 0)} "
+                      f"TARG {crossing(output, levels.output * vdd, rising, 0)}",
+                      f".meas tran e_{copy.name} FIND v({output}) AT={end:.9g}n"]
+            names += [f"d_{copy.name}", f"e_{copy.name}"]
+            if copy.name.startswith("t"):
+                optional.append(f"d_{copy.name}")
+        else:
+            lines += [f".meas tran m_{copy.name} {'MAX' if rising else 'MIN'} v({output}) "
+                      f"FROM={copy.start:.9g}n TO={end:.9g}n",
+                      f".meas tran e_{copy.name} FIND v({output}) AT={end:.9g}n"]
+            names += [f"m_{copy.name}", f"e_{copy.name}"]
+    lines += ["", stop(end), ".end", ""]
+    return Deck(f"{kind}_{'rise' if rising else 'fall'}", "\n".join(lines), tuple(names), copies=tuple(copies),
+                optional=tuple(optional))
+
+
+def pulse_copies(logic, corner, points):
+    # Store the other value, set the data, then open the latch for one pulse of the entry's slew
+    latch, levels = logic.latch(), thresholds(corner)
+    slews, quick_ramp = constraint_slews_ns(corner), levels.ramp_ns(quick_slew_ns(corner))
+    shut_at = LEAD_NS + levels.input * quick_ramp
+    data_at = shut_at + quick_ramp + PREPARE_NS
+    copies = []
+    for n, ((enable, value), width) in enumerate(points):
+        ramp = levels.ramp_ns(slews[enable])
+        enable_points = edge([(0.0, latch.active)], shut_at, quick_ramp, levels)
+        data_points = edge([(0.0, 1 - value)], data_at, quick_ramp, levels)
+        opening = data_points[-1][0] + PREPARE_NS + ramp
+        enable_points = pulse(enable_points, opening, width, ramp, levels)
+        start = edge_start(opening, latch.active == 1, ramp, levels)
+        copies.append(Copy(f"t{n}", ((enable, value), width), tuple(data_points), tuple(enable_points), start,
+                           max(enable_points[-1][0], opening + width), value))
+    return copies
+
+
+def pulse_deck(logic, corner, ports, points):
+    latch, vdd = logic.latch(), corner.vdd
+    copies = pulse_copies(logic, corner, points)
+    end = max(copy.end for copy in copies) + CONSTRAINT_SETTLE_NS
+    lines = constraint_header(logic, corner, f"pulse width of {latch.enable}, {len(points)} points")
+    for copy in copies:
+        lines += place(logic, ports, copy, corner, constraint_load_pf(corner))
+    lines += ["", "* measures"]
+    names = []
+    for copy in copies:
+        output = f"{logic.output.lower()}_{copy.name}"
+        lines += [f".meas tran u_{copy.name} FIND v({output}) AT={copy.start:.9g}n",
+                  f".meas tran e_{copy.name} FIND v({output}) AT={end:.9g}n"]
+        names += [f"u_{copy.name}", f"e_{copy.name}"]
+    lines += ["", stop(end), ".end", ""]
+    return Deck("pulse", "\n".join(lines), tuple(names), copies=tuple(copies))

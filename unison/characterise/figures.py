@@ -1,12 +1,23 @@
 # Figures from ngspice measures
 
+import math
 from dataclasses import dataclass, field
 
 from . import CharacteriseError
 from .decks import SETTLED
+from .search import Verdict
 
 # Share of the supply within which a leakage state's output must sit
 HELD = 0.1
+
+# A constraint point fails when the output edge comes later than the reference's by this share of the
+# reference delay, or when an output that must stay still moves this share of the supply from its rail
+LATE = 0.10
+MOVED = 0.10
+
+# The search interpolates the logarithm of the push-out or the excursion over its bound, which is near
+# linear in the offset, where it stands above this share of the bound; below it lies in the noise
+NOISE = 0.1
 
 
 @dataclass(frozen=True)
@@ -24,7 +35,15 @@ class Figures:
     tables: dict = field(default_factory=dict)
     capacitance: dict = field(default_factory=dict)
     leakage: list = field(default_factory=list)
+    constraints: dict = field(default_factory=dict)
+    pulse: list = field(default_factory=list)
     cpu: float = 0.0
+
+
+@dataclass(frozen=True)
+class Searched:
+    table: object
+    steps: int
 
 
 def slowest(entries):
@@ -113,3 +132,76 @@ def leakage(logic, vdd, deck, values, source):
             raise CharacteriseError(f"{source}: {logic.text(state)} draws {watts:.4g} W from the supply")
         found.append((state, watts))
     return found
+
+
+# Constraint criteria
+
+def late(delay, reference):
+    # Judge an output edge against the reference copy's; a missing edge fails with no margin
+    if reference is None or reference <= 0:
+        raise CharacteriseError(f"reference delay {reference!r} is no delay")
+    if delay is None:
+        return Verdict(False)
+    share = (delay - reference) / reference / LATE
+    return Verdict(share <= 1, math.log(share) if share > NOISE else None)
+
+
+def moved(extreme, level, vdd):
+    # Judge an output that must stay at level by its farthest excursion
+    share = abs(extreme - level) / vdd / MOVED
+    return Verdict(share <= 1, math.log(share) if share > NOISE else None)
+
+
+def written(volts, value, vdd):
+    return Verdict(abs(volts - value * vdd) <= MOVED * vdd)
+
+
+def closing_verdicts(logic, vdd, deck, values, kind, source):
+    # Check the references, then judge each search point against the reference of its data slew
+    references = {}
+    for copy in deck.copies:
+        if copy.name.startswith("r"):
+            where = f"{source}: reference copy {copy.name}"
+            settled(values[f"u_{copy.name}"], 1 - copy.edge, vdd, where + ", start")
+            if kind == "setup":
+                settled(values[f"e_{copy.name}"], copy.edge, vdd, where + ", end")
+                references[copy.key[1]] = values[f"d_{copy.name}"]
+            else:
+                level = values[f"e_{copy.name}"]
+                settled(level, 1 - copy.edge, vdd, where + ", end")
+                if not moved(values[f"m_{copy.name}"], level, vdd).passes:
+                    raise CharacteriseError(f"{where}: the output moves to {values[f'm_{copy.name}']:.4g} V "
+                                            "with its data far from the clock edge")
+                references[copy.key[1]] = level
+    verdicts = []
+    for copy in deck.copies:
+        if copy.name.startswith("r"):
+            continue
+        (data, _), offset = copy.key
+        settled(values[f"u_{copy.name}"], 1 - copy.edge, vdd, f"{source}: copy {copy.name} at {offset:.4f} ns, start")
+        if data not in references:
+            raise CharacteriseError(f"{source}: no reference copy for data slew {data}")
+        if kind == "setup":
+            verdict = late(values[f"d_{copy.name}"], references[data])
+            if not written(values[f"e_{copy.name}"], copy.edge, vdd).passes:
+                verdict = Verdict(False)
+        else:
+            verdict = moved(values[f"m_{copy.name}"], references[data], vdd)
+        verdicts.append(verdict)
+    return verdicts
+
+
+def pulse_verdicts(vdd, deck, values, source):
+    verdicts = []
+    for copy in deck.copies:
+        (_, _), width = copy.key
+        settled(values[f"u_{copy.name}"], 1 - copy.edge, vdd, f"{source}: copy {copy.name} at {width:.4f} ns, start")
+        verdicts.append(written(values[f"e_{copy.name}"], copy.edge, vdd))
+    return verdicts
+
+
+def widest(widths):
+    # The pulse width that writes both values, at each slew
+    if not widths:
+        raise CharacteriseError("no pulse width was searched")
+    return max(widths)

@@ -3,14 +3,16 @@
 import math
 
 from ..formats.liberty import numbers, parse
-from ..kit import DELAY_TEMPLATE, POWER_TEMPLATE
+from ..kit import CONSTRAINT_TEMPLATE, DELAY_TEMPLATE, POWER_TEMPLATE, PULSE_TEMPLATE
 from . import CharacteriseError
-from .decks import loads_pf, slews_ns
+from .decks import constraint_slews_ns, loads_pf, slews_ns
 
 GENERATOR = "unison.characterise"
 STATE_NODE = "IQ"
+INVERSE_NODE = "IQN"
 
-TABLE_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
+TABLE_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power",
+               "rise_constraint", "fall_constraint")
 
 
 def first_line(cell, corner):
@@ -22,12 +24,12 @@ def number(value):
     return f"{value:.6g}"
 
 
-def table(kind, template, corner, rows, scale, indent):
+def table(kind, template, corner, rows, scale, indent, indices=None):
     pad = " " * indent
-    lines = [f"{pad}{kind} ({template}) {{",
-             f'{pad}  index_1 ("{", ".join(map(number, slews_ns(corner)))}");',
-             f'{pad}  index_2 ("{", ".join(map(number, loads_pf(corner)))}");',
-             f"{pad}  values ( \\"]
+    indices = indices or (slews_ns(corner), loads_pf(corner))
+    lines = [f"{pad}{kind} ({template}) {{"]
+    lines += [f'{pad}  index_{axis} ("{", ".join(map(number, index))}");' for axis, index in enumerate(indices, 1)]
+    lines += [f"{pad}  values ( \\"]
     body = ['"' + ", ".join(number(value * scale) for value in row) + '"' for row in rows]
     lines += [f"{pad}    {text}, \\" for text in body[:-1]] + [f"{pad}    {body[-1]} \\", f"{pad}  );", f"{pad}}}"]
     return lines
@@ -44,6 +46,35 @@ def senses(logic, pin):
     return "non_unate"
 
 
+def constraint_groups(logic, corner, figures):
+    # Setup and hold of the data against the closing edge of the enable, by data slew and enable slew
+    latch, slews = logic.latch(), constraint_slews_ns(corner)
+    closing = "falling" if latch.active else "rising"
+    lines = []
+    for kind in ("setup", "hold"):
+        lines += ["    timing () {", f'      related_pin : "{latch.enable}";', f"      timing_type : {kind}_{closing};"]
+        for edge in (1, 0):
+            if (kind, edge) not in figures.constraints:
+                raise CharacteriseError(f"{logic.name} at {corner.name}: no {kind} table of {latch.data} "
+                                        f"{'rising' if edge else 'falling'}")
+            lines += table(f"{'rise' if edge else 'fall'}_constraint", CONSTRAINT_TEMPLATE, corner,
+                           figures.constraints[(kind, edge)], 1, 6, (slews, slews))
+        lines += ["    }"]
+    return lines
+
+
+def pulse_group(logic, corner, figures):
+    # Narrowest pulse of the enable's active level that writes, by enable slew
+    latch = logic.latch()
+    if len(figures.pulse) != len(constraint_slews_ns(corner)):
+        raise CharacteriseError(f"{logic.name} at {corner.name}: {len(figures.pulse)} pulse widths for "
+                                f"{len(constraint_slews_ns(corner))} slews")
+    return ["    timing () {", f'      related_pin : "{latch.enable}";', "      timing_type : min_pulse_width;",
+            *table(f"{'rise' if latch.active else 'fall'}_constraint", PULSE_TEMPLATE, corner, [figures.pulse], 1, 6,
+                   (constraint_slews_ns(corner),)),
+            "    }"]
+
+
 def fragment(logic, corner, figures, area):
     lines = [first_line(logic.name, corner), f"cell ({logic.name}) {{", f"  area : {number(area)};"]
 
@@ -55,7 +86,14 @@ def fragment(logic, corner, figures, area):
                   f'    when : "{logic.when(state)}";', "  }"]
 
     # function
-    if logic.stores:
+    latch = logic.latch()
+    if latch:
+        if {STATE_NODE, INVERSE_NODE} & set(logic.inputs + (logic.output,)):
+            raise CharacteriseError(f"{logic.name}: a pin is named {STATE_NODE} or {INVERSE_NODE}, the latch's nodes")
+        lines += [f"  latch ({STATE_NODE}, {INVERSE_NODE}) {{", f'    enable : "{latch.enable_text}";',
+                  f'    data_in : "{latch.data}";', "  }"]
+        function = f'function : "{STATE_NODE}";'
+    elif logic.stores:
         if STATE_NODE in logic.inputs + (logic.output,):
             raise CharacteriseError(f"{logic.name}: a pin is named {STATE_NODE}, the statetable's node")
         rows = logic.statetable()
@@ -73,11 +111,18 @@ def fragment(logic, corner, figures, area):
     for pin in logic.inputs:
         charges = figures.capacitance[pin]
         every = charges["rise"] + charges["fall"]
-        lines += [f"  pin ({pin}) {{", "    direction : input;",
-                  f"    capacitance : {number(sum(every) / len(every) * 1e12)};",
+        lines += [f"  pin ({pin}) {{", "    direction : input;"]
+        if latch and pin == latch.enable:
+            lines.append("    clock : true;")
+        lines += [f"    capacitance : {number(sum(every) / len(every) * 1e12)};",
                   f"    rise_capacitance : {number(sum(charges['rise']) / len(charges['rise']) * 1e12)};",
                   f"    fall_capacitance : {number(sum(charges['fall']) / len(charges['fall']) * 1e12)};",
-                  f"    max_transition : {number(max_transition)};", "  }"]
+                  f"    max_transition : {number(max_transition)};"]
+        if latch and pin == latch.data:
+            lines += constraint_groups(logic, corner, figures)
+        if latch and pin == latch.enable:
+            lines += pulse_group(logic, corner, figures)
+        lines.append("  }")
 
     # output, its arcs and their energy
     lines += [f"  pin ({logic.output}) {{", "    direction : output;", f"    {function}",
@@ -86,8 +131,12 @@ def fragment(logic, corner, figures, area):
         edges = {edge: figures.tables[(pin, edge)] for edge in (1, 0) if (pin, edge) in figures.tables}
         if not edges:
             continue
+        # The latch's enable launches the output on its opening edge
+        kind = "combinational"
+        if latch and pin == latch.enable:
+            kind = "rising_edge" if latch.active else "falling_edge"
         lines += ["    timing () {", f'      related_pin : "{pin}";', f"      timing_sense : {senses(logic, pin)};",
-                  "      timing_type : combinational;"]
+                  f"      timing_type : {kind};"]
         for edge, rows in edges.items():
             name = "rise" if edge else "fall"
             lines += table(f"cell_{name}", DELAY_TEMPLATE, corner, [[entry.delay for entry in row] for row in rows],
@@ -122,6 +171,8 @@ def check_table(group, templates, where):
                                 f"{' by '.join(map(str, shape))}")
     if group.kind.endswith("transition") and min(values) <= 0:
         raise CharacteriseError(f"{where}: {group.kind} holds a slew of zero or less")
+    if template == PULSE_TEMPLATE and min(values) <= 0:
+        raise CharacteriseError(f"{where}: {group.kind} holds a pulse width of zero or less")
 
 
 def check_fragment(text, cell, corner, templates, source):

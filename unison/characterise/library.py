@@ -7,21 +7,23 @@ from .. import kit
 from ..formats.liberty import parse
 from ..prs import ROOT
 from . import CharacteriseError
-from .liberty import DELAY_TEMPLATE, GENERATOR, POWER_TEMPLATE, check_fragment, number
+from .liberty import (CONSTRAINT_TEMPLATE, DELAY_TEMPLATE, GENERATOR, POWER_TEMPLATE, PULSE_TEMPLATE, check_fragment,
+                      number)
 from .runs import CONFIG, LIB_ROOT, load_config, with_logic
 
 BARE = re.compile(r"[A-Za-z_]\w*|[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 
 
 def indices(corner):
-    # Slew and load index texts of the kit's table templates at a corner, by its name
+    # Slew, load and constraint index texts of the kit's table templates at a corner, by its name
     library = kit.library(corner)
-    return ", ".join(map(number, library.slews_ns)), ", ".join(map(number, library.loads_pf))
+    return tuple(", ".join(map(number, index)) for index in (library.slews_ns, library.loads_pf, library.constraint_ns))
 
 
 def templates(corner):
-    slews, loads = indices(corner)
-    return {DELAY_TEMPLATE: [slews, loads], POWER_TEMPLATE: [slews, loads]}
+    slews, loads, constraint = indices(corner)
+    return {DELAY_TEMPLATE: [slews, loads], POWER_TEMPLATE: [slews, loads],
+            CONSTRAINT_TEMPLATE: [constraint, constraint], PULSE_TEMPLATE: [constraint]}
 
 
 def attribute_line(name, value):
@@ -32,7 +34,7 @@ def attribute_line(name, value):
 
 def header(library, corner):
     facts = kit.library(corner.name)
-    slews, loads = indices(corner.name)
+    slews, loads, constraint = indices(corner.name)
 
     # The kit's units, defaults and thresholds, with the load unit after delay_model as in the kit's Liberty
     lines = [f"library ({library}) {{"]
@@ -50,7 +52,12 @@ def header(library, corner):
         f'    index_2 ("{loads}");', "  }",
         f"  power_lut_template ({POWER_TEMPLATE}) {{", "    variable_1 : input_transition_time;",
         "    variable_2 : total_output_net_capacitance;", f'    index_1 ("{slews}");',
-        f'    index_2 ("{loads}");', "  }"]
+        f'    index_2 ("{loads}");', "  }",
+        f"  lu_table_template ({CONSTRAINT_TEMPLATE}) {{", "    variable_1 : constrained_pin_transition;",
+        "    variable_2 : related_pin_transition;", f'    index_1 ("{constraint}");', f'    index_2 ("{constraint}");',
+        "  }",
+        f"  lu_table_template ({PULSE_TEMPLATE}) {{", "    variable_1 : constrained_pin_transition;",
+        f'    index_1 ("{constraint}");', "  }"]
 
 
 def shown(path, root):

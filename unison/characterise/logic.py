@@ -26,6 +26,17 @@ class Move:
     after: State
 
 
+@dataclass(frozen=True)
+class Latch:
+    enable: str
+    data: str
+    active: int
+
+    @property
+    def enable_text(self):
+        return self.enable if self.active else f"!{self.enable}"
+
+
 def evaluate(guard, values):
     if isinstance(guard, Literal):
         return values[guard.name] != guard.negated
@@ -196,6 +207,23 @@ class Logic:
         if not terms:
             return "0"
         return "|".join(f"({term})" if len(terms) > 1 and "&" in term else term for term in terms)
+
+    def latch(self):
+        # A latch follows its data while the enable is at its active level, and holds both levels otherwise
+        if len(self.inputs) != 2:
+            return None
+        for enable, data in (self.inputs, self.inputs[::-1]):
+            at, data_at = self.inputs.index(enable), self.inputs.index(data)
+            for active in (1, 0):
+                open_states = [state for state in self.states if state.vector[at] == active]
+                shut_states = [state for state in self.states if state.vector[at] != active]
+                follows = all(self.output_of(state) == state.vector[data_at] for state in open_states)
+                holds = all(len(self.outputs_with(state.vector)) == 2 for state in shut_states)
+                still = not any(self.switches(move) for state in shut_states for move in self.moves(state)
+                                if move.pin == data)
+                if open_states and shut_states and follows and holds and still:
+                    return Latch(enable, data, active)
+        return None
 
     def statetable(self):
         # A vector with both output levels reachable must hold what the output had before

@@ -1,6 +1,7 @@
 # Characterisation runs
 
 import os
+import shutil
 import tomllib
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass
@@ -8,7 +9,7 @@ from pathlib import Path
 
 from ..formats import lef
 from ..prs import ROOT, SourceError, parse_file
-from . import FAILURES, CharacteriseError, decks, figures, liberty, spice
+from . import FAILURES, CharacteriseError, decks, figures, liberty, search, spice
 from .decks import Corner
 from .logic import load
 
@@ -17,6 +18,14 @@ RUN_ROOT = Path("build") / "characterise"
 LIB_ROOT = Path("build") / "views" / "lib"
 EXTRACTED = Path("build") / "extracted"
 LEF_ROOT = Path("build") / "views" / "lef"
+
+# Searches of a latch: setup and hold of the data rising (1) and falling (0), and the enable's pulse width
+SEARCHES = (("setup", 1), ("setup", 0), ("hold", 1), ("hold", 0), ("pulse", 1))
+
+# First bracket of a setup or hold search, around the kit's own latch figures (-0.54 to 0.56 ns at the
+# slow corner), and the margin of a pulse width bracket over the full ramp of its slew
+FIRST_BRACKET_NS = (-1.0, 1.0)
+PULSE_MARGIN_NS = 1.0
 
 
 @dataclass(frozen=True)
@@ -31,9 +40,17 @@ class Job:
     rules: str = ""
     runs: str = str(RUN_ROOT)
 
+    # Netlist file in place of the extracted one, and the setup or hold entries to search when not all
+    netlist: str = ""
+    entries: tuple = ()
+
     @property
     def label(self):
-        return f"row{self.index}" if self.kind == "row" else self.kind
+        if self.kind == "row":
+            return f"row{self.index}"
+        if self.kind in decks.KINDS:
+            return f"{self.kind}_{'rise' if self.index else 'fall'}"
+        return self.kind
 
 
 # Configuration
@@ -76,7 +93,9 @@ def with_logic(names, root=ROOT):
             cell = parse_file(path)
         except SourceError as error:
             raise CharacteriseError(str(error)) from error
-        if cell.outputs:
+        if cell.layout == "none":
+            left.append((name, f"not drawn, so not extracted ({cell.layout_reason})"))
+        elif cell.outputs:
             kept.append(name)
         else:
             left.append((name, f"kind {cell.kind}, no logic"))
@@ -101,8 +120,9 @@ def work(job):
 def simulate(job):
     root = Path(job.root)
     logic = load(job.rules or job.cell, root).named(job.cell)
-    netlist = decks.netlist_text(root / EXTRACTED / f"{job.cell}.spice", job.cell)
-    ports = decks.subcircuit_ports(netlist, job.cell, f"{EXTRACTED}/{job.cell}.spice")
+    source = job.netlist or f"{EXTRACTED}/{job.cell}.spice"
+    netlist = decks.netlist_text(root / source, job.cell)
+    ports = decks.subcircuit_ports(netlist, job.cell, source)
     folder = root / job.runs / job.corner.name / job.cell
     vdd = job.corner.vdd
 
@@ -110,6 +130,12 @@ def simulate(job):
         deck = decks.row_deck(logic, job.corner, ports, job.index)
         values, cpu = spice.run(deck, folder / deck.name, netlist, job.cell)
         return figures.row_entries(logic, vdd, deck, values, str(folder / deck.name)), cpu
+
+    if job.kind in decks.KINDS:
+        return closing_search(logic, job, ports, netlist, folder, list(job.entries) or None)
+
+    if job.kind == "pulse":
+        return pulse_search(logic, job, ports, netlist, folder)
 
     if job.kind == "capacitance":
         deck = decks.capacitance_deck(logic, job.corner, ports)
@@ -130,13 +156,61 @@ def simulate(job):
     return figures.leakage(logic, vdd, deck, values, str(folder / deck.name)), first + second
 
 
+# Constraint searches
+
+class Prober:
+    # Run one transient for each step of a search, each in its own folder
+    def __init__(self, job, netlist, folder, write, judge):
+        self.job, self.netlist, self.folder = job, netlist, folder
+        self.write, self.judge = write, judge
+        self.step, self.cpu = 0, 0.0
+
+    def __call__(self, points):
+        deck = self.write(points)
+        where = self.folder / deck.name / f"step{self.step:02d}"
+        if self.step == 0:
+            shutil.rmtree(where.parent, ignore_errors=True)
+        values, cpu = spice.run(deck, where, self.netlist, self.job.cell, deck.optional)
+        self.step += 1
+        self.cpu += cpu
+        return self.judge(deck, values, str(where))
+
+
+def closing_search(logic, job, ports, netlist, folder, keys=None, first=FIRST_BRACKET_NS):
+    # Search every entry of one setup or hold table at once, data slew by clock slew
+    corner, rising = job.corner, job.index == 1
+    count = len(decks.constraint_slews_ns(corner))
+    keys = keys or [(data, clock) for data in range(count) for clock in range(count)]
+    prober = Prober(job, netlist, folder,
+                    lambda points: decks.closing_deck(logic, corner, ports, job.kind, rising, points),
+                    lambda deck, values, where: figures.closing_verdicts(logic, corner.vdd, deck, values, job.kind,
+                                                                         where))
+    found, steps = search.search(prober, keys, lambda key: first, job.label)
+    table = [[found.get((data, clock)) for clock in range(count)] for data in range(count)]
+    return figures.Searched(table, steps), prober.cpu
+
+
+def pulse_search(logic, job, ports, netlist, folder):
+    # Search the narrowest pulse that writes each value at each slew of the enable
+    corner, levels = job.corner, decks.thresholds(job.corner)
+    slews = decks.constraint_slews_ns(corner)
+    prober = Prober(job, netlist, folder, lambda points: decks.pulse_deck(logic, corner, ports, points),
+                    lambda deck, values, where: figures.pulse_verdicts(corner.vdd, deck, values, where))
+    keys = [(enable, value) for enable in range(len(slews)) for value in (1, 0)]
+    found, steps = search.search(prober, keys,
+                                 lambda key: (0.0, levels.ramp_ns(slews[key[0]]) + PULSE_MARGIN_NS), "pulse")
+    widths = [figures.widest([found[(enable, value)] for value in (1, 0)]) for enable in range(len(slews))]
+    return figures.Searched(widths, steps), prober.cpu
+
+
 # All runs
 
 def jobs_for(cells, corners, root=ROOT):
     # Reading the kit's Liberty here also leaves it cached for the forked workers
+    latches = {cell for cell in cells if load(cell, root).latch()}
     return [Job(cell, corner, kind, index, str(root)) for corner in corners for cell in cells
             for kind, index in [("row", i) for i in range(len(decks.slews_ns(corner)))]
-            + [("capacitance", 0), ("leakage", 0)]]
+            + [("capacitance", 0), ("leakage", 0)] + (list(SEARCHES) if cell in latches else [])]
 
 
 def characterise(cells, corners, root=ROOT, workers=None):
@@ -178,7 +252,8 @@ def run_jobs(jobs, workers):
                 failures.append(str(error))
                 print(f"  error: {error}", flush=True)
                 continue
-            print(f"  {job.cell} {job.corner.name} {job.label}: {cpu:.1f} CPU-s", flush=True)
+            steps = f", {result.steps} steps" if isinstance(result, figures.Searched) else ""
+            print(f"  {job.cell} {job.corner.name} {job.label}: {cpu:.1f} CPU-s{steps}", flush=True)
             results[(job.cell, job.corner.name, job.kind, job.index)] = (result, cpu)
     if failures:
         raise CharacteriseError(f"{len(failures)} of {len(jobs)} jobs failed; first: {failures[0]}")
@@ -195,6 +270,10 @@ def gather(results, cell, corner):
         found.cpu += cpu
         if kind == "row":
             rows[index] = result
+        elif kind in decks.KINDS:
+            found.constraints[(kind, index)] = result.table
+        elif kind == "pulse":
+            found.pulse = result.table
         elif kind == "capacitance":
             found.capacitance = result
         else:

@@ -86,8 +86,9 @@ def run(deck, folder, name="deck", files=None, inherit=False, fresh=True, ngspic
     return Run(text, log, cpu)
 
 
-def read_measures(text, names, source="ngspice output"):
-    # Each name printed exactly once as NAME = VALUE, and finite
+def read_measures(text, names, source="ngspice output", may_fail=()):
+    # Each name printed exactly once as NAME = VALUE, and finite; a failed name in may_fail reads as None
+    may_fail = {name.lower() for name in may_fail}
     printed, failed = {}, set()
     for line in text.splitlines():
         if match := FAILED.match(line):
@@ -99,6 +100,9 @@ def read_measures(text, names, source="ngspice output"):
     found = {}
     for name in names:
         key = name.lower()
+        if key in failed and key in may_fail and key not in printed:
+            found[name] = None
+            continue
         if key in failed:
             raise NgspiceError(f"{source}: measure {name} failed")
         if key not in printed:

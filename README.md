@@ -20,7 +20,9 @@ make test       # run the tests
 cell its CDL (`build/views/cdl/`), its GDS (`build/gds/`), its LEF (`build/views/lef/`) and the
 report `reports/cells.md`, and characterises the cells with logic into one Liberty file for each
 corner (`build/views/lib/`). `make test` also creates `.venv-lclayout` for LibreCell's lclayout.
-The flow's steps are targets of their own:
+A cell whose source says `layout none` gets its CDL and a "not drawn" row in the report, and stays
+out of the layout, extraction and characterisation until a back end draws it; today that is the
+latch ug_dlhq_1. The flow's steps are targets of their own:
 
 | Target | Work |
 |---|---|

@@ -54,9 +54,9 @@ The stability benches run on the netlist that `signoff extract` writes from the 
 
 benches/keeper.py holds the state node at half the supply and Q at the rail of the value being overwritten. It reads the node source's current with the inputs at the write vector and at both holding vectors, all in one ngspice run, so that a mismatch sample applies to every point. The ratio is the main network's current over the keeper's in the weaker write direction.
 
-benches/hold.py holds the cell at each holding vector (A = 1, B = 0 and A = 0, B = 1) with each stored value and a 0.001 pF load on Q. It takes the node capacitance from an AC admittance at 100 MHz, with the node forced to its rail, as C = Im(Y)/omega. It then injects a trapezoid current pulse (20 ps edges, 0.10 ns wide at half height) that carries C times half the supply, against the stored value. The figures are the worst over the four states.
+benches/hold.py takes the cell's name and holds the cell at each of its holding vectors with each stored value and a 0.001 pF load on Q. The holding vectors are A = 1, B = 0 and A = 0, B = 1 for ug_c2_1, and GATE = 0 with D = 0 and with D = 1 for ug_dlhq_1. Each state is written first, and the inputs then move to the holding vector one at a time, 0.2 ns apart. The latch's GATE falls before D moves, so the written value is kept. The bench takes the node capacitance from an AC admittance at 100 MHz, with the node forced to its rail, as C = Im(Y)/omega. It then injects a trapezoid current pulse (20 ps edges, 0.10 ns wide at half height) that carries C times half the supply, against the stored value. The figures are the worst over the four states.
 
-The table gives each figure at each corner, without mismatch. The ratio comes from `signoff sim signoff/central.toml keeper_ug_c2_1 --corner CORNER --samples 0`. The output error and the recovery come from `signoff run signoff/central.toml --only spec`.
+The table gives the figures of ug_c2_1 at each corner, without mismatch. The ratio comes from `signoff sim signoff/central.toml keeper_ug_c2_1 --corner CORNER --samples 0`. The output error and the recovery come from `signoff run signoff/central.toml --only spec`.
 
 | Corner | Ratio | Weaker direction | Output error (%) | Recovery (ns) |
 |---|---:|---|---:|---:|
@@ -69,3 +69,15 @@ The output error and recovery at each corner come from `signoff sim signoff/cent
 All three rows are met at every corner. The largest output error is with A = 1, B = 0 and 0 stored, and the longest recovery is with A = 0, B = 1 and 1 stored, at every corner. The node capacitance is between 5.0 and 6.7 fF.
 
 `signoff run signoff/central.toml --only spec` also runs the keeper bench on 30 mismatch samples at typ_1p20V_25C. The least ratio is 4.13 (sample 19), and the greatest is 4.70, so the row is met in every sample. The fs and sf skews were not run.
+
+### ug_dlhq_1
+
+The latch is not drawn yet, so it has no extracted netlist and its rows are still open. Its feedback is cut by GATE during a write and is not ratioed against the main network, so it has no keeper row. On its schematic, without wiring capacitance, `signoff sim signoff/central.toml hold_ug_dlhq_1 --schematic --corner CORNER --samples 0` gives the figures below.
+
+| Corner | Output error (%) | Recovery (ns) |
+|---|---:|---:|
+| typ_1p20V_25C | 0.76 | 0.17 |
+| slow_1p08V_125C | 1.14 | 0.23 |
+| fast_1p32V_m40C | 0.49 | 0.14 |
+
+With the combinational feedback removed by tests/faults/drop_staticizer.patch, the same runs give an output error of 10.1, 11.2 and 9.4% and a node that has not recovered 5 ns after the pulse. The recovery row therefore catches the missing feedback at every corner, while the hold row alone misses it at fast_1p32V_m40C.
