@@ -43,3 +43,26 @@ Three other runs of the same characterisation took 91, 109 and 125 CPU-s of ngsp
 work sharing the machine. ug_c2_1 costs about ten times as much as ug_inv_1, since each row deck
 walks it through eight input edges instead of two, and each copy holds 14 devices instead of 2.
 The characterise stage of the CI run above took 1.68 CPU-minutes for the same work.
+
+## Two cores, with the latch source
+
+The figures below are the stage times of `taskset -c 0,1 bash .ci/run` on a clean clone with an
+empty HOME, after the latch ug_dlhq_1 came in with `layout none`. The latch is netlisted and its CDL
+is checked for stability, but it is not drawn, extracted or characterised, so the central stage
+carries no latch simulation yet.
+
+| Stage in `.ci/run` | Wall (min) | CPU (min) |
+|---|---:|---:|
+| set-up | 0.95 | 0.94 |
+| tests | 1.74 | 1.77 |
+| central-build | 0.09 | 0.10 |
+| characterise | 1.57 | 3.04 |
+| verilog | 0.02 | 0.02 |
+| lclayout-study | 1.26 | 2.28 |
+| stability | 0.04 | 0.06 |
+| central-signoff | 1.44 | 2.72 |
+
+The whole run took 7.1 minutes of wall time on two cores. The tests stage grew from 0.62 to 1.74
+minutes with the latch's constraint-search and kit-comparison tests. Once the latch is drawn, its
+characterisation adds about 1250 CPU-s at the three corners (measured on its schematic), which is
+about 10.5 minutes on two cores, and the faults check builds it again in each copy.
