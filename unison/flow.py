@@ -56,8 +56,8 @@ def sources(names=None):
     return found
 
 
-def layout_cell(source, template):
-    cell = check_cell(parse_file(source))
+def layout_cell(source, template, cell=None):
+    cell = cell or check_cell(parse_file(source))
     if cell.layout == "none":
         raise FlowError(f"{cell.name}: not drawn, {cell.layout_reason}")
     if cell.layout != "klayout":
@@ -95,7 +95,7 @@ def build_cells(names, template):
             rows.append(report_row(cell, cdl, None, template))
             continue
         print(f"cell {source.stem}: layout", flush=True)
-        cell, drawing = layout_cell(source, template)
+        cell, drawing = layout_cell(source, template, cell)
         rows.append(report_row(cell, cdl, drawing, template))
         print(f"cell {cell.name}: done in {time.process_time() - start:.1f} CPU-s", flush=True)
     return rows

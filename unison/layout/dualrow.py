@@ -20,7 +20,7 @@ ATTEMPTS = 24
 PAD_RETRIES = 4
 GAP_STEP_NM = 90
 # Drawing styles, tried in turn: contact stacks (all, or the two next to the channel), whether facing straps
-# join straight across, and which gates get a contact before routing (all, the pins' or none)
+# join straight across, and whether every gate gets a contact before routing ("all") or none does ("none")
 STYLES = ((None, True, "all"),)
 SPLIT_STYLES = ((2, True, "none"), (2, False, "none"))
 
@@ -140,7 +140,8 @@ def search_gaps(netlist, columns, uses, t, style):
 def widen_around(columns, net):
     # Gaps beside the columns that hold a net, where a wider gap may open a route
     touched = [i for i, c in enumerate(columns)
-               if net in (c.gate, c.pmos and c.pmos.gate) or any(f and net in (f.left, f.right) for f in (c.nmos, c.pmos))]
+               if net in (c.gate, c.pmos and c.pmos.gate)
+               or any(f and net in (f.left, f.right) for f in (c.nmos, c.pmos))]
     if not touched:
         return []
     gaps = {touched[0], touched[-1] + 1}

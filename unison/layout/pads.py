@@ -6,7 +6,7 @@ from unison import layers
 from unison.layout import rules
 from unison.layout.checking import NEIGHBOURHOOD_NM, fits
 from unison.layout.geometry import METAL, POLY, Box, Shape, snap
-from unison.layout.placement import LayoutError, is_split, nmos_top, pmos_bottom
+from unison.layout.placement import LayoutError, nmos_top, pmos_bottom
 
 PAD_CHOICES = 6
 PAD_STEP_NM = 40
@@ -112,19 +112,12 @@ def place_pads(builder, columns, pins, rng, attempt, padded="all"):
     metals = {}
     groups = gate_groups(columns)
 
-    # Leave the other gates to the router as bare GatPoly: those that drive no pin, or every gate
+    # Leave every gate to the router as bare GatPoly
     if padded == "none":
         for shape in builder.d.shapes:
             if shape.layer == layers.GATPOLY:
                 metals.setdefault(shape.net, []).append([(POLY, shape.box)])
         return metals
-    if padded == "pins":
-        groups = [(net, indexes) for net, indexes in groups
-                  if net in pins and not any(is_split(columns[i]) for i in indexes)]
-        padded_at = {(net, columns[i].x) for net, indexes in groups for i in indexes}
-        for shape in builder.d.shapes:
-            if shape.layer == layers.GATPOLY and (shape.net, (shape.box.left + shape.box.right) // 2) not in padded_at:
-                metals.setdefault(shape.net, []).append([(POLY, shape.box)])
     options = {tuple(indexes): open_pad_places(builder, columns, indexes, net, pins) for net, indexes in groups}
     groups.sort(key=lambda g: (len(options[tuple(g[1])]), -len(g[1])))
     for net, indexes in groups:

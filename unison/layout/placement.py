@@ -138,38 +138,29 @@ def arrange(order):
     return cost, arranged
 
 
-def column_orders(columns, count=1):
-    # The column orders with the fewest diffusion breaks, mirror images dropped, searched up to a count
+def fewest_breaks(items, count, lay_out):
+    # The orders whose layout has the fewest diffusion breaks, mirror images dropped, searched up to a count
     found, seen = [], set()
-    for tried, order in enumerate(itertools.permutations(columns)):
+    for tried, order in enumerate(itertools.permutations(items)):
         if tried >= SEARCH_LIMIT:
             break
-        key = tuple(id(c) for c in order)
+        key = tuple(id(item) for item in order)
         if key[::-1] in seen:
             continue
         seen.add(key)
-        cost, arranged = arrange(order)
-        found.append((cost, tried, arranged))
+        cost, laid = lay_out(list(order))
+        found.append((cost, tried, laid))
         found.sort(key=lambda item: item[:2])
         del found[count:]
-    return [arranged for _, _, arranged in found]
+    return [(cost, laid) for cost, _, laid in found]
+
+
+def column_orders(columns, count=1):
+    return [arranged for _, arranged in fewest_breaks(columns, count, arrange)]
 
 
 def row_orders(fingers, count):
-    # Orders of one row's fingers with the fewest breaks, mirror images dropped, searched up to a count
-    found, seen = [], set()
-    for tried, order in enumerate(itertools.permutations(fingers)):
-        if tried >= SEARCH_LIMIT:
-            break
-        key = tuple(id(f) for f in order)
-        if key[::-1] in seen:
-            continue
-        seen.add(key)
-        cost, oriented = orient_row(list(order))
-        found.append((cost, tried, oriented))
-        found.sort(key=lambda item: item[:2])
-        del found[count:]
-    return [(cost, oriented) for cost, _, oriented in found]
+    return fewest_breaks(fingers, count, orient_row)
 
 
 def split_orders(fingers, count=1):

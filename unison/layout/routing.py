@@ -1,4 +1,4 @@
-# Metal1 maze router and pin access
+# Metal1 and GatPoly router and pin access
 
 import heapq
 
@@ -180,7 +180,6 @@ def shortest(builder, net, sources, targets, layers_used=(METAL, POLY), history=
             while state in parent:
                 state = parent[state]
                 path.append(state[:3])
-            grids.path = path[::-1]
             return goal[(layer, i, j)], path[::-1], grids
         expanded += 1
         if expanded > ROUTE_EXPANSIONS:
@@ -274,8 +273,9 @@ def route(builder, pieces, pads, pins=()):
     for net, items in pads.items():
         pieces.setdefault(net, []).extend(list(piece) for piece in items)
 
-    # Route the pins on bare gates first, then the longest nets. A net left open rips up the nets in its way, which queue again; the
-    # grid points they fought over cost more each time, so that one of them moves away (a count limits it)
+    # Route the pins on bare gates first, then the longest nets. A net left open rips up the nets in its way,
+    # which queue again; the grid points they fought over cost more each time, so that one of them moves away
+    # (a count limits it)
     queue = sorted(pieces, key=lambda n: (not gate_only_pin(n, pieces[n], pins), -len(pieces[n]), n))
     size = (builder.d.width // ROUTE_GRID_NM + 1, builder.t.height // ROUTE_GRID_NM + 1)
     history = [numpy.zeros(size), numpy.zeros(size)]
@@ -301,11 +301,15 @@ def route(builder, pieces, pads, pins=()):
         for other in victims:
             shapes, _ = wires.pop(other)
             contest(history, wanted[1], shapes)
-            gone = {id(shape) for shape in shapes}
-            builder.d.shapes = [shape for shape in builder.d.shapes if id(shape) not in gone]
+            take_out(builder, shapes)
         costs = [grid.tolist() for grid in history]
         ripped += 1
         queue = [net] + queue + victims
+
+
+def take_out(builder, shapes):
+    gone = {id(shape) for shape in shapes}
+    builder.d.shapes = [shape for shape in builder.d.shapes if id(shape) not in gone]
 
 
 def gate_only_pin(net, pieces, pins):
@@ -342,8 +346,7 @@ def join_net(builder, net, pieces, costs=None, pin=False):
         if path is None:
             reached, path, grids = shortest(builder, net, connected, remaining, (METAL, POLY), costs)
         if path is None:
-            gone = {id(shape) for shape in added}
-            builder.d.shapes = [shape for shape in builder.d.shapes if id(shape) not in gone]
+            take_out(builder, added)
             return None
         points += path
         for shape in path_shapes(path, grids, net):
@@ -355,8 +358,7 @@ def join_net(builder, net, pieces, costs=None, pin=False):
     if pin:
         access = reach_landings(builder, net, costs)
         if access is None:
-            gone = {id(shape) for shape in added}
-            builder.d.shapes = [shape for shape in builder.d.shapes if id(shape) not in gone]
+            take_out(builder, added)
             return None
         added += access
         for shape in access:
@@ -422,8 +424,7 @@ def reach_landings(builder, net, costs=None):
             added += extra
             reached.append(landing)
     if len(reached) < 2:
-        gone = {id(shape) for shape in added}
-        builder.d.shapes = [shape for shape in builder.d.shapes if id(shape) not in gone]
+        take_out(builder, added)
         return None
     return added
 
