@@ -66,3 +66,8 @@ The whole run took 7.1 minutes of wall time on two cores. The tests stage grew f
 minutes with the latch's constraint-search and kit-comparison tests. Once the latch is drawn, its
 characterisation adds about 1250 CPU-s at the three corners (measured on its schematic), which is
 about 10.5 minutes on two cores, and the faults check builds it again in each copy.
+
+A second two-core run on a clean clone of ea0e832 took 9.7 minutes of wall time: set-up 1.18,
+tests 2.87, central-build 0.14, characterise 4.54, verilog 0.02, lclayout-study 2.64, stability 0.06
+and central-signoff 3.05 CPU-minutes. The tests stage is over its budget of 2 CPU-minutes in this
+run, and a row in signoff/pending holds it.
