@@ -132,6 +132,27 @@ weak in the keeper's sense. A request on a node that holds no state, a node with
 feed back, and a node where no set of literals cuts the feedback (a C-element, whose holding states
 A = 1, B = 0 and A = 0, B = 1 share no literal) are rejected with their line.
 
+Drawing a latch
+---------------
+
+A latch's clock and its inverse cross between the rows: the write stack takes GATE in the NMOS
+row and ``_gn`` in the PMOS row, and the feedback takes them the other way round. The klayout.db
+back end therefore orders the two rows apart and cuts the poly of a column between them, so a
+column may carry one gate net in each row. For such orders it draws in two ways:
+
+* Narrow fingers sit on the channel side of the widest finger in their row, not on its rail
+  side. The rail side of a narrow finger is then free for Metal1 over the row, and the contacts of
+  ``_q`` between a wide and a narrow finger sit next to the channel, so a net can pass over them.
+* All nets are routed together on GatPoly and Metal1. Each net takes the others' wires as a cost,
+  not a wall; where two nets come closer than the kit's spacing, the points they fought over cost
+  more in the next round, and only those nets are routed again. Thirty rounds are the limit.
+
+The inner gaps between columns widen alike in four steps (0, 0.18, 0.36 and 0.54 um), and the
+gaps beside a cut column by half as much again. The first order of rows apart that draws is
+kept: each try costs a minute or so. ``ug_dlhq_1`` draws in 12 sites, beside the kit's 17, with
+``_gn`` running over the PMOS row, GATE crossing under ``_q`` on GatPoly and ``_q`` running over
+the NMOS row to the output inverter (``make cells``, ``reports/cells.md``).
+
 Rules for cells still to be built
 ---------------------------------
 

@@ -86,7 +86,8 @@ First review
      - A
      - The klayout.db back end is dual-row, with folded devices; (w,h,t) is computed from the
        netlist and reported beside the drawn width.
-     - ``reports/cells.md``; drc, lvs and lef of ``ug_dlhq_1`` and ``ug_icg_1`` later.
+     - ``reports/cells.md``; drc, lvs and lef of ``ug_dlhq_1`` in CI (signoff central); of
+       ``ug_icg_1`` later.
    * - 12
      - A rail that leaves no Via1 access on the tracks next to it.
      - C

@@ -200,12 +200,16 @@ def test_area_from_lef(tmp_path):
     print("area read, LEF without SIZE and missing LEF rejected")
 
 
-def test_listed_cells_with_logic():
-    cells, left = runs.with_logic(["ug_inv_1", "ug_tap", "ug_dlhq_1", "ug_absent_1", "ug_c2_1"], ROOT)
+def test_listed_cells_with_logic(tmp_path):
+    (tmp_path / "cells").mkdir()
+    for source in (ROOT / "cells" / "ug_inv_1.prs", ROOT / "cells" / "ug_tap.prs", CASES / "ug_undrawn_1.prs",
+                   ROOT / "cells" / "ug_c2_1.prs"):
+        (tmp_path / "cells" / source.name).write_text(source.read_text())
+    cells, left = runs.with_logic(["ug_inv_1", "ug_tap", "ug_undrawn_1", "ug_absent_1", "ug_c2_1"], tmp_path)
     print(f"kept {cells}, left out {left}")
     assert cells == ["ug_inv_1", "ug_c2_1"]
     assert left[0] == ("ug_tap", "kind tap, no logic")
-    assert left[1][0] == "ug_dlhq_1" and left[1][1].startswith("not drawn, so not extracted (")
+    assert left[1] == ("ug_undrawn_1", "not drawn, so not extracted (a test case for cells left undrawn)")
     assert left[2] == ("ug_absent_1", "no cell source cells/ug_absent_1.prs")
 
 

@@ -323,3 +323,74 @@ def test_router_jumps_a_metal_wall_on_poly():
     assert reached == 0 and layers.GATPOLY in layers_used and layers.CONT in layers_used
     builder.d.shapes += shapes
     assert rule_errors(builder.d) == []
+
+
+# Narrow fingers on the channel side, negotiated routing, fills of a net's own gaps
+
+def test_narrow_fingers_move_to_the_channel_side_and_back():
+    t = Template(TEMPLATE)
+    columns = placement.split_orders(fingers_of(latch(), t), 1)[0][1]
+    placement.align_fingers(columns, True)
+    bands = {(f.kind, f.width): placement.finger_band(f, t)
+             for c in columns for f in (c.nmos, c.pmos)}
+    print(f"bands toward the channel: {bands}")
+    assert bands[("nmos", 300)][1] == bands[("nmos", 600)][1]
+    assert bands[("pmos", 300)][0] == bands[("pmos", 1200)][0]
+    placement.align_fingers(columns, False)
+    assert {placement.finger_band(f, t)[0] for c in columns for f in (c.nmos,)} == {t.nmos_row[0]}
+    assert {placement.finger_band(f, t)[1] for c in columns for f in (c.pmos,)} == {t.pmos_row[1]}
+
+
+@pytest.mark.parametrize("layer, rule", [(layers.METAL1, "M1_b"), (layers.GATPOLY, "Gat_b")])
+def test_own_gap_is_filled_below_the_spacing_and_left_at_it(layer, rule):
+    space = kit.rules().nm(rule)
+    for gap, filled in ((space - 10, True), (space, False)):
+        builder = placement.Builder(SimpleNamespace(name="gap", ports=[]), Template(TEMPLATE))
+        builder.add(layer, Box(0, 0, 400, 200), "n")
+        builder.add(layer, Box(400 + gap, 0, 800 + gap, 200), "n")
+        fills = routing.notch_fills(builder, "n", [], layer)
+        print(f"{layer} gap {gap}: fills {[f.box for f in fills]}")
+        assert bool(fills) == filled
+        if filled:
+            assert fills[0].box == Box(400, 0, 400 + gap, 200) and fills[0].layer == layer
+
+
+def test_wire_on_a_strap_off_the_grid_sits_on_its_middle():
+    # a 160 nm strap centred 5 nm off the 20 nm grid holds no whole wire; the points nearest its middle serve
+    strap = Box(3475, 650, 3635, 910)
+    points = routing.grid_points(strap, (400, 400), routing.wire_half(routing.METAL))
+    xs = sorted({i * routing.ROUTE_GRID_NM for i, _ in points})
+    print(f"wire positions across the strap: {xs}")
+    assert xs == [3540, 3560]
+
+
+def crossing_builder(wall=False):
+    # nets a (left to right) and b (bottom to top) must cross, one of them on GatPoly
+    t = Template(TEMPLATE)
+    builder = placement.Builder(SimpleNamespace(name="cross", ports=[]), t)
+    builder.d.width, builder.d.height = 4800, t.height
+    ends = {"a": [Box(800, 1800, 960, 2000), Box(3840, 1800, 4000, 2000)],
+            "b": [Box(2320, 0, 2480, 1200), Box(2320, 2600, 2480, t.height)]}
+    for net, boxes in ends.items():
+        for box in boxes:
+            builder.add(layers.METAL1, box, net)
+    if wall:
+        for box in (Box(3600, 1400, 4400, 1560), Box(3600, 2240, 4400, 2400), Box(3600, 1400, 3760, 2400),
+                    Box(4240, 1400, 4400, 2400)):
+            builder.add(layers.METAL1, box, "other")
+    return builder, {net: [[(routing.METAL, box)] for box in boxes] for net, boxes in ends.items()}
+
+
+def test_negotiated_router_crosses_two_nets():
+    builder, pieces = crossing_builder()
+    routing.negotiate(builder, pieces, {})
+    used = {net: sorted({s.layer for s in builder.d.shapes if s.net == net}) for net in pieces}
+    print(f"layers per net: {used}")
+    assert rule_errors(builder.d) == []
+    assert any(layers.GATPOLY in found for found in used.values())
+
+
+def test_negotiated_router_fails_on_a_walled_in_end():
+    builder, pieces = crossing_builder(wall=True)
+    with pytest.raises(routing.RouteError, match="no route for net a"):
+        routing.negotiate(builder, pieces, {})

@@ -2,6 +2,7 @@
 
 import heapq
 import random
+from collections import namedtuple
 from types import SimpleNamespace
 
 from unison import kit, layers
@@ -9,9 +10,10 @@ from unison.layout import rules
 from unison.layout.checking import rule_errors
 from unison.layout.geometry import Box
 from unison.layout.pads import PadError, place_pads
-from unison.layout.placement import (Builder, LayoutError, best_shift, breaks, column_orders, draw_poly,
-                                     draw_rows, fingers_of, net_uses, pair_columns, place_columns, split_orders)
-from unison.layout.routing import ROUTE_GRID_NM, RouteError, draw_straps, metal_of, pin_access, route
+from unison.layout.placement import (Builder, LayoutError, align_fingers, best_shift, breaks, column_orders,
+                                     draw_poly, draw_rows, fingers_of, is_split, net_uses, pair_columns,
+                                     place_columns, split_orders)
+from unison.layout.routing import ROUTE_GRID_NM, RouteError, draw_straps, metal_of, negotiate, pin_access, route
 from unison.template import Template, nm
 
 SUPPLY, GROUND = kit.RAILS
@@ -20,9 +22,14 @@ ATTEMPTS = 24
 PAD_RETRIES = 4
 GAP_STEP_NM = 90
 # Drawing styles, tried in turn: contact stacks (all, or the two next to the channel), whether facing straps
-# join straight across, and whether every gate gets a contact before routing ("all") or none does ("none")
-STYLES = ((None, True, "all"),)
-SPLIT_STYLES = ((2, True, "none"), (2, False, "none"))
+# join straight across, whether every gate gets a contact before routing ("all") or none does ("none"), whether
+# narrow fingers sit on the rail side of their row or on its channel side, and the router: one net at a time
+# with rip-up, or all nets negotiating for the contested points
+Style = namedtuple("Style", "strap_contacts join padded toward_channel negotiated")
+STYLES = (Style(None, True, "all", False, False),)
+SPLIT_STYLES = (Style(2, True, "none", True, True), Style(2, False, "none", True, True))
+# Negotiated styles widen every inner gap alike, and the gaps beside a cut column by half as much again
+NEGOTIATED_GAPS_NM = (0, 180, 360, 540)
 
 
 # cell frame
@@ -87,6 +94,10 @@ def draw_logic(netlist, template):
             continue
         if best is None or drawing.width < best.width:
             best = drawing
+
+        # Negotiation costs a minute or so a try: the first order of rows apart that draws is kept
+        if styles is SPLIT_STYLES:
+            break
     if best is None:
         raise LayoutError(f"{netlist.name}: no layout in {len(orders)} column orders; last: {failures[-1]}")
     return best
@@ -105,6 +116,8 @@ def search_layout(netlist, columns, uses, t, styles):
 
 def search_gaps(netlist, columns, uses, t, style):
     # Search gap widenings by the width they add; at each, try several contact places
+    if style.negotiated:
+        return widen_evenly(netlist, columns, uses, t, style)
     queue, seen, failures = [(0, (0,) * len(columns))], set(), []
     attempts = 0
     while queue and attempts < ATTEMPTS:
@@ -137,6 +150,19 @@ def search_gaps(netlist, columns, uses, t, style):
     raise LayoutError(f"{netlist.name}: no layout in {attempts} attempts; last: {last}")
 
 
+def widen_evenly(netlist, columns, uses, t, style):
+    # Every inner gap widened alike, and the gaps beside a cut column by half as much again, in steps
+    cut = {i for i, c in enumerate(columns) if is_split(c)}
+    failures = []
+    for step in NEGOTIATED_GAPS_NM:
+        extra = [0 if i == 0 else step + (step // 2 if {i - 1, i} & cut else 0) for i in range(len(columns))]
+        try:
+            return attempt_layout(netlist, columns, uses, t, extra, random.Random(0), 0, style)
+        except LayoutError as error:
+            failures.append(f"gaps {extra}: {error}")
+    raise LayoutError(f"{netlist.name}: no layout in {len(failures)} even widenings; last: {failures[-1]}")
+
+
 def widen_around(columns, net):
     # Gaps beside the columns that hold a net, where a wider gap may open a route
     touched = [i for i, c in enumerate(columns)
@@ -149,12 +175,13 @@ def widen_around(columns, net):
 
 
 def attempt_layout(netlist, columns, uses, t, extra, rng, attempt, style=STYLES[0]):
+    align_fingers(columns, style.toward_channel)
     xs, right = place_columns(columns, uses, t, extra)
 
     # Put the columns on the routing grid where GatPoly is routed from bare gates, so a poly wire can run
     # along a column
     step = t.grid
-    if style[2] == "none":
+    if style.padded == "none":
         step = ROUTE_GRID_NM
         extra = list(extra)
         for index in range(len(columns)):
@@ -169,17 +196,18 @@ def attempt_layout(netlist, columns, uses, t, extra, rng, attempt, style=STYLES[
         column.x = x + shift
 
     builder = Builder(netlist, t)
-    builder.strap_contacts, join, padded = style
+    builder.strap_contacts = style.strap_contacts
     builder.d.width = width
     builder.d.height = t.height
     terminals = draw_rows(builder, columns, uses)
     draw_poly(builder, columns)
     pins = set(netlist.ports) - set(kit.RAILS)
     draw_rails(builder)
-    pieces = draw_straps(builder, terminals, join)
-    pads = place_pads(builder, columns, pins, rng, attempt, padded)
+    pieces = draw_straps(builder, terminals, style.join)
+    pads = place_pads(builder, columns, pins, rng, attempt, style.padded)
+    router = negotiate if style.negotiated else route
     try:
-        route(builder, pieces, pads, pins if padded != "all" else ())
+        router(builder, pieces, pads, pins if style.padded != "all" else ())
     except RouteError as error:
         error.drawing = builder.d
         raise

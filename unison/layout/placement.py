@@ -27,6 +27,7 @@ class Finger:
     left: str
     right: str
     width: int
+    inset: int = 0
 
 
 @dataclass
@@ -71,7 +72,7 @@ def fingers_of(netlist, template):
 
 
 def flipped(finger):
-    return Finger(finger.device, finger.kind, finger.gate, finger.right, finger.left, finger.width)
+    return Finger(finger.device, finger.kind, finger.gate, finger.right, finger.left, finger.width, finger.inset)
 
 
 def pair_columns(fingers):
@@ -267,9 +268,22 @@ def contact_stack(x, bottom, top):
 
 
 def finger_band(finger, template):
+    # A finger's Activ band: from its row's rail side, moved toward the channel by its inset
     if finger.kind == "nmos":
-        return template.nmos_row[0], template.nmos_row[0] + finger.width
-    return template.pmos_row[1] - finger.width, template.pmos_row[1]
+        bottom = template.nmos_row[0] + finger.inset
+        return bottom, bottom + finger.width
+    top = template.pmos_row[1] - finger.inset
+    return top - finger.width, top
+
+
+def align_fingers(columns, toward_channel):
+    # Line each row's fingers up on its rail side, or narrower fingers on the channel side of the widest, so the
+    # rail side of a narrow finger is left free for Metal1 over the row
+    for kind in ("nmos", "pmos"):
+        fingers = [getattr(c, kind) for c in columns if getattr(c, kind)]
+        widest = max((f.width for f in fingers), default=0)
+        for finger in fingers:
+            finger.inset = widest - finger.width if toward_channel else 0
 
 
 def draw_rows(builder, columns, uses):

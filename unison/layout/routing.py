@@ -1,6 +1,7 @@
 # Metal1 and GatPoly router and pin access
 
 import heapq
+import itertools
 
 import klayout.db as kdb
 import numpy
@@ -39,6 +40,7 @@ VIA_COST = 24
 POLY_STEP_COST = 2
 RIP_UP_LIMIT = 40
 HISTORY_COST = 8
+NEGOTIATED_HISTORY_COST = 30
 
 
 def wire_half(layer):
@@ -113,17 +115,26 @@ class Grids:
 
 
 def grid_points(box, size, half, open_point=None):
-    # Open grid points whose wire lies inside the box, or else any open point inside it
+    # Open grid points whose wire lies inside the box, or else the open points nearest its middle line
     nx, ny = size
     step = ROUTE_GRID_NM
     for inset in (half, 0):
-        points = [(i, j)
-                  for i in range(max(0, -(-(box.left + inset) // step)), min(nx - 1, (box.right - inset) // step) + 1)
-                  for j in range(max(0, -(-(box.bottom + inset) // step)), min(ny - 1, (box.top - inset) // step) + 1)
-                  if open_point is None or open_point(i, j)]
+        columns = range(max(0, -(-(box.left + inset) // step)), min(nx - 1, (box.right - inset) // step) + 1)
+        rows = range(max(0, -(-(box.bottom + inset) // step)), min(ny - 1, (box.top - inset) // step) + 1)
+        if inset == 0:
+            columns, rows = middle(columns, box.left + box.right, half), middle(rows, box.bottom + box.top, half)
+        points = [(i, j) for i in columns for j in rows if open_point is None or open_point(i, j)]
         if points:
             return points
     return []
+
+
+def middle(indexes, twice_centre, half):
+    # Of a box too narrow for a wire inside it, the grid lines nearest its middle
+    if not indexes or (indexes[-1] - indexes[0]) * ROUTE_GRID_NM >= 2 * half:
+        return indexes
+    least = min(abs(2 * i * ROUTE_GRID_NM - twice_centre) for i in indexes)
+    return [i for i in indexes if abs(2 * i * ROUTE_GRID_NM - twice_centre) <= least + ROUTE_GRID_NM]
 
 
 def layer_points(grids, pieces):
@@ -162,6 +173,8 @@ def shortest(builder, net, sources, targets, layers_used=(METAL, POLY), history=
     def estimate(i, j):
         return (max(0, goal_i[0] - i, i - goal_i[1]) + max(0, goal_j[0] - j, j - goal_j[1]))
 
+    # Each state is expanded once at most, so a limit of every state in the window never cuts a search short
+    limit = max(ROUTE_EXPANSIONS, 2 * 4 * (high_i - low_i + 1) * (high_j - low_j + 1))
     heap, best, parent = [], {}, {}
     for layer, i, j in starts:
         for direction in range(4):
@@ -182,7 +195,7 @@ def shortest(builder, net, sources, targets, layers_used=(METAL, POLY), history=
                 path.append(state[:3])
             return goal[(layer, i, j)], path[::-1], grids
         expanded += 1
-        if expanded > ROUTE_EXPANSIONS:
+        if expanded > limit:
             break
         blocked = grids.blocked[layer]
         unit = 1 if layer == METAL else POLY_STEP_COST
@@ -194,7 +207,8 @@ def shortest(builder, net, sources, targets, layers_used=(METAL, POLY), history=
                 moves.append((layer, ni, nj, turn, cost + unit + extra + (BEND_COST if turn != direction else 0)))
         other = POLY if layer == METAL else METAL
         if other in layers_used and not grids.blocked[other][i][j] and grids.via_open(i, j):
-            moves.append((other, i, j, direction, cost + VIA_COST))
+            extra = history[other][i][j] if history else 0
+            moves.append((other, i, j, direction, cost + VIA_COST + extra))
         for state_layer, ni, nj, turn, step in moves:
             state = (state_layer, ni, nj, turn)
             if step < best.get(state, step + 1):
@@ -307,6 +321,81 @@ def route(builder, pieces, pads, pins=()):
         queue = [net] + queue + victims
 
 
+# negotiated routing
+
+ROUNDS = 30
+PRESENT_COST = 12
+PRESENT_GROWTH = 1.4
+PRESENT_LIMIT = 240
+
+
+def negotiate(builder, pieces, pads, pins=()):
+    # Route every net with the other nets' wires as a cost, not a wall; then raise the cost where two nets
+    # came too close and route those nets again, for a fixed count of rounds
+    pieces = {net: [list(piece) for piece in items] for net, items in pieces.items()}
+    for net, items in pads.items():
+        pieces.setdefault(net, []).extend(list(piece) for piece in items)
+    order = sorted(pieces, key=lambda n: (not gate_only_pin(n, pieces[n], pins), -len(pieces[n]), n))
+
+    fixed = list(builder.d.shapes)
+    size = (builder.d.width // ROUTE_GRID_NM + 1, builder.t.height // ROUTE_GRID_NM + 1)
+    history = [numpy.zeros(size), numpy.zeros(size)]
+    wires = {}
+    again = list(order)
+    present = PRESENT_COST
+    for round_ in range(ROUNDS):
+        for net in again:
+            wires.pop(net, None)
+            costs = [(history[layer] + present * occupied(wires, size, layer)).tolist() for layer in (METAL, POLY)]
+            builder.d.shapes = list(fixed)
+            found = join_net(builder, net, pieces[net], costs, net in pins, metal_first=False)
+
+            # a way round the others that breaks a rule of its own: take the shortest way, and let the
+            # others' costs rise
+            if found is None:
+                builder.d.shapes = list(fixed)
+                found = join_net(builder, net, pieces[net], None, net in pins, metal_first=False)
+            builder.d.shapes = fixed
+            if found is None:
+                builder.d.shapes = fixed + [shape for other in wires for shape in wires[other][0]]
+                raise RouteError(f"{builder.d.name}: no route for net {net} on Metal1 and GatPoly", net)
+            wires[net] = found
+        clashes = [(a, b) for a, b in itertools.combinations(order, 2) if in_the_way(wires[a][0], wires[b][0])]
+        if not clashes:
+            builder.d.shapes = fixed + [shape for net in order for shape in wires[net][0]]
+            return
+        for a, b in clashes:
+            contest(history, wires[a][1], wires[b][0], NEGOTIATED_HISTORY_COST)
+            contest(history, wires[b][1], wires[a][0], NEGOTIATED_HISTORY_COST)
+        again = [net for net in order if any(net in pair for pair in clashes)]
+        again = again[round_ % len(again):] + again[:round_ % len(again)]
+        present = min(PRESENT_LIMIT, present * PRESENT_GROWTH)
+    left = " ".join(sorted({net for pair in clashes for net in pair}))
+    builder.d.shapes = fixed + [shape for net in order for shape in wires[net][0]]
+    raise RouteError(f"{builder.d.name}: nets still too close after {ROUNDS} rounds: {left}", clashes[0][0])
+
+
+def occupied(wires, size, layer):
+    # Grid points of one layer within spacing of the routed nets' wires, counted per net
+    grid = numpy.zeros(size)
+    nx, ny = size
+    # as far as a contact's landing or pad reaches, which stands wider than a wire
+    cnt, pad, (_, land_long) = via_sizes()
+    space = {METAL: rules.nm("M1_e") + land_long, POLY: rules.nm("Gat_b") + pad}[layer]
+    for shapes, _ in wires.values():
+        mask = numpy.zeros(size, dtype=bool)
+        for shape in shapes:
+            if shape.layer != LAYER_OF[layer]:
+                continue
+            box = shape.box
+            low_i, high_i = max(0, -(-(box.left - space) // ROUTE_GRID_NM)), min(nx - 1, (box.right + space) // ROUTE_GRID_NM)
+            low_j, high_j = max(0, -(-(box.bottom - space) // ROUTE_GRID_NM)), min(ny - 1, (box.top + space) // ROUTE_GRID_NM)
+            if low_i <= high_i and low_j <= high_j:
+                mask[low_i:high_i + 1, low_j:high_j + 1] = True
+        grid += mask
+    return grid
+
+
 def take_out(builder, shapes):
     gone = {id(shape) for shape in shapes}
     builder.d.shapes = [shape for shape in builder.d.shapes if id(shape) not in gone]
@@ -317,14 +406,14 @@ def gate_only_pin(net, pieces, pins):
     return net in pins and all(layer == POLY for piece in pieces for layer, _ in piece)
 
 
-def contest(history, points, shapes):
+def contest(history, points, shapes, cost=HISTORY_COST):
     # Raise the cost of the grid points of a wanted path that another net's shapes hold
     space = {METAL: rules.nm("M1_e") + wire_half(METAL), POLY: rules.nm("Gat_b") + wire_half(POLY)}
     for layer, i, j in points:
         x, y = i * ROUTE_GRID_NM, j * ROUTE_GRID_NM
         if any(shape.layer == LAYER_OF[layer] and shape.box.grown(space[layer]).contains(Box(x, y, x, y))
                for shape in shapes):
-            history[layer][i, j] += HISTORY_COST
+            history[layer][i, j] += cost
 
 
 def in_the_way(shapes, others):
@@ -334,7 +423,7 @@ def in_the_way(shapes, others):
                for a in shapes for b in others)
 
 
-def join_net(builder, net, pieces, costs=None, pin=False):
+def join_net(builder, net, pieces, costs=None, pin=False, metal_first=True):
     # Grow the net as a tree from its first piece, then reach a pin's landings; on failure take its new
     # shapes out again
     connected, remaining = list(pieces[0]), list(pieces[1:])
@@ -342,7 +431,9 @@ def join_net(builder, net, pieces, costs=None, pin=False):
     while remaining:
 
         # Try Metal1 alone first, and GatPoly jumps only where Metal1 has no way through
-        reached, path, grids = shortest(builder, net, connected, remaining, (METAL,), costs)
+        path = None
+        if metal_first:
+            reached, path, grids = shortest(builder, net, connected, remaining, (METAL,), costs)
         if path is None:
             reached, path, grids = shortest(builder, net, connected, remaining, (METAL, POLY), costs)
         if path is None:
@@ -355,6 +446,17 @@ def join_net(builder, net, pieces, costs=None, pin=False):
             if shape.layer in (layers.METAL1, layers.GATPOLY):
                 connected.append((METAL if shape.layer == layers.METAL1 else POLY, shape.box))
         connected.extend(remaining.pop(reached))
+
+    # Without Metal1 first, runs of the net may pass close by each other: fill between them, but never with
+    # GatPoly near Activ, which would draw a gate
+    if not metal_first:
+        fills = notch_fills(builder, net, [], layers.METAL1) + notch_fills(builder, net, [], layers.GATPOLY)
+        activ = [s.box.grown(rules.nm("Gat_d")) for s in builder.d.shapes if s.layer == layers.ACTIV]
+        if any(f.layer == layers.GATPOLY and any(f.box.touches(a) for a in activ) for f in fills):
+            take_out(builder, added)
+            return None
+        builder.d.shapes += fills
+        added += fills
     if pin:
         access = reach_landings(builder, net, costs)
         if access is None:
@@ -369,18 +471,21 @@ def join_net(builder, net, pieces, costs=None, pin=False):
 
 # pins
 
-def notch_fills(builder, net, extra):
-    # Fill the narrow notches that a landing wider than its wire leaves in the net's own metal
+def notch_fills(builder, net, extra, layer=layers.METAL1):
+    # Fill the notches and gaps narrower than the layer's spacing that a landing wider than its wire, or two runs
+    # of one net, leave in the net's own shapes: close the region by half the spacing, and keep what it adds
     region = kdb.Region()
-    for box in metal_of(builder, net) + [shape.box for shape in extra]:
+    own = [s.box for s in builder.d.shapes if s.layer == layer and s.net == net]
+    for box in own + [shape.box for shape in extra if shape.layer == layer]:
         region.insert(kdb.Box(box.left, box.bottom, box.right, box.top))
     region.merge()
+    half = (rules.nm("M1_b" if layer == layers.METAL1 else "Gat_b") - 1) // 2
+    added = region.sized(half).sized(-half) - region
     fills = []
-    for pair in region.notch_check(rules.nm("M1_b"), False, kdb.Metrics.Projection).each():
-        b = pair.bbox()
+    for piece in added.decompose_trapezoids_to_region().each():
+        b = piece.bbox()
         if b.width() > 0 and b.height() > 0:
-            fills.append(Shape(layers.METAL1, Box(snap_down(b.left), snap_down(b.bottom),
-                                                  snap_up(b.right), snap_up(b.top)), net))
+            fills.append(Shape(layer, Box(b.left, b.bottom, b.right, b.top), net))
     return fills
 
 

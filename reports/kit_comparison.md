@@ -5,11 +5,9 @@ This report sets each cell beside the kit cell with the same ports and function,
 
 The figures come from this command:
 
-    python3 -m unison.kit_compare --schematic ug_dlhq_1
+    python3 -m unison.kit_compare
 
-`make kit-compare` runs it without options, on the extracted netlists. Each cell and corner ran in its own folder under `build/kit_compare/`. The ngspice runs took 256.4 CPU-seconds, and the command took 50.0 s of wall time on 8 workers.
-
-This run took the schematic netlist of ug_dlhq_1, so the figures of that cell are not those of the drawn layout.
+`make kit-compare` runs it without options, on the extracted netlists. Each cell and corner ran in its own folder under `build/kit_compare/`. The ngspice runs took 199.2 CPU-seconds, and the command took 50.9 s of wall time on 8 workers.
 
 ## Reading the tables
 
@@ -21,7 +19,7 @@ Setup and hold are searched against the closing edge of the enable to 1 ps, with
 
 ## ug_inv_1 against sg13g2_inv_1
 
-sg13g2_inv_1 has the ports of ug_inv_1 in the same order (Y A VDD VSS). Delays, slews and energies are entry (1,1) of the kit's delay and power tables. The ngspice runs of this pair took 6.9 CPU-seconds.
+sg13g2_inv_1 has the ports of ug_inv_1 in the same order (Y A VDD VSS). Delays, slews and energies are entry (1,1) of the kit's delay and power tables. The ngspice runs of this pair took 5.0 CPU-seconds.
 
 | Column | Netlist |
 |---|---|
@@ -86,14 +84,12 @@ Every transistor of both cells is 0.13 µm long.
 
 ## ug_dlhq_1 against sg13g2_dlhq_1
 
-sg13g2_dlhq_1 has the ports of ug_dlhq_1 in the same order (Q D GATE VDD VSS). Delays, slews and energies are entry (4,4) of the kit's delay and power tables, and setup and hold are entry (2,2) of its constraint tables, with the slew of D first and that of GATE second. The ngspice runs of this pair took 249.5 CPU-seconds.
+sg13g2_dlhq_1 has the ports of ug_dlhq_1 in the same order (Q D GATE VDD VSS). Delays, slews and energies are entry (4,4) of the kit's delay and power tables, and setup and hold are entry (2,2) of its constraint tables, with the slew of D first and that of GATE second. The ngspice runs of this pair took 194.3 CPU-seconds.
 
 | Column | Netlist |
 |---|---|
-| ug_dlhq_1 | the schematic from `cells/ug_dlhq_1.prs`, without wiring |
-| sg13g2_dlhq_1 | the kit's schematic (CDL), without wiring |
-
-The ug_dlhq_1 column is from the schematic netlist, not from an extracted one, so its figures leave out the wiring of the layout.
+| ug_dlhq_1 | extracted by `signoff extract` |
+| sg13g2_dlhq_1 | the kit's SPICE netlist, with diffusion areas and without wiring |
 
 ### typ_1p20V_25C
 
@@ -101,26 +97,26 @@ Process tt, 1.2 V, 25 °C. Entry (4,4) is an input slew of 0.3294 ns and a load 
 
 | Figure | Unit | Kit table | ug_dlhq_1 | sg13g2_dlhq_1 | sg13g2_dlhq_1, kit Liberty | ug/kit | ug/kit Liberty | Kit cell, ours/Liberty |
 |---|---|---|---:|---:|---:|---:|---:|---:|
-| Area | µm² | area | no layout | 30.84 | 30.84 | – | – | 1.000 |
-| D to Q, rise delay | ps | cell_rise of D | 361.8 | 432.9 | 444.3 | 0.836 | 0.814 | 0.974 |
-| D to Q, rise slew | ps | rise_transition of D | 256.6 | 267.5 | 269.4 | 0.959 | 0.952 | 0.993 |
-| D to Q, fall delay | ps | cell_fall of D | 364.7 | 373.3 | 387.8 | 0.977 | 0.940 | 0.963 |
-| D to Q, fall slew | ps | fall_transition of D | 257.5 | 200.0 | 200.8 | 1.287 | 1.282 | 0.996 |
-| GATE to Q, rise delay | ps | cell_rise of GATE | 330.0 | 413.6 | 420.2 | 0.798 | 0.785 | 0.984 |
-| GATE to Q, rise slew | ps | rise_transition of GATE | 257.4 | 267.5 | 269.0 | 0.962 | 0.957 | 0.995 |
-| GATE to Q, fall delay | ps | cell_fall of GATE | 369.3 | 384.1 | 395.6 | 0.961 | 0.933 | 0.971 |
-| GATE to Q, fall slew | ps | fall_transition of GATE | 257.2 | 200.0 | 200.8 | 1.286 | 1.281 | 0.996 |
-| D to Q, internal energy, rise plus fall | fJ | rise_power and fall_power of D | 18.25 | 35.81 | 30.30 | 0.510 | 0.602 | 1.182 |
-| GATE to Q, internal energy, rise plus fall | fJ | rise_power and fall_power of GATE | 15.72 | 36.73 | 26.62 | 0.428 | 0.590 | 1.380 |
-| Leakage, mean of the states | pW | leakage_power | 177.6 | 346.9 | 368.5 | 0.512 | 0.482 | 0.941 |
-| Leakage, largest state | pW | leakage_power | 218.5 | 395.0 | 417.2 | 0.553 | 0.524 | 0.947 |
+| Area | µm² | area | 21.77 | 30.84 | 30.84 | 0.706 | 0.706 | 1.000 |
+| D to Q, rise delay | ps | cell_rise of D | 362.1 | 432.9 | 444.3 | 0.836 | 0.815 | 0.974 |
+| D to Q, rise slew | ps | rise_transition of D | 256.9 | 267.5 | 269.4 | 0.960 | 0.954 | 0.993 |
+| D to Q, fall delay | ps | cell_fall of D | 363.9 | 373.3 | 387.8 | 0.975 | 0.938 | 0.963 |
+| D to Q, fall slew | ps | fall_transition of D | 258.2 | 200.0 | 200.8 | 1.291 | 1.286 | 0.996 |
+| GATE to Q, rise delay | ps | cell_rise of GATE | 335.1 | 413.6 | 420.2 | 0.810 | 0.798 | 0.984 |
+| GATE to Q, rise slew | ps | rise_transition of GATE | 257.6 | 267.5 | 269.0 | 0.963 | 0.958 | 0.995 |
+| GATE to Q, fall delay | ps | cell_fall of GATE | 385.1 | 384.1 | 395.6 | 1.003 | 0.973 | 0.971 |
+| GATE to Q, fall slew | ps | fall_transition of GATE | 258.0 | 200.0 | 200.8 | 1.290 | 1.285 | 0.996 |
+| D to Q, internal energy, rise plus fall | fJ | rise_power and fall_power of D | 18.40 | 35.81 | 30.30 | 0.514 | 0.607 | 1.182 |
+| GATE to Q, internal energy, rise plus fall | fJ | rise_power and fall_power of GATE | 18.31 | 36.73 | 26.62 | 0.498 | 0.688 | 1.380 |
+| Leakage, mean of the states | pW | leakage_power | 169.3 | 346.9 | 368.5 | 0.488 | 0.459 | 0.941 |
+| Leakage, largest state | pW | leakage_power | 209.4 | 395.0 | 417.2 | 0.530 | 0.502 | 0.947 |
 
 | Figure | Unit | Kit table | ug_dlhq_1 | sg13g2_dlhq_1 | sg13g2_dlhq_1, kit Liberty | ug − kit | ug − kit Liberty | Kit cell, ours − Liberty |
 |---|---|---|---:|---:|---:|---:|---:|---:|
-| Setup, D rising | ps | rise_constraint of setup_falling | 428.8 | 194.2 | 191.0 | +234.7 | +237.8 | +3.2 |
-| Setup, D falling | ps | fall_constraint of setup_falling | 134.5 | 31.3 | 33.1 | +103.2 | +101.4 | -1.9 |
-| Hold, D rising | ps | rise_constraint of hold_falling | -295.2 | -170.6 | -173.2 | -124.6 | -122.0 | +2.6 |
-| Hold, D falling | ps | fall_constraint of hold_falling | -108.2 | -25.4 | -25.5 | -82.8 | -82.8 | +0.1 |
+| Setup, D rising | ps | rise_constraint of setup_falling | 428.3 | 194.2 | 191.0 | +234.2 | +237.3 | +3.2 |
+| Setup, D falling | ps | fall_constraint of setup_falling | 123.2 | 31.3 | 33.1 | +92.0 | +90.1 | -1.9 |
+| Hold, D rising | ps | rise_constraint of hold_falling | -291.3 | -170.6 | -173.2 | -120.7 | -118.1 | +2.6 |
+| Hold, D falling | ps | fall_constraint of hold_falling | -93.5 | -25.4 | -25.5 | -68.1 | -68.0 | +0.1 |
 
 ### slow_1p08V_125C
 
@@ -128,26 +124,26 @@ Process ss, 1.08 V, 125 °C. Entry (4,4) is an input slew of 0.3294 ns and a loa
 
 | Figure | Unit | Kit table | ug_dlhq_1 | sg13g2_dlhq_1 | sg13g2_dlhq_1, kit Liberty | ug/kit | ug/kit Liberty | Kit cell, ours/Liberty |
 |---|---|---|---:|---:|---:|---:|---:|---:|
-| Area | µm² | area | no layout | 30.84 | 30.84 | – | – | 1.000 |
-| D to Q, rise delay | ps | cell_rise of D | 531.6 | 653.0 | 672.8 | 0.814 | 0.790 | 0.971 |
-| D to Q, rise slew | ps | rise_transition of D | 396.6 | 413.9 | 415.4 | 0.958 | 0.955 | 0.996 |
-| D to Q, fall delay | ps | cell_fall of D | 561.5 | 577.8 | 601.0 | 0.972 | 0.934 | 0.961 |
-| D to Q, fall slew | ps | fall_transition of D | 426.5 | 331.6 | 333.2 | 1.286 | 1.280 | 0.995 |
-| GATE to Q, rise delay | ps | cell_rise of GATE | 490.8 | 620.3 | 633.9 | 0.791 | 0.774 | 0.979 |
-| GATE to Q, rise slew | ps | rise_transition of GATE | 397.1 | 413.8 | 415.6 | 0.960 | 0.956 | 0.996 |
-| GATE to Q, fall delay | ps | cell_fall of GATE | 574.8 | 592.7 | 614.0 | 0.970 | 0.936 | 0.965 |
-| GATE to Q, fall slew | ps | fall_transition of GATE | 427.2 | 331.6 | 332.9 | 1.288 | 1.283 | 0.996 |
-| D to Q, internal energy, rise plus fall | fJ | rise_power and fall_power of D | 14.54 | 27.96 | 23.93 | 0.520 | 0.608 | 1.169 |
-| GATE to Q, internal energy, rise plus fall | fJ | rise_power and fall_power of GATE | 12.26 | 28.89 | 20.23 | 0.424 | 0.606 | 1.428 |
-| Leakage, mean of the states | pW | leakage_power | 893.9 | 1683 | 1701 | 0.531 | 0.526 | 0.990 |
-| Leakage, largest state | pW | leakage_power | 1341 | 2107 | 2125 | 0.636 | 0.631 | 0.992 |
+| Area | µm² | area | 21.77 | 30.84 | 30.84 | 0.706 | 0.706 | 1.000 |
+| D to Q, rise delay | ps | cell_rise of D | 536.2 | 653.0 | 672.8 | 0.821 | 0.797 | 0.971 |
+| D to Q, rise slew | ps | rise_transition of D | 397.5 | 413.9 | 415.4 | 0.960 | 0.957 | 0.996 |
+| D to Q, fall delay | ps | cell_fall of D | 565.1 | 577.8 | 601.0 | 0.978 | 0.940 | 0.961 |
+| D to Q, fall slew | ps | fall_transition of D | 428.4 | 331.6 | 333.2 | 1.292 | 1.286 | 0.995 |
+| GATE to Q, rise delay | ps | cell_rise of GATE | 501.2 | 620.3 | 633.9 | 0.808 | 0.791 | 0.979 |
+| GATE to Q, rise slew | ps | rise_transition of GATE | 397.9 | 413.8 | 415.6 | 0.962 | 0.958 | 0.996 |
+| GATE to Q, fall delay | ps | cell_fall of GATE | 601.7 | 592.7 | 614.0 | 1.015 | 0.980 | 0.965 |
+| GATE to Q, fall slew | ps | fall_transition of GATE | 428.8 | 331.6 | 332.9 | 1.293 | 1.288 | 0.996 |
+| D to Q, internal energy, rise plus fall | fJ | rise_power and fall_power of D | 14.97 | 27.96 | 23.93 | 0.535 | 0.626 | 1.169 |
+| GATE to Q, internal energy, rise plus fall | fJ | rise_power and fall_power of GATE | 14.66 | 28.89 | 20.23 | 0.507 | 0.724 | 1.428 |
+| Leakage, mean of the states | pW | leakage_power | 891.1 | 1683 | 1701 | 0.529 | 0.524 | 0.990 |
+| Leakage, largest state | pW | leakage_power | 1339 | 2107 | 2125 | 0.636 | 0.630 | 0.992 |
 
 | Figure | Unit | Kit table | ug_dlhq_1 | sg13g2_dlhq_1 | sg13g2_dlhq_1, kit Liberty | ug − kit | ug − kit Liberty | Kit cell, ours − Liberty |
 |---|---|---|---:|---:|---:|---:|---:|---:|
-| Setup, D rising | ps | rise_constraint of setup_falling | 533.3 | 275.9 | 280.1 | +257.4 | +253.2 | -4.2 |
-| Setup, D falling | ps | fall_constraint of setup_falling | 201.1 | 61.9 | 63.7 | +139.2 | +137.4 | -1.8 |
-| Hold, D rising | ps | rise_constraint of hold_falling | -401.3 | -246.6 | -252.1 | -154.8 | -149.2 | +5.5 |
-| Hold, D falling | ps | fall_constraint of hold_falling | -161.4 | -51.8 | -50.9 | -109.7 | -110.5 | -0.8 |
+| Setup, D rising | ps | rise_constraint of setup_falling | 537.9 | 275.9 | 280.1 | +262.0 | +257.8 | -4.2 |
+| Setup, D falling | ps | fall_constraint of setup_falling | 190.8 | 61.9 | 63.7 | +129.0 | +127.2 | -1.8 |
+| Hold, D rising | ps | rise_constraint of hold_falling | -400.8 | -246.6 | -252.1 | -154.3 | -148.7 | +5.5 |
+| Hold, D falling | ps | fall_constraint of hold_falling | -142.8 | -51.8 | -50.9 | -91.0 | -91.9 | -0.8 |
 
 ### fast_1p32V_m40C
 
@@ -155,30 +151,30 @@ Process ff, 1.32 V, -40 °C. Entry (4,4) is an input slew of 0.3294 ns and a loa
 
 | Figure | Unit | Kit table | ug_dlhq_1 | sg13g2_dlhq_1 | sg13g2_dlhq_1, kit Liberty | ug/kit | ug/kit Liberty | Kit cell, ours/Liberty |
 |---|---|---|---:|---:|---:|---:|---:|---:|
-| Area | µm² | area | no layout | 30.84 | 30.84 | – | – | 1.000 |
-| D to Q, rise delay | ps | cell_rise of D | 249.3 | 288.4 | 297.1 | 0.865 | 0.839 | 0.970 |
+| Area | µm² | area | 21.77 | 30.84 | 30.84 | 0.706 | 0.706 | 1.000 |
+| D to Q, rise delay | ps | cell_rise of D | 247.5 | 288.4 | 297.1 | 0.858 | 0.833 | 0.970 |
 | D to Q, rise slew | ps | rise_transition of D | 165.8 | 171.4 | 173.0 | 0.967 | 0.959 | 0.991 |
-| D to Q, fall delay | ps | cell_fall of D | 244.2 | 253.3 | 263.2 | 0.964 | 0.928 | 0.962 |
-| D to Q, fall slew | ps | fall_transition of D | 176.3 | 136.8 | 137.5 | 1.289 | 1.283 | 0.995 |
-| GATE to Q, rise delay | ps | cell_rise of GATE | 220.0 | 277.1 | 282.2 | 0.794 | 0.780 | 0.982 |
-| GATE to Q, rise slew | ps | rise_transition of GATE | 166.8 | 171.5 | 173.0 | 0.973 | 0.964 | 0.992 |
-| GATE to Q, fall delay | ps | cell_fall of GATE | 253.1 | 263.0 | 271.6 | 0.962 | 0.932 | 0.968 |
-| GATE to Q, fall slew | ps | fall_transition of GATE | 175.0 | 136.8 | 137.5 | 1.279 | 1.273 | 0.995 |
-| D to Q, internal energy, rise plus fall | fJ | rise_power and fall_power of D | 24.30 | 47.48 | 38.63 | 0.512 | 0.629 | 1.229 |
-| GATE to Q, internal energy, rise plus fall | fJ | rise_power and fall_power of GATE | 23.20 | 48.93 | 34.50 | 0.474 | 0.672 | 1.418 |
-| Leakage, mean of the states | pW | leakage_power | 361.1 | 721.6 | 747.9 | 0.500 | 0.483 | 0.965 |
-| Leakage, largest state | pW | leakage_power | 447.2 | 817.5 | 843.2 | 0.547 | 0.530 | 0.969 |
+| D to Q, fall delay | ps | cell_fall of D | 241.9 | 253.3 | 263.2 | 0.955 | 0.919 | 0.962 |
+| D to Q, fall slew | ps | fall_transition of D | 176.5 | 136.8 | 137.5 | 1.290 | 1.284 | 0.995 |
+| GATE to Q, rise delay | ps | cell_rise of GATE | 222.4 | 277.1 | 282.2 | 0.803 | 0.788 | 0.982 |
+| GATE to Q, rise slew | ps | rise_transition of GATE | 166.8 | 171.5 | 173.0 | 0.972 | 0.964 | 0.992 |
+| GATE to Q, fall delay | ps | cell_fall of GATE | 262.0 | 263.0 | 271.6 | 0.996 | 0.964 | 0.968 |
+| GATE to Q, fall slew | ps | fall_transition of GATE | 175.4 | 136.8 | 137.5 | 1.282 | 1.276 | 0.995 |
+| D to Q, internal energy, rise plus fall | fJ | rise_power and fall_power of D | 24.14 | 47.48 | 38.63 | 0.508 | 0.625 | 1.229 |
+| GATE to Q, internal energy, rise plus fall | fJ | rise_power and fall_power of GATE | 25.83 | 48.93 | 34.50 | 0.528 | 0.749 | 1.418 |
+| Leakage, mean of the states | pW | leakage_power | 335.4 | 721.6 | 747.9 | 0.465 | 0.449 | 0.965 |
+| Leakage, largest state | pW | leakage_power | 428.8 | 817.5 | 843.2 | 0.525 | 0.509 | 0.969 |
 
 | Figure | Unit | Kit table | ug_dlhq_1 | sg13g2_dlhq_1 | sg13g2_dlhq_1, kit Liberty | ug − kit | ug − kit Liberty | Kit cell, ours − Liberty |
 |---|---|---|---:|---:|---:|---:|---:|---:|
-| Setup, D rising | ps | rise_constraint of setup_falling | 359.8 | 136.1 | 135.0 | +223.7 | +224.8 | +1.1 |
-| Setup, D falling | ps | fall_constraint of setup_falling | 85.0 | 13.7 | 15.3 | +71.3 | +69.7 | -1.6 |
-| Hold, D rising | ps | rise_constraint of hold_falling | -219.8 | -117.8 | -122.2 | -102.1 | -97.6 | +4.4 |
-| Hold, D falling | ps | fall_constraint of hold_falling | -64.4 | -10.7 | -10.2 | -53.7 | -54.2 | -0.6 |
+| Setup, D rising | ps | rise_constraint of setup_falling | 357.6 | 136.1 | 135.0 | +221.5 | +222.6 | +1.1 |
+| Setup, D falling | ps | fall_constraint of setup_falling | 75.1 | 13.7 | 15.3 | +61.4 | +59.8 | -1.6 |
+| Hold, D rising | ps | rise_constraint of hold_falling | -214.9 | -117.8 | -122.2 | -97.2 | -92.7 | +4.4 |
+| Hold, D falling | ps | fall_constraint of hold_falling | -53.6 | -10.7 | -10.2 | -42.9 | -43.5 | -0.6 |
 
 ### What differs in ug_dlhq_1
 
-At typ_1p20V_25C our benches give ug_dlhq_1 0.80 to 0.98 times the delays of sg13g2_dlhq_1. The two schematics hold these transistors:
+At typ_1p20V_25C our benches give ug_dlhq_1 0.81 to 1.00 times the delays of sg13g2_dlhq_1. The two schematics hold these transistors:
 
 | Kind | ug_dlhq_1, count | ug_dlhq_1, total width (µm) | sg13g2_dlhq_1, count | sg13g2_dlhq_1, total width (µm) |
 |---|---:|---:|---:|---:|
