@@ -9,7 +9,7 @@ import numpy
 from unison import kit, layers
 from unison.layout import rules
 from unison.layout.checking import fits
-from unison.layout.geometry import METAL, POLY, Box, Shape, snap_down, snap_up, spacing
+from unison.layout.geometry import METAL, POLY, Box, Shape, spacing
 from unison.layout.placement import Builder, LayoutError
 
 SUPPLY, GROUND = kit.RAILS
@@ -53,6 +53,18 @@ def via_sizes():
     return cnt, cnt + rules.nm("Cnt_d"), (cnt, cnt + rules.nm("M1_c1"))
 
 
+def mark(grid, box, grow_x, grow_y=None):
+    # Set the grid points within a box grown by the given margins
+    nx, ny = grid.shape
+    grow_y = grow_x if grow_y is None else grow_y
+    left, right = box.left - grow_x, box.right + grow_x
+    bottom, top = box.bottom - grow_y, box.top + grow_y
+    low_i, high_i = max(0, -(-left // ROUTE_GRID_NM)), min(nx - 1, right // ROUTE_GRID_NM)
+    low_j, high_j = max(0, -(-bottom // ROUTE_GRID_NM)), min(ny - 1, top // ROUTE_GRID_NM)
+    if low_i <= high_i and low_j <= high_j:
+        grid[low_i:high_i + 1, low_j:high_j + 1] = True
+
+
 class Grids:
     # Blocked points of one net on Metal1 and GatPoly, and the points where a poly contact may stand
     def __init__(self, builder, net):
@@ -65,15 +77,6 @@ class Grids:
         via = numpy.zeros((nx, ny), dtype=bool)
         landing_v = numpy.zeros((nx, ny), dtype=bool)
         landing_h = numpy.zeros((nx, ny), dtype=bool)
-
-        def mark(grid, box, grow_x, grow_y=None):
-            grow_y = grow_x if grow_y is None else grow_y
-            left, right = box.left - grow_x, box.right + grow_x
-            bottom, top = box.bottom - grow_y, box.top + grow_y
-            low_i, high_i = max(0, -(-left // ROUTE_GRID_NM)), min(nx - 1, right // ROUTE_GRID_NM)
-            low_j, high_j = max(0, -(-bottom // ROUTE_GRID_NM)), min(ny - 1, top // ROUTE_GRID_NM)
-            if low_i <= high_i and low_j <= high_j:
-                grid[low_i:high_i + 1, low_j:high_j + 1] = True
 
         # keep wires off the cell sides, where a neighbour's shapes may stand
         m1_half, poly_half = wire_half(METAL), wire_half(POLY)
@@ -281,16 +284,20 @@ def draw_straps(builder, terminals, join=True):
     return joined
 
 
-def route(builder, pieces, pads, pins=()):
-    # Each piece is a list of (layer, box) already joined; pads bring their GatPoly and the columns they feed
+def net_pieces(pieces, pads, pins):
+    # Each piece is a list of (layer, box) already joined; pads bring their GatPoly and the columns they feed.
+    # The pins on bare gates come first, then the longest nets
     pieces = {net: [list(piece) for piece in items] for net, items in pieces.items()}
     for net, items in pads.items():
         pieces.setdefault(net, []).extend(list(piece) for piece in items)
+    order = sorted(pieces, key=lambda n: (not gate_only_pin(n, pieces[n], pins), -len(pieces[n]), n))
+    return pieces, order
 
-    # Route the pins on bare gates first, then the longest nets. A net left open rips up the nets in its way,
-    # which queue again; the grid points they fought over cost more each time, so that one of them moves away
-    # (a count limits it)
-    queue = sorted(pieces, key=lambda n: (not gate_only_pin(n, pieces[n], pins), -len(pieces[n]), n))
+
+def route(builder, pieces, pads, pins=()):
+    # One net at a time. A net left open rips up the nets in its way, which queue again; the grid points they
+    # fought over cost more each time, so that one of them moves away (a count limits it)
+    pieces, queue = net_pieces(pieces, pads, pins)
     size = (builder.d.width // ROUTE_GRID_NM + 1, builder.t.height // ROUTE_GRID_NM + 1)
     history = [numpy.zeros(size), numpy.zeros(size)]
     costs = None
@@ -332,10 +339,7 @@ PRESENT_LIMIT = 240
 def negotiate(builder, pieces, pads, pins=()):
     # Route every net with the other nets' wires as a cost, not a wall; then raise the cost where two nets
     # came too close and route those nets again, for a fixed count of rounds
-    pieces = {net: [list(piece) for piece in items] for net, items in pieces.items()}
-    for net, items in pads.items():
-        pieces.setdefault(net, []).extend(list(piece) for piece in items)
-    order = sorted(pieces, key=lambda n: (not gate_only_pin(n, pieces[n], pins), -len(pieces[n]), n))
+    pieces, order = net_pieces(pieces, pads, pins)
 
     fixed = list(builder.d.shapes)
     size = (builder.d.width // ROUTE_GRID_NM + 1, builder.t.height // ROUTE_GRID_NM + 1)
@@ -376,22 +380,16 @@ def negotiate(builder, pieces, pads, pins=()):
 
 
 def occupied(wires, size, layer):
-    # Grid points of one layer within spacing of the routed nets' wires, counted per net
+    # Grid points of one layer within spacing of the routed nets' wires, counted per net, as far as a contact's
+    # landing or pad reaches, which stands wider than a wire
     grid = numpy.zeros(size)
-    nx, ny = size
-    # as far as a contact's landing or pad reaches, which stands wider than a wire
-    cnt, pad, (_, land_long) = via_sizes()
+    _, pad, (_, land_long) = via_sizes()
     space = {METAL: rules.nm("M1_e") + land_long, POLY: rules.nm("Gat_b") + pad}[layer]
     for shapes, _ in wires.values():
         mask = numpy.zeros(size, dtype=bool)
         for shape in shapes:
-            if shape.layer != LAYER_OF[layer]:
-                continue
-            box = shape.box
-            low_i, high_i = max(0, -(-(box.left - space) // ROUTE_GRID_NM)), min(nx - 1, (box.right + space) // ROUTE_GRID_NM)
-            low_j, high_j = max(0, -(-(box.bottom - space) // ROUTE_GRID_NM)), min(ny - 1, (box.top + space) // ROUTE_GRID_NM)
-            if low_i <= high_i and low_j <= high_j:
-                mask[low_i:high_i + 1, low_j:high_j + 1] = True
+            if shape.layer == LAYER_OF[layer]:
+                mark(mask, shape.box, space)
         grid += mask
     return grid
 
