@@ -138,7 +138,9 @@ Drawing a latch
 A latch's clock and its inverse cross between the rows: the write stack takes GATE in the NMOS
 row and ``_gn`` in the PMOS row, and the feedback takes them the other way round. The klayout.db
 back end therefore orders the two rows apart and cuts the poly of a column between them, so a
-column may carry one gate net in each row. For such orders it draws in two ways:
+column may carry one gate net in each row. It tries such orders first when they cut a column and
+have fewer diffusion breaks than columns paired by gate net, or as many while a paired column
+holds one device alone (the latch without its feedback). For these orders it draws in two ways:
 
 * Narrow fingers sit on the channel side of the widest finger in their row, not on its rail
   side. The rail side of a narrow finger is then free for Metal1 over the row, and the contacts of

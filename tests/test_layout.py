@@ -394,3 +394,39 @@ def test_negotiated_router_fails_on_a_walled_in_end():
     builder, pieces = crossing_builder(wall=True)
     with pytest.raises(routing.RouteError, match="no route for net a"):
         routing.negotiate(builder, pieces, {})
+
+
+def latch_without_feedback():
+    cell = latch()
+    cell.devices = [d for d in cell.devices if d.name not in ("MN4", "MN5", "MP4", "MP5")]
+    return cell
+
+
+def c_element_without_keeper():
+    return SimpleNamespace(name="ug_c2_1", ports=["Q", "A", "B", "VDD", "VSS"], devices=[
+        device("MN0", "nmos", "_q", "A", "n1", 0.6), device("MN1", "nmos", "n1", "B", "VSS", 0.6),
+        device("MP0", "pmos", "_q", "A", "p1", 1.2), device("MP1", "pmos", "p1", "B", "VDD", 1.2),
+        device("MN2", "nmos", "Q", "_q", "VSS", 0.6), device("MP2", "pmos", "Q", "_q", "VDD", 1.2)])
+
+
+@pytest.mark.parametrize("cell, first", [(latch, True), (latch_without_feedback, True), (inverter, False),
+                                         (c_element_without_keeper, False)])
+def test_rows_apart_come_first_only_where_they_gain(cell, first):
+    # fewer breaks (the latch), as many with a device alone in a paired column (the latch without its feedback),
+    # no cut column (the inverter), as many with every paired column full (the C-element without its keeper)
+    fingers = fingers_of(cell(), Template(TEMPLATE))
+    paired = placement.column_orders(pair_columns(fingers), 1)
+
+    # the best orders apart that cut a column, so that the C-element's tie is judged on its full columns
+    split = [s for s in placement.split_orders(fingers, 6) if any(placement.is_split(c) for c in s[1])]
+    print(f"{cell.__name__}: paired {breaks(paired[0])} breaks, apart {split[0][0] if split else None}")
+    assert dualrow.rows_apart_first(paired, split) == first
+
+
+def test_latch_without_feedback_draws():
+    # the dropped-staticizer fault leaves this latch, which make cells must still draw
+    drawing = dualrow.draw_logic(latch_without_feedback(), TEMPLATE)
+    print(f"width {drawing.width} nm")
+    assert rule_errors(drawing) == []
+    for pin in ("D", "GATE", "Q"):
+        assert landings_of(drawing, pin) >= 2, pin

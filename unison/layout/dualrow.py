@@ -69,7 +69,8 @@ def label_pins(builder, ports):
 
 def draw_logic(netlist, template):
     # Try the best few column orders and keep the narrowest layout. Rows ordered apart, with columns whose
-    # poly is cut between the rows, come first when they have fewer diffusion breaks
+    # poly is cut between the rows, come first when they have fewer diffusion breaks, or as many while paired
+    # columns leave a device alone in its column
     t = Template(template)
     fingers = fingers_of(netlist, t)
     uses = net_uses(fingers, netlist)
@@ -77,7 +78,7 @@ def draw_logic(netlist, template):
     paired = column_orders(pair_columns(fingers), ORDER_CHOICES)
     split = split_orders(fingers, ORDER_CHOICES)
     candidates = [(columns, STYLES) for columns in paired]
-    if split and split[0][0] < breaks(paired[0]):
+    if rows_apart_first(paired, split):
         candidates = [(columns, SPLIT_STYLES) for _, columns in split] + candidates
     orders = []
     for rank, (columns, styles) in enumerate(candidates):
@@ -101,6 +102,15 @@ def draw_logic(netlist, template):
     if best is None:
         raise LayoutError(f"{netlist.name}: no layout in {len(orders)} column orders; last: {failures[-1]}")
     return best
+
+
+def rows_apart_first(paired, split):
+    # Whether the best rows ordered apart cut a column and have fewer diffusion breaks than the best paired
+    # columns, or as many while a paired column holds one device alone
+    if not split or not any(is_split(c) for c in split[0][1]):
+        return False
+    alone = any(c.nmos is None or c.pmos is None for c in paired[0])
+    return split[0][0] < breaks(paired[0]) or (split[0][0] == breaks(paired[0]) and alone)
 
 
 def search_layout(netlist, columns, uses, t, styles):
