@@ -303,5 +303,6 @@ and 34 are the reviewer's, taken on the kit's cells. The project has not repeate
      - A secant step on the push-out curve with bisection as the fallback, under a fixed step
        limit. Each pooled stage is budgeted at 50 CPU-minutes, and CI is timed once on two cores
        whenever a stage grows. No corner or check is dropped to fit.
-     - Not built yet: ``reports/budget.md`` with the two-core wall time once the latches are
-       characterised (pending ``review:latch_budget``).
+     - ``reports/budget.md``: the two-core run with ``ug_dlhq_1`` characterised (33.8 minutes,
+       central stage 48.0 of 50 CPU-minutes). Not built yet: the run with ``ug_icg_1`` (pending
+       ``review:latch_budget``).

@@ -71,3 +71,33 @@ A second two-core run on a clean clone of ea0e832 took 9.7 minutes of wall time:
 tests 2.87, central-build 0.14, characterise 4.54, verilog 0.02, lclayout-study 2.64, stability 0.06
 and central-signoff 3.05 CPU-minutes. The tests stage is over its budget of 2 CPU-minutes in this
 run, and a row in signoff/pending holds it.
+
+## Two cores, with the latch drawn
+
+The figures below are the stage times of `taskset -c 0,1 bash .ci/run` on a clean clone of 59cdfbb
+with an empty HOME, the first run with ug_dlhq_1 drawn, extracted and characterised at the three
+corners. The run ended with exit 0 and SIGNOFF OPEN.
+
+| Stage in `.ci/run` | Stage of the CI budget | Wall (min) | CPU (min) | CPU budget (min) |
+|---|---|---:|---:|---:|
+| set-up | set-up | 1.41 | 1.36 | 4 |
+| tests | tests | 2.53 | 2.54 | 2 |
+| central-build | central | 1.84 | 1.84 | |
+| characterise | central | 13.08 | 25.95 | |
+| verilog | central | 0.02 | 0.02 | |
+| lclayout-study | central | 1.44 | 2.58 | |
+| stability | central | 0.05 | 0.07 | |
+| central-signoff | central | 13.35 | 17.55 | |
+| central, in all | central | 29.78 | 48.01 | 50 |
+
+The whole run took 33.8 minutes of wall time (`/usr/bin/time`: 2025 s), within the 60 minutes
+that CI is given on two cores. The central stage uses 48.0 of its 50 CPU-minutes:
+- Most of it is the latch's characterisation.
+- Drawing the latch takes about 1.6 minutes of central-build.
+- central-signoff's faults check builds the project again for each of its five faults, which
+  took 712 s of the stage. Three of those builds draw the latch with `make cells`, and one with
+  `make layout`.
+
+The tests stage is over its budget, as in the runs above; a row in signoff/pending holds it. The
+clock gate ug_icg_1 will add a second latch to characterise. With it, the central stage will pass
+its 50 CPU-minutes unless characterisation or the faults builds get cheaper.
