@@ -3,8 +3,11 @@
 PYTHON := .venv/bin/python
 LCLAYOUT := .venv-lclayout/bin/lclayout
 CELL ?=
+CELLS ?=
+# ug_icg_1 is not drawn yet, so its comparison runs on the schematics
+KIT_COMPARE_FLAGS ?= --schematic ug_icg_1
 
-.PHONY: all setup cells layout lclayout lclayout-study views test signoff check-stability characterise kit-compare verilog clean
+.PHONY: all setup cells netlists layout lclayout lclayout-study views test signoff check-stability characterise kit-compare verilog clean
 
 all: cells characterise verilog
 
@@ -21,8 +24,13 @@ $(LCLAYOUT): tech/lclayout-requirements.txt
 	.venv-lclayout/bin/pip install -q -r tech/lclayout-requirements.txt
 	touch $@
 
+# Netlist, layout and LEF of every cell, or of the cells that CELLS names
 cells: $(PYTHON)
-	$(PYTHON) -m unison.flow cells
+	$(PYTHON) -m unison.flow cells $(CELLS)
+
+# CDL of every cell, or of the cells that CELLS names, without layout
+netlists: $(PYTHON)
+	$(PYTHON) -m unison.flow netlists $(CELLS)
 
 layout: $(PYTHON)
 	@test -n "$(CELL)" || { echo "usage: make layout CELL=ug_inv_1"; exit 2; }
@@ -43,10 +51,11 @@ characterise: $(PYTHON)
 	$(PYTHON) -m unison.characterise run $$cells
 	$(PYTHON) -m unison.characterise assemble
 
-# Run the characterisation benches on ug_inv_1 and ug_dlhq_1 and their kit cells, from the extracted netlists,
-# and write reports/kit_comparison.md. It stops when a cell has no extracted netlist.
+# Run the characterisation benches on ug_inv_1, ug_dlhq_1 and ug_icg_1 and their kit cells, from the extracted netlists,
+# and write reports/kit_comparison.md; KIT_COMPARE_FLAGS names the cells run on their schematics. It stops when a
+# cell run from its extraction has no extracted netlist.
 kit-compare: $(PYTHON)
-	$(PYTHON) -m unison.kit_compare
+	$(PYTHON) -m unison.kit_compare $(KIT_COMPARE_FLAGS)
 
 views: $(PYTHON)
 	$(PYTHON) -m unison.flow views

@@ -5,6 +5,7 @@ import os
 import re
 import sys
 from dataclasses import dataclass
+from itertools import product
 from pathlib import Path
 
 # Put this tree ahead of the installed package, since a fault run works in a copy of the project
@@ -26,6 +27,7 @@ STOP_S = 6.0e-9
 STEP_S = 2e-12
 PROBE_HZ = 100e6
 BAND = 0.10
+MOST_GATES = 12
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -41,6 +43,7 @@ class Cell:
     holding: tuple
     writes: dict
     order: tuple
+    output: str = OUTPUT
 
     def moves(self, stored, holding):
         # Give each pin that changes from the write to the holding vector its own time, in the cell's order
@@ -50,10 +53,13 @@ class Cell:
 
 
 # Holding input vectors, the vector that writes each value of the state node, and the order in which the
-# pins leave a write. The latch closes GATE before D moves, so the value it was given stays written.
+# pins leave a write. The latch closes GATE before D moves, and the clock gate raises CLK before GATE
+# moves, so the value each was given stays written.
 CELLS = {
     "ug_c2_1": Cell("ug_c2_1", ("A", "B"), ((1, 0), (0, 1)), {0: (1, 1), 1: (0, 0)}, ("A", "B")),
     "ug_dlhq_1": Cell("ug_dlhq_1", ("D", "GATE"), ((0, 0), (1, 0)), {0: (1, 1), 1: (0, 1)}, ("GATE", "D")),
+    "ug_icg_1": Cell("ug_icg_1", ("CLK", "GATE"), ((1, 0), (1, 1)), {0: (0, 1), 1: (0, 0)}, ("CLK", "GATE"),
+                     "GCLK"),
 }
 
 
@@ -104,24 +110,127 @@ def cell_subcircuit(text, cell, source="netlist"):
     return subcircuit
 
 
+@dataclass(frozen=True)
+class Switch:
+    kind: str
+    drain: str
+    gate: str
+    source: str
+    gate_name: str
+
+
+def joined(resistors):
+    # Read the nets on either side of a resistor as one, in lower case
+    parent = {}
+
+    def find(net):
+        net = net.lower()
+        while parent.get(net, net) != net:
+            net = parent[net]
+        return net
+
+    for _, first, second, _ in resistors:
+        first, second = find(first), find(second)
+        if first != second:
+            parent[max(first, second)] = min(first, second)
+    return find
+
+
+def channel_group(devices, net, rails):
+    # Collect the devices whose channels reach the net without crossing a rail
+    nets, group, queue = {net}, set(), [net]
+    while queue:
+        current = queue.pop()
+        for index, device in enumerate(devices):
+            if current in (device.drain, device.source) and index not in group:
+                group.add(index)
+                for end in (device.drain, device.source):
+                    if end not in rails and end not in nets:
+                        nets.add(end)
+                        queue.append(end)
+    return [devices[index] for index in sorted(group)]
+
+
+def reaches(devices, start, rail, rails):
+    nets, queue = {start}, [start]
+    while queue:
+        current = queue.pop()
+        for device in devices:
+            if current not in (device.drain, device.source):
+                continue
+            other = device.source if current == device.drain else device.drain
+            if other == rail:
+                return True
+            if other not in rails and other not in nets:
+                nets.add(other)
+                queue.append(other)
+    return False
+
+
+def follows_gates(devices, net, high, low):
+    # Tell whether every setting of the net's gates drives it to exactly one rail, as in a static gate
+    rails = {high, low}
+    group = channel_group(devices, net, rails)
+    gates = sorted({device.gate for device in group} - rails)
+    if len(gates) > MOST_GATES:
+        raise BenchError(f"net {net} has {len(gates)} gates, more than the {MOST_GATES} the bench enumerates")
+    for values in product((0, 1), repeat=len(gates)):
+        setting = {high: 1, low: 0, **dict(zip(gates, values))}
+        on = [device for device in group if setting[device.gate] == (device.kind == "nmos")]
+        if reaches(on, net, high, rails) == reaches(on, net, low, rails):
+            return False
+    return True
+
+
 def state_node(subcircuit, output=OUTPUT):
-    # Take the gate of the inverter that drives the output, since extraction renames nets
+    # Find the node by structure, since extraction renames inner nets
     try:
-        out, high, low = (subcircuit.port(name).lower() for name in (output, SUPPLY, GROUND))
+        out, high, low = (subcircuit.port(name) for name in (output, SUPPLY, GROUND))
+        transistors = subcircuit.transistors()
+        find = joined(subcircuit.passives("r"))
     except spice.SpiceError as error:
         raise BenchError(str(error)) from error
-    gates = {}
-    for device in subcircuit.transistors():
-        rail = low if device.kind == "nmos" else high
-        if {device.drain.lower(), device.source.lower()} == {out, rail}:
-            gates.setdefault(device.gate, set()).add(device.kind)
-    found = [gate for gate, kinds in gates.items() if kinds == {"nmos", "pmos"}]
-    if len(found) != 1:
-        raise BenchError(f"subcircuit {subcircuit.name}: {len(found)} inverters drive {output}, expected one")
-    node = found[0]
-    if node.lower() in {p.lower() for p in subcircuit.ports}:
-        raise BenchError(f"subcircuit {subcircuit.name}: {output} is driven from the port {node}, not from a state node")
-    return node
+    out, high, low = find(out), find(high), find(low)
+    rails, ports = {high, low}, {find(port) for port in subcircuit.ports}
+    devices = [Switch(t.kind, find(t.drain), find(t.gate), find(t.source), t.gate) for t in transistors]
+
+    # List the nets that gate both an NMOS and a PMOS of the output stage
+    kinds, spelling = {}, {}
+    stage = channel_group(devices, out, rails)
+    for device in stage + devices:
+        spelling.setdefault(device.gate, device.gate_name)
+    for device in stage:
+        kinds.setdefault(device.gate, set()).add(device.kind)
+    pairs = [gate for gate, found in kinds.items() if found == {"nmos", "pmos"}]
+    if not pairs:
+        raise BenchError(f"subcircuit {subcircuit.name}: no net drives {output} through both an NMOS and a PMOS")
+    inner = [gate for gate in pairs if gate not in ports]
+    if not inner:
+        names = ", ".join(spelling[gate] for gate in pairs)
+        raise BenchError(f"subcircuit {subcircuit.name}: {output} is driven from the port{'s' * (len(pairs) > 1)} "
+                         f"{names}, not from a state node")
+
+    # Walk back through the nets that follow their gates, such as an inverted clock or a NAND, to the ones that hold
+    held, followed, queue, seen = [], [], list(inner), set(inner)
+    while queue:
+        net = queue.pop(0)
+        if not follows_gates(devices, net, high, low):
+            held.append(net)
+            continue
+        followed.append(net)
+        for device in channel_group(devices, net, rails):
+            if device.gate not in seen | ports | rails:
+                seen.add(device.gate)
+                queue.append(device.gate)
+    if not held:
+        names = ", ".join(spelling[net] for net in followed)
+        raise BenchError(f"subcircuit {subcircuit.name}: no state node drives {output}, since {names} "
+                         f"follow{'s' * (len(followed) == 1)} {'its' if len(followed) == 1 else 'their'} gates")
+    if len(held) > 1:
+        names = ", ".join(spelling[net] for net in held)
+        raise BenchError(f"subcircuit {subcircuit.name}: {len(held)} state nodes drive {output} ({names}), "
+                         "expected one")
+    return spelling[held[0]]
 
 
 def exposed(subcircuit, node, name):
@@ -170,7 +279,7 @@ def held_deck(cell, subcircuit, node, header, vdd, title, analysis, pulses=None)
     for k, state in enumerate(states(cell)):
         rail = vdd * state.stored
         lines += ["", f"* {state.label}"]
-        nets = {OUTPUT: f"out{k}", SUPPLY: "vdd", GROUND: "vss", node: f"node{k}"}
+        nets = {cell.output: f"out{k}", SUPPLY: "vdd", GROUND: "vss", node: f"node{k}"}
         moves = cell.moves(state.stored, state.inputs)
         for pin, value in zip(cell.inputs, state.inputs):
             nets[pin] = f"{pin.lower()}{k}"
@@ -291,7 +400,7 @@ def load_cell(cell, netlist_path, header_path):
         raise BenchError(f"cannot read {error.filename} ({error.strerror})") from error
     vdd = header_vdd(header_text, str(header_path))
     subcircuit = cell_subcircuit(netlist_text, cell.name, str(netlist_path))
-    return vdd, subcircuit, state_node(subcircuit)
+    return vdd, subcircuit, state_node(subcircuit, cell.output)
 
 
 def measure(name, netlist_path, header_path, folder, progress=print):

@@ -37,11 +37,18 @@ what is built now; ``reports/cells.md`` gives each cell's back end, size measure
      - none
      - drawn and signed off in drc, abutment, lvs, pex, lef and original; Liberty and Verilog
        signed off in logic, liberty and arcs; hold, recovery and keeper rows met
-   * - ug_dlhq_1, ug_icg_1
-     - latch and clock gate
-     -
-     -
-     - not yet; listed in ``signoff/pending``
+   * - ug_dlhq_1
+     - latch: Q follows D while GATE = 1, else holds
+     - D, GATE, Q
+     - sg13g2_dlhq_1
+     - drawn and signed off in drc, abutment, lvs, pex, lef and original; Liberty and Verilog
+       signed off in logic, liberty and arcs; hold and recovery rows met
+   * - ug_icg_1
+     - clock gate: GCLK = CLK & EN, EN latched from GATE while CLK = 0
+     - CLK, GATE, GCLK
+     - sg13g2_lgcp_1
+     - netlisted and checked for stability on its CDL; not drawn yet, so not extracted or
+       characterised (listed in ``signoff/pending``)
    * - ug_inv_4, ug_buf_2, ug_tie, ug_dllrq_1, ug_ckmux2_1, ug_ac2_1
      - library cells
      -
@@ -154,6 +161,49 @@ gaps beside a cut column by half as much again. The first order of rows apart th
 kept: each try costs a minute or so. ``ug_dlhq_1`` draws in 12 sites, beside the kit's 17, with
 ``_gn`` running over the PMOS row, GATE crossing under ``_q`` on GatPoly and ``_q`` running over
 the NMOS row to the output inverter (``make cells``, ``reports/cells.md``).
+
+Clock gate
+----------
+
+``ug_icg_1`` is a latch that is transparent while CLK is low, followed by a NOR of the inverted
+clock and the latch node, so that GCLK = CLK & EN. The latch takes GATE through a clocked stack and
+holds through combinational feedback from ``en``, the inverse of its node ``_en``:
+
+.. code-block:: text
+
+   CLK -> _cn-          ~CLK -> _cn+
+   _cn -> ck-           ~_cn -> ck+
+   [comb=1] GATE & _cn -> _en-
+   ~GATE & ~ck -> _en+
+   _en -> en-           ~_en -> en+
+   _cn | _en -> GCLK-   ~_cn & ~_en -> GCLK+
+
+The latch's PMOS stack is clocked by ``ck``, two inversions after CLK, as in the kit's
+``sg13g2_lgcp_1``. When CLK falls, ``_cn`` rises first and GCLK falls with it; only then does the
+latch open. A stack clocked by CLK itself opens as soon as CLK falls below VDD less the PMOS
+threshold, so with GATE already low the latch node rose and GCLK fell before ``_cn`` did. The
+characteriser's searches on the schematics of the variants tried, at the typical corner, gave
+these figures (runs made while the cell was designed, not repeated in CI). A variant clocked by
+CLK itself with a NOR output needed GATE to stay high for 5 ns after CLK rose at the slowest
+clock slew. One with a NAND output needed 279 ps of setup for GATE falling at 0.51636 ns on both
+pins, where the kit's cell needs 54 ps. With ``ck`` it needs 0 ps there. The output is a NOR of
+``_cn`` and ``_en`` rather than a NAND and an inverter, so CLK drives one inverter alone and the
+cell has 18 devices where the kit's has 20. The NOR's PMOS are 2.4 um and its NMOS 0.9 um: with the
+default widths GCLK rose 1.56 times as slowly as the kit's at entry (4,4) of the delay tables, and
+with these 1.10 times (two runs of ``make kit-compare`` on the schematic, before and after the
+change; ``reports/kit_comparison.md`` holds the second).
+
+The klayout.db back end does not draw it yet. Its latch has the same crossing as the latch's: the
+write stack takes ``_cn`` in the NMOS row and ``ck`` in the PMOS row, and the feedback the other way
+round, and ``_cn`` gates four columns. In every column order of rows apart and every gap widening
+tried, the negotiated router either found no route for ``_cn`` or left several nets too close after
+its 30 rounds. A variant with a NAND output failed in the same way: there the clock to the output
+stage, ``en`` back to the feedback and ``_en`` forward to its inverter must pass a shared rail
+contact where the channel holds two Metal1 tracks, and 90 rounds, with every net routed again in
+each round, did not part them either. The cell therefore says ``layout none`` and stays out of
+extraction and characterisation. Its characterisation code, Liberty group and Verilog model are
+built and tested on made-up figures, and its constraint searches were run on its schematic
+(``make kit-compare``, ``reports/kit_comparison.md``).
 
 Rules for cells still to be built
 ---------------------------------

@@ -139,21 +139,36 @@ it stood.
      - B
      - One pulse shape, width and output load for every cell, and the worst over every holding
        state and both stored values (the verification page).
-     - ``benches/hold.py`` for ``ug_c2_1`` (rows ``hold_ug_c2_1`` and ``recover_ug_c2_1``); the
-       benches of the latches later.
+     - ``benches/hold.py`` for ``ug_c2_1``, ``ug_dlhq_1`` and ``ug_icg_1`` (rows ``hold_CELL``
+       and ``recover_CELL``); ``ug_c2r_1`` later.
    * - 17
      - The 10% late criterion accepts a clipped GCLK pulse or a runt where the output must stay
        still, so constraint limits come out too small.
      - B
-     - A still output fails beyond 10% of the supply, and a passed GCLK pulse must keep its full
-       width (the verification page).
-     - Not built yet: the constraint searches (pending ``review:constraint_runt``).
+     - A still output fails beyond 10% of the supply, and each edge of a passed GCLK pulse is held
+       to a reference copy (row 19, the verification page).
+     - ``tests/test_clock_gate.py``: ``test_still_bound`` and ``test_gate_shut_point_judged_by_its_peak``
+       just past and inside 10% of the supply, ``test_gate_pulse_point_judged_edge_by_edge`` and
+       ``test_gated_without_an_edge`` for a clipped or missing GCLK edge; ``tests/test_latch.py`` for
+       the latch's still output. The searches of ``ug_dlhq_1`` and ``ug_icg_1`` in ``make
+       characterise``.
    * - 18
      - A C-element ring with no reset powers up dead, and Icarus leaves it at X.
      - A
      - A C-element with reset in the central cells, one token placed by reset, no forced nodes in
        the handshake simulation (the cells page).
      - Not built yet: the reset C-element and the ring (pending ``review:ring_reset``).
+   * - 19
+     - A GCLK pulse held to the full CLK high phase fails a clean pulse, since a clean GCLK pulse is
+       shorter than CLK's high phase by its rise delay less its fall delay.
+     - B
+     - A reference copy in the same deck with GATE settled far from the clock edge; a point fails
+       when GCLK rises more than 10% of the reference's rise delay late or falls more than 10% of
+       its fall delay early (the verification page).
+     - ``tests/test_clock_gate.py``: ``test_gated_bound`` just past and inside each bound at
+       references (100, 80) and (80, 100) ps, ``test_gated_takes_the_worse_edge`` in both orders,
+       ``test_gate_points_judged_against_their_clock_slew`` and
+       ``test_prober_runs_each_clock_slew_apart`` for the reference of each clock slew.
 
 Review of the template change
 -----------------------------

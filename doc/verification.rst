@@ -3,8 +3,8 @@ Verification rules
 
 ``signoff run`` judges the cells against the locked rows of the specification. The benches and
 the characteriser that feed it are the project's own, and the rules below fix how they measure,
-so that a bench cannot pass a weak cell by its choice of stimulus. The hold bench of ``ug_c2_1``
-and ``ug_dlhq_1`` (``benches/hold.py CELL``) and the keeper bench of ``ug_c2_1``
+so that a bench cannot pass a weak cell by its choice of stimulus. The hold bench of ``ug_c2_1``,
+``ug_dlhq_1`` and ``ug_icg_1`` (``benches/hold.py CELL``) and the keeper bench of ``ug_c2_1``
 (``benches/keeper.py``) are built, and so are the constraint searches of the latch. The benches of
 the other cells are not, and each has a row in ``signoff/pending`` until it exists and passes.
 
@@ -36,7 +36,14 @@ imaginary part of the node's admittance at 100 MHz with the node held at its rai
 
 Each state is written first, and the inputs then move to the holding vector one at a time, 0.2 ns
 apart, in an order set for each cell. ``ug_dlhq_1``'s GATE falls before D moves, because a D edge
-that meets the falling GATE could overwrite the value that was written.
+that meets the falling GATE could overwrite the value that was written. For the same reason
+``ug_icg_1``'s CLK rises before GATE moves, and the error is read on GCLK.
+
+The bench finds the state node by structure, because extraction renames internal nets. It starts
+from the nets that gate both an NMOS and a PMOS of the stage that drives the output, leaves out the
+ports, and walks back through every net that each setting of its own gates drives to exactly one
+rail, such as the NAND and the inverter in front of GCLK in ``ug_icg_1``. The nets where the walk
+stops hold state, and there must be exactly one of them, or the bench fails.
 
 With this pulse the output error alone does not tell a kept node from a bare one. Without its
 staticizer, ``ug_c2_1``'s node is left beyond its rail by the input edge that enters the hold
@@ -72,46 +79,69 @@ Constraint searches
 -------------------
 
 The characteriser finds the setup and hold of a latch's data against the closing edge of its
-enable, and the narrowest pulse of the enable that writes. Every table uses the kit's constraint
-index (0.0186 to 2.5074 ns), with the data slew as ``index_1`` and the enable slew as ``index_2``,
-and the output carries the kit's lightest load (0.001 pF). Setup is the time from the data's 50%
-point to the enable's, and hold the time from the enable's 50% point to the data's, so a negative
-hold lets the data change before the clock edge.
+enable, and the narrowest pulse of the enable that writes. The clock gate ``ug_icg_1`` is searched
+the same way, with GATE as the data and CLK as the enable whose rising edge closes the latch.
+Setup and hold tables use a 3 by 3 grid of the kit's constraint index (0.0186, 0.51636 and
+2.5074 ns; the kit's 4 by 4 tables add 1.263 ns), with the data slew as ``index_1`` and the enable
+slew as ``index_2``. The grid holds the searches within the CPU budget of the central stage. The
+pulse-width tables keep all four points of the kit's index. The output carries the kit's lightest
+load (0.001 pF). Setup is the time from the data's 50% point to the enable's, and hold the time from
+the enable's 50% point to the data's, so a negative hold lets the data change before the clock
+edge.
 
 Each point is judged against a reference copy of the cell in the same deck, whose data settled far
 from the clock edge. Its data edge ends 1 ns before the enable starts to close for setup, and starts
-1 ns after the enable has closed for hold. The plain criterion, the output 10% late, only judges
-arcs where the output makes a real edge, so two more criteria apply:
+1 ns after the enable has closed for hold (for the clock gate, 1 ns after CLK has fallen again). A
+latch's reference has the point's data slew. The clock gate's has the point's clock slew, which sets
+its delays to GCLK. The plain criterion, the output 10% late, only judges arcs where the output
+makes a real edge, so more criteria apply:
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - A point fails when
-   * - setup
+   * - latch setup
      - Q crosses 50% later than the reference by more than 10% of the reference's delay from D,
        never crosses, or ends more than 10% of the supply from the new level
-   * - hold
+   * - latch hold
      - Q, which must keep its value, moves more than 10% of the supply from the reference's level
-   * - pulse width
+   * - latch pulse width
      - Q ends more than 10% of the supply from the value that the pulse should write. The table
        holds the wider pulse of the two values
+   * - clock gate, GCLK passed (setup of GATE rising, hold of GATE falling)
+     - GCLK rises more than 10% of the reference's rise delay late, or falls more than 10% of the
+       reference's fall delay early (each delay from CLK's 50% point), misses either edge, or ends
+       more than 10% of the supply from VSS
+   * - clock gate, GCLK shut (setup of GATE falling, hold of GATE rising)
+     - GCLK moves more than 10% of the supply from VSS
+   * - clock gate, high pulse of CLK
+     - with GATE latched high, GCLK's peak stays more than 10% of the supply below VDD
+   * - clock gate, low pulse of CLK
+     - the pulse fails to write the new GATE: GCLK ends more than 10% of the supply from the new
+       level once CLK is high again, or, writing 0, moves more than 10% of the supply from VSS after
+       CLK crosses 50% on its way back. The table holds the wider pulse of the two values
 
 A clipped or runt output at a searched point therefore counts as a failure, and the Liberty limit
-lies outside it. Where ``ug_icg_1`` must pass a clock pulse, a point will also fail unless GCLK
-stays high for the full high phase of CLK, within the 10% delay allowance on both edges.
+lies outside it. In the clock gate's setup and hold copies CLK rises at the searched offset, stays
+high for its full ramp plus 1 ns, and falls, so the whole GCLK pulse is judged. A fixed allowance on
+the CLK high phase would not serve, because a clean GCLK pulse is already shorter than the CLK high
+phase by its rise delay less its fall delay, so each edge is held to the reference's own.
 
-Each step of a search is one transient with a copy of the cell for every entry still open, so every
-entry keeps its own bracket. The first step probes both ends of the first bracket, which is -1 to
-1 ns for setup and hold and 0 ns to the enable's full ramp plus 1 ns for the pulse width. The kit's
-own latch constraints lie between -0.54 and 0.56 ns at the slow corner. An entry whose limit lies
-outside the first bracket is widened by the bracket's width, at most twice, after which the run
-fails and names the entry and the offset it reached. Later steps take a secant estimate on the
-logarithm of the push-out or of the excursion over its bound, moved toward the midpoint as in the
-ITP method ("An enhancement of the bisection method average performance preserving minmax
-optimality", section 2), and bisect where an end gives no figure, such as a point whose output
-never switched. An entry is done when its failing and passing offsets lie within 1 ps, and the
-table takes the passing one. A search that needs more than 24 steps fails.
+Each step of a search probes every entry still open, so every entry keeps its own bracket. A step
+runs one transient for each reference slew, holding that reference and the points judged against
+it, since one deck of every copy costs more: ngspice solves every copy at every time step of the
+others' edges. On a hold search of ``ug_icg_1`` at the typical corner the split saved 38% of the
+CPU time and moved no entry by more than 1 ps. The first step probes both ends of the first
+bracket, which is -1 to 1 ns for setup and hold and 0 ns to the enable's full ramp plus 1 ns for
+the pulse width. The kit's own latch constraints lie between -0.54 and 0.56 ns at the slow corner.
+An entry whose limit lies outside the first bracket is widened by the bracket's width, at most
+twice, after which the run fails and names the entry and the offset it reached. Later steps take a
+secant estimate on the logarithm of the push-out or of the excursion over its bound, moved toward
+the midpoint as in the ITP method ("An enhancement of the bisection method average performance
+preserving minmax optimality", section 2), and bisect where an end gives no figure, such as a point
+whose output never switched. An entry is done when its failing and passing offsets lie within 1 ps,
+and the table takes the passing one. A search that needs more than 24 steps fails.
 
 The constraint decks run with ngspice's truncation tolerance ``trtol`` at 1 instead of 0.15. On a
 setup deck of ``ug_dlhq_1`` this moved the delays by 0.05 ps at most and saved a quarter of the CPU

@@ -22,6 +22,7 @@ from unison.stability import check_netlist  # noqa: E402
 from unison.template import load_template  # noqa: E402
 
 LIMITS = ROOT / "signoff" / "central.limits.toml"
+CASES = ROOT / "tests" / "cases"
 EPSILON_0 = 8.8541878128e-12
 
 # ug_c2_1 from its committed schematic in the form signoff extract writes, _q renamed q_; the
@@ -31,6 +32,10 @@ EXTRACTED = extracted(project_cdl("ug_c2_1"), "ug_c2_1", CAPACITORS)
 
 # The latch in the same form, built from its source, since no CDL of it is committed yet
 LATCH_CAPACITORS = [("D", "GATE", 0.2e-15), ("_gn", "VSS", 0.3e-15), ("_q", "VSS", 1e-15), ("Q", "VSS", 0.5e-15)]
+
+# The clock gate likewise, with its state node _en two gates behind GCLK
+GATE_CAPACITORS = [("CLK", "GATE", 0.2e-15), ("_cn", "VSS", 0.3e-15), ("_en", "VSS", 1e-15), ("_g", "VSS", 0.3e-15),
+                   ("GCLK", "VSS", 0.5e-15)]
 
 # The schematic of the same cell, where the state node keeps its name _q
 SCHEMATIC = """\
@@ -76,6 +81,15 @@ def cell_cdl(name, folder):
 
 def latch_extracted(folder):
     return extracted(cell_cdl("ug_dlhq_1", folder), "ug_dlhq_1", LATCH_CAPACITORS)
+
+
+def gate_extracted(folder, **options):
+    # The clock gate's NAND form, kept as a case since the cell now ends in a NOR
+    return extracted(CASES / "hold_icg_nand.cdl", "ug_icg_1", GATE_CAPACITORS, **options)
+
+
+def live_gate_extracted(folder):
+    return extracted(cell_cdl("ug_icg_1", folder), "ug_icg_1", GATE_CAPACITORS)
 
 
 def write_netlist(folder, text=EXTRACTED):
@@ -145,7 +159,7 @@ def test_garbled_netlist_fails(label, text, message):
 def test_netlist_without_state_node_fails():
     # Drop the output inverter, so Q has no driver
     text = "\n".join(line for line in EXTRACTED.splitlines() if not re.match(r"X\d+ Q q_ ", line))
-    with pytest.raises(BenchError, match="0 inverters drive Q"):
+    with pytest.raises(BenchError, match="no net drives Q through both an NMOS and a PMOS"):
         hold.state_node(hold.cell_subcircuit(text, "ug_c2_1"))
     print("netlist without an output inverter rejected")
 
@@ -406,7 +420,7 @@ def test_hold_states_are_the_cells_own(tmp_path, name):
     # Settle the cell's CDL at switch level: a write vector gives its one stored value, a holding vector both
     cell = hold.CELLS[name]
     path = cell_cdl(name, tmp_path)
-    node = hold.state_node(hold.cell_subcircuit(path.read_text(), name))
+    node = hold.state_node(hold.cell_subcircuit(path.read_text(), name), cell.output)
     result = check_netlist(path, cell=name)
     assert result.passed
     values = {}
@@ -491,6 +505,148 @@ def test_latch_pins_must_be_its_ports(tmp_path, label, old, new, message):
     print(f"{label}: rejected")
 
 
+# Clock gate
+
+def gate_node(text):
+    return hold.state_node(hold.cell_subcircuit(text, "ug_icg_1"), "GCLK")
+
+
+def body_lines(text):
+    lines = text.splitlines()
+    start = next(k for k, line in enumerate(lines) if line.lower().startswith(".subckt")) + 1
+    end = next(k for k, line in enumerate(lines) if line.lower().startswith(".ends"))
+    return lines, start, end
+
+
+def test_hold_finds_clock_gate_state_node_in_every_form(tmp_path):
+    # Take the schematic, its extraction-shaped copy, one with a folded output inverter and a split state
+    # node, and a form whose NOR output stage is gated by the inverted clock beside the state node
+    forms = {
+        "schematic": (cell_cdl("ug_icg_1", tmp_path).read_text(), "_en"),
+        "extracted": (live_gate_extracted(tmp_path), "en_"),
+        "NAND output extracted": (gate_extracted(tmp_path), "en_"),
+        "folded and split": (gate_extracted(tmp_path, fold=("MN6", "MP6"), split=("_en", "en_far", 25.0)), "en_far"),
+        "NOR output": ((CASES / "hold_icg_nor.cdl").read_text(), "_en"),
+        "NOR output extracted": (extracted(CASES / "hold_icg_nor.cdl", "ug_icg_1", GATE_CAPACITORS), "en_"),
+    }
+    for label, (text, expected) in forms.items():
+        node = gate_node(text)
+        print(f"{label}: state node {node}")
+        assert node == expected
+
+
+@pytest.mark.parametrize("order", ["forward", "reversed"])
+@pytest.mark.parametrize("form", ["NAND", "NOR"])
+def test_hold_clock_gate_node_in_both_device_orders(tmp_path, form, order):
+    # Nets that follow their gates sit between the output and the node, so the node must win in either order
+    text = gate_extracted(tmp_path) if form == "NAND" else extracted(CASES / "hold_icg_nor.cdl", "ug_icg_1")
+    lines, start, end = body_lines(text)
+    body = lines[start:end]
+    if order == "reversed":
+        body.reverse()
+    node = gate_node("\n".join([*lines[:start], *body, *lines[end:]]))
+    print(f"{form} {order}: state node {node}")
+    assert node == "en_"
+
+
+def test_hold_clock_gate_follows_gates(tmp_path):
+    subcircuit = hold.cell_subcircuit(cell_cdl("ug_icg_1", tmp_path).read_text(), "ug_icg_1")
+    devices = [hold.Switch(t.kind, t.drain.lower(), t.gate.lower(), t.source.lower(), t.gate)
+               for t in subcircuit.transistors()]
+    found = {net: hold.follows_gates(devices, net, "vdd", "vss") for net in ("_cn", "ck", "en", "gclk", "_en")}
+    print(found)
+    assert found == {"_cn": True, "ck": True, "en": True, "gclk": True, "_en": False}
+
+
+def test_hold_finds_clock_gate_node_without_its_feedback(tmp_path):
+    # Strip the four feedback devices, so the bench still measures a clock gate that lost them
+    bare = "\n".join(line for line in gate_extracted(tmp_path).splitlines() if " en_f" not in line)
+    assert len(hold.cell_subcircuit(bare, "ug_icg_1").transistors()) == 14
+    node = gate_node(bare)
+    print(f"without feedback: state node {node}")
+    assert node == "en_"
+
+
+def regate(text, drains, old, new):
+    # Move the gates of the devices on the given drains from one net to another
+    return re.sub(rf"(?m)^(X\d+ (?:{drains}) ){old} ", rf"\g<1>{new} ", text)
+
+
+def nor_extracted(folder):
+    return extracted(CASES / "hold_icg_nor.cdl", "ug_icg_1", GATE_CAPACITORS)
+
+
+@pytest.mark.parametrize("label, form, change, message", [
+    ("NAND on the inverted clock, undriven high", gate_extracted,
+     lambda text: regate(re.sub(r"(?m)^X\d+ cn_ CLK VDD .*\n", "", text), "g_|g_n0", "CLK", "cn_"),
+     "2 state nodes drive GCLK (cn_, en_), expected one"),
+    ("NOR with the inverted clock undriven high", nor_extracted,
+     lambda text: re.sub(r"(?m)^X\d+ cn_ CLK VDD .*\n", "", text),
+     "2 state nodes drive GCLK (cn_, en_), expected one"),
+    ("NAND gated by GATE", gate_extracted, lambda text: regate(text, "g_|g_n0", "en", "GATE"),
+     "no state node drives GCLK, since g_ follows its gates"),
+    ("NOR gated by GATE", nor_extracted, lambda text: regate(text, r"GCLK\S*", "en_", "GATE"),
+     "no state node drives GCLK, since cn_ follows its gates"),
+    ("no output stage", gate_extracted, lambda text: re.sub(r"(?m)^X\d+ GCLK .*\n", "", text),
+     "no net drives GCLK through both an NMOS and a PMOS"),
+    ("output inverter on CLK", gate_extracted, lambda text: regate(text, "GCLK", "g_", "CLK"),
+     "GCLK is driven from the port CLK, not from a state node"),
+    ("NOR on ports", nor_extracted,
+     lambda text: regate(regate(text, r"GCLK\S*", "cn_", "CLK"), r"GCLK\S*", "en_", "GATE"),
+     "GCLK is driven from the ports CLK, GATE, not from a state node"),
+    ("no GCLK port", gate_extracted, lambda text: text.replace(".subckt ug_icg_1 GCLK", ".subckt ug_icg_1 Q"),
+     "has no port GCLK"),
+])
+def test_hold_clock_gate_without_one_state_node_fails(tmp_path, label, form, change, message):
+    original = form(tmp_path)
+    text = change(original)
+    assert text != original
+    with pytest.raises(BenchError, match=re.escape(message)):
+        gate_node(text)
+    print(f"{label}: rejected")
+
+
+def wide_cell(gates):
+    # A node pulled down by gates - 1 inputs and kept high by Q alone
+    inputs = [f"G{k}" for k in range(gates - 1)]
+    lines = [f".subckt ug_wide_1 Q {' '.join(inputs)} VDD VSS", "X0 Q x VSS VSS sg13_lv_nmos w=0.6u l=0.13u",
+             "X1 Q x VDD VDD sg13_lv_pmos w=1.2u l=0.13u", "X2 x Q VDD VDD sg13_lv_pmos w=0.3u l=0.13u"]
+    lines += [f"X{3 + k} x {pin} VSS VSS sg13_lv_nmos w=0.6u l=0.13u" for k, pin in enumerate(inputs)]
+    return "\n".join([*lines, ".ends ug_wide_1", ""])
+
+
+@pytest.mark.parametrize("gates, good", [(hold.MOST_GATES, True), (hold.MOST_GATES + 1, False)])
+def test_hold_gate_count_limit(gates, good):
+    subcircuit = hold.cell_subcircuit(wide_cell(gates), "ug_wide_1")
+    if good:
+        assert hold.state_node(subcircuit) == "x"
+    else:
+        with pytest.raises(BenchError, match=f"{gates} gates, more than the {hold.MOST_GATES}"):
+            hold.state_node(subcircuit)
+    print(f"node with {gates} gates {'enumerated' if good else 'rejected'}")
+
+
+def test_hold_clock_gate_raises_clock_before_gate_moves(tmp_path):
+    clock_gate = hold.CELLS["ug_icg_1"]
+    later = hold.HOLD_AT_S + hold.MOVE_GAP_S
+    assert clock_gate.moves(0, (1, 0)) == {"CLK": hold.HOLD_AT_S, "GATE": pytest.approx(later)}
+    assert clock_gate.moves(1, (1, 1)) == {"CLK": hold.HOLD_AT_S, "GATE": pytest.approx(later)}
+    assert clock_gate.moves(0, (1, 1)) == {"CLK": hold.HOLD_AT_S}
+    assert clock_gate.moves(1, (1, 0)) == {"CLK": hold.HOLD_AT_S}
+
+    # Check the deck probes en_ and loads GCLK
+    subcircuit = hold.cell_subcircuit(gate_extracted(tmp_path), "ug_icg_1")
+    node = hold.state_node(subcircuit, clock_gate.output)
+    deck = hold.disturbance_deck(clock_gate, subcircuit, node, tmp_path / "header.spice", 1.2, [1e-5] * 4)
+    sources = dict(re.findall(r"(?m)^(V\w+) \S+ 0 (pwl\(.*\))$", deck))
+    print("\n".join(f"{name} {wave}" for name, wave in sources.items()))
+    assert sources["Vclk0"] == "pwl(0 0 2e-10 0 2.2e-10 1.2)"
+    assert sources["Vgate0"] == "pwl(0 1.2 4e-10 1.2 4.2e-10 0)"
+    assert sources["Vgate3"] == "pwl(0 0 4e-10 0 4.2e-10 1.2)"
+    assert "X0 out0 clk0 gate0 vdd vss node0 ug_icg_1_held" in deck and "Cload0 out0 0" in deck
+    assert ".subckt ug_icg_1_held GCLK CLK GATE VDD VSS en_" in deck
+
+
 # ngspice at the typical corner
 
 def test_disturbance_against_hand_calculation(tmp_path):
@@ -563,6 +719,23 @@ def test_latch_without_feedback_never_recovers(tmp_path):
     for item in outcomes:
         print(f"{item.state.label}: output error {item.output_error_pct:.1f} %, recovery {item.recovery_ns:.2f} ns")
         assert item.recovery_ns > 1
+
+
+def test_clock_gate_holds_both_values_against_the_pulse(tmp_path):
+    header, _ = write_header(tmp_path)
+    notes = []
+
+    def progress(text):
+        print(text)
+        notes.append(text)
+
+    netlist = write_netlist(tmp_path, live_gate_extracted(tmp_path))
+    outcomes = hold.measure("ug_icg_1", netlist, header, tmp_path / "run", progress=progress)
+    assert [item.state.label for item in outcomes] == ["CLK=1 GATE=0 stored 0", "CLK=1 GATE=0 stored 1",
+                                                       "CLK=1 GATE=1 stored 0", "CLK=1 GATE=1 stored 1"]
+    assert not any("off its written value" in note or "not recovered" in note for note in notes)
+    assert hold.worst(outcomes, "output_error_pct").output_error_pct < 10
+    assert hold.worst(outcomes, "recovery_ns").recovery_ns < 1
 
 
 def test_keeper_ratio_on_extracted_netlist(tmp_path):

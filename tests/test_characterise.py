@@ -369,7 +369,7 @@ def place(out, text, cell, corner):
 
 def every_fragment(out):
     for corner in CORNERS:
-        for cell in ("ug_inv_1", "ug_dlhq_1", "ug_c2_1"):
+        for cell in ("ug_inv_1", "ug_dlhq_1", "ug_icg_1", "ug_c2_1"):
             place(out, fragment_text(), cell, corner)
 
 

@@ -24,10 +24,11 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 LIBERTY = CASES / "kit_compare_stdcell.lib"
 LATCH_LIBERTY = CASES / "kit_compare_latch.lib"
+GATE_LIBERTY = CASES / "kit_compare_gate.lib"
 TYP = Corner("typ_1p20V_25C", "tt", 1.2, 25.0)
 SLOW = Corner("slow_1p08V_125C", "ss", 1.08, 125.0)
-INVERTER, LATCH = kit_compare.PAIRS
-LEF_SIZES = {"ug_inv_1": (1.44, 3.78), "ug_dlhq_1": (8.16, 3.78)}
+INVERTER, LATCH, GATE = kit_compare.PAIRS
+LEF_SIZES = {"ug_inv_1": (1.44, 3.78), "ug_dlhq_1": (8.16, 3.78), "ug_icg_1": (7.68, 3.78)}
 
 # sg13g2_inv_1 from the kit's schematic, read at test time, in the form signoff extract writes; the
 # capacitances are made up for these tests, of the size extraction gives this cell
@@ -51,6 +52,10 @@ def inverter_kit(path=LIBERTY, cell="sg13g2_inv_1", corner=TYP):
 
 def latch_kit(path=LATCH_LIBERTY):
     return read_kit(path, "sg13g2_dlhq_1", load("ug_dlhq_1"), TYP, LATCH)
+
+
+def gate_kit(path=GATE_LIBERTY):
+    return read_kit(path, "sg13g2_lgcp_1", load("ug_icg_1"), TYP, GATE)
 
 
 def edited(tmp_path, source, old, new, count=1):
@@ -177,6 +182,19 @@ def test_kit_library_of_the_pdk():
     assert latch[("area",)] == pytest.approx(30.8448)
 
 
+def test_kit_clock_gate_of_the_pdk():
+    found = read_kit(kit.liberty_path(TYP.name), "sg13g2_lgcp_1", load("ug_icg_1"), TYP, GATE)
+    print(f"sg13g2_lgcp_1 at typ from the kit: {found}")
+    assert found[("delay", "CLK", 1)] == pytest.approx(0.345389e-9, rel=1e-5)
+    assert found[("delay", "CLK", 0)] == pytest.approx(0.308486e-9, rel=1e-5)
+    assert found[("setup", 1)] == pytest.approx(0.150626e-9, rel=1e-5)
+    assert found[("hold", 1)] == pytest.approx(-0.102603e-9, rel=1e-5)
+
+    # The mean over the kit's three states is its own cell_leakage_power
+    assert found[("leakage", "mean")] == pytest.approx(389.668e-12, rel=1e-5)
+    assert found[("area",)] == pytest.approx(27.216)
+
+
 # Kit Liberty of the latch
 
 def test_kit_latch_entries():
@@ -214,6 +232,63 @@ def test_kit_latch_garbled_constraint(tmp_path):
     with pytest.raises(LibertyError, match="not a number"):
         latch_kit(path)
     print("garbled constraint value rejected")
+
+
+# Kit Liberty of the clock gate
+
+def test_kit_gate_entries():
+    found = gate_kit()
+    print(f"sg13g2_lgcp_1 from the case: {found}")
+    expected = {("delay", "CLK", 1): 0.314, ("slew", "CLK", 1): 0.324, ("delay", "CLK", 0): 0.334,
+                ("slew", "CLK", 0): 0.344, ("setup", 1): 0.304, ("setup", 0): 0.404, ("hold", 1): -0.098,
+                ("hold", 0): 0.204}
+    for key, ns in expected.items():
+        assert found[key] == pytest.approx(ns * 1e-9), key
+    assert set(found) == set(expected) | {("energy", "CLK"), ("leakage", "mean"), ("leakage", "largest"), ("area",)}
+
+    # Only the arc's own power counts, not the passive power of CLK or GATE
+    assert found[("energy", "CLK")] == pytest.approx((0.0114 + 0.0124) * 1e-12)
+
+    # The largest leakage state sits between the two others
+    assert (found[("leakage", "mean")], found[("leakage", "largest")]) == pytest.approx((500e-12, 720e-12))
+    assert found[("area",)] == pytest.approx(27.216)
+
+
+def test_kit_gate_without_a_setup_rising_group(tmp_path):
+    path = edited(tmp_path, GATE_LIBERTY, "timing_type : setup_rising;", "timing_type : setup_falling;")
+    with pytest.raises(CharacteriseError, match="0 groups timing of related pin CLK of type setup_rising"):
+        gate_kit(path)
+    print("clock gate without setup_rising rejected")
+
+
+def test_kit_gate_constraint_against_another_pin(tmp_path):
+    path = edited(tmp_path, GATE_LIBERTY, 'related_pin : "CLK";\n        sdf_edges : both_edges;\n'
+                  '        timing_type : hold_rising;', 'related_pin : "GATE";\n        sdf_edges : both_edges;\n'
+                  '        timing_type : hold_rising;')
+    with pytest.raises(CharacteriseError, match="0 groups timing of related pin CLK of type hold_rising"):
+        gate_kit(path)
+    print("hold taken against GATE rejected")
+
+
+def test_kit_gate_internal_pin_as_an_output(tmp_path):
+    path = edited(tmp_path, GATE_LIBERTY, 'direction : "internal";', 'direction : "output";')
+    with pytest.raises(CharacteriseError, match="2 output pins, expected one"):
+        gate_kit(path)
+    print("second output pin rejected")
+
+
+def test_kit_gate_garbled_and_missing(tmp_path):
+    path = edited(tmp_path, GATE_LIBERTY, '"0.403, 0.404"', '"0.403, 0.4o4"')
+    with pytest.raises(LibertyError, match="not a number"):
+        gate_kit(path)
+    path = edited(tmp_path, GATE_LIBERTY, "    pin (GCLK) {\n", "    pin (GCLK) \n")
+    with pytest.raises(LibertyError, match="closes no group"):
+        gate_kit(path)
+    with pytest.raises(LibertyError, match="cannot read"):
+        gate_kit(tmp_path / "none.lib")
+    with pytest.raises(CharacteriseError, match="0 cells named sg13g2_lgcp_1"):
+        gate_kit(LATCH_LIBERTY)
+    print("garbled value, garbled group, missing file and missing cell rejected")
 
 
 # Ratio, difference and leakage
@@ -306,6 +381,23 @@ def test_bench_figures_of_the_latch():
     assert [found[(kind, edge)] for kind, edge in [("setup", 1), ("setup", 0), ("hold", 1), ("hold", 0)]] == \
         pytest.approx([0.10e-9, 0.11e-9, 0.12e-9, 0.13e-9])
     assert found[("area",)] is None
+
+
+def test_bench_figures_of_the_clock_gate():
+    logic = load("ug_icg_1")
+    results = results_for("ug_icg_1", logic, 3, tables=constraint_tables())
+    found = bench_figures(results, "ug_icg_1", TYP, logic, kit_compare.Pair("ug_icg_1", "sg13g2_lgcp_1", 3, 1,
+                                                                            constraint_index=1), None)
+    print(f"clock gate bench figures: {found}")
+
+    # CLK rises GCLK from one side state and falls it from two; the slower of the two is taken
+    assert [len(moves) for moves in logic.arcs().values()] == [1, 2]
+    assert found[("delay", "CLK", 1)] == pytest.approx(16e-12)
+    assert found[("delay", "CLK", 0)] == pytest.approx(26e-12)
+    assert found[("energy", "CLK")] == pytest.approx(2e-15 + 3e-15)
+    assert [found[(kind, edge)] for kind, edge in [("setup", 1), ("setup", 0), ("hold", 1), ("hold", 0)]] == \
+        pytest.approx([0.10e-9, 0.11e-9, 0.12e-9, 0.13e-9])
+    assert ("energy", "GATE") not in found
 
 
 def test_bench_figures_without_the_searched_entry():
@@ -504,25 +596,47 @@ def test_missing_extracted_netlist_fails_plainly(tmp_path):
     print("comparison without the latch's extracted netlist stopped before any run")
 
 
-def test_extracted_run_takes_the_kit_spice_beside_the_latch(tmp_path):
+def test_undrawn_clock_gate_stops_the_extracted_run(tmp_path):
     root = project_root(tmp_path, ["ug_inv_1", "ug_dlhq_1"])
+    with pytest.raises(CharacteriseError, match="no extracted netlist of ug_icg_1; .* or compare its schematic "
+                                                "with --schematic ug_icg_1"):
+        kit_compare.compare(root=root, runs=Path("build") / "kit_compare")
+    assert not (root / "build" / "kit_compare").exists()
+    print("comparison without the clock gate's extracted netlist stopped before any run")
+
+
+def test_extracted_run_takes_the_kit_spice_beside_the_latch(tmp_path):
+    root = project_root(tmp_path, ["ug_inv_1", "ug_dlhq_1", "ug_icg_1"])
     corners, sections = kit_compare.prepare(kit_compare.CONFIG, root, Path("runs"), set())
-    inverter, latch = sections
-    print(f"netlists: {inverter.netlists} {latch.netlists}")
+    inverter, latch, gate = sections
+    print(f"netlists: {inverter.netlists} {latch.netlists} {gate.netlists}")
     assert inverter.netlists == {"ug_inv_1": "", "sg13g2_inv_1": ""}
     assert latch.netlists["ug_dlhq_1"] == ""
     assert "ad=3.808e-13" in Path(latch.netlists["sg13g2_dlhq_1"]).read_text()
     assert latch.areas == {"ug_dlhq_1": pytest.approx(8.16 * 3.78), "sg13g2_dlhq_1": pytest.approx(30.8448)}
     assert latch.ports == ["Q", "D", "GATE", "VDD", "VSS"] and len(corners) == 3
 
+    # The clock gate's kit cell also comes from the kit's SPICE netlist
+    assert gate.netlists["ug_icg_1"] == ""
+    assert Path(gate.netlists["sg13g2_lgcp_1"]).read_text().splitlines()[1] == \
+        ".subckt sg13g2_lgcp_1 GCLK CLK GATE VDD VSS"
+    assert gate.areas == {"ug_icg_1": pytest.approx(7.68 * 3.78), "sg13g2_lgcp_1": pytest.approx(27.216)}
+    assert gate.ports == ["GCLK", "CLK", "GATE", "VDD", "VSS"]
+
 
 def test_schematic_run_jobs(tmp_path):
-    corners, sections = kit_compare.prepare(kit_compare.CONFIG, ROOT, tmp_path / "runs", {"ug_inv_1", "ug_dlhq_1"})
+    corners, sections = kit_compare.prepare(kit_compare.CONFIG, ROOT, tmp_path / "runs",
+                                            {"ug_inv_1", "ug_dlhq_1", "ug_icg_1"})
     jobs = kit_compare.jobs_for(sections, corners, ROOT, tmp_path / "runs")
     kinds = sorted({(job.cell, job.label, job.entries) for job in jobs if job.corner == corners[0]})
     print(f"{len(jobs)} jobs; at {corners[0].name}: {kinds}")
-    assert len(jobs) == 3 * (2 * 2 + 2 * 6)
+    assert len(jobs) == 3 * (2 * 2 + 2 * 6 + 2 * 6)
     assert ("ug_dlhq_1", "hold_fall", ((1, 1),)) in kinds and ("sg13g2_dlhq_1", "row3", ((1, 1),)) in kinds
+
+    # The clock gate runs its setup and hold searches, but no pulse width search
+    assert {label for cell, label, _ in kinds if cell == "sg13g2_lgcp_1"} == \
+        {"row3", "leakage", "setup_rise", "setup_fall", "hold_rise", "hold_fall"}
+    assert sections[2].netlists["sg13g2_lgcp_1"].endswith("sg13g2_lgcp_1.spice")
     assert all(Path(job.netlist).parent == tmp_path / "runs" / "netlists" for job in jobs)
     assert sections[1].sizes["ug_dlhq_1"] == device_sizes(tmp_path / "runs" / "schematic" / "ug_dlhq_1.cdl",
                                                           "ug_dlhq_1")
@@ -532,6 +646,28 @@ def test_unknown_schematic_cell_refused(capsys):
     with pytest.raises(SystemExit):
         kit_compare.main(["--schematic", "ug_c2_1"])
     print(capsys.readouterr().err.splitlines()[-1])
+
+
+def test_cell_option_picks_the_pairs(monkeypatch):
+    calls = []
+    monkeypatch.setattr(kit_compare, "compare", lambda *args, **options: calls.append(options))
+    assert kit_compare.main(["--cell", "ug_icg_1", "--schematic", "ug_icg_1", "--workers", "4", "--runs", "runs",
+                             "--out", "out.md"]) == 0
+    assert kit_compare.main([]) == 0
+    print(f"pairs chosen: {[[pair.cell for pair in call['pairs']] for call in calls]}")
+    assert calls[0]["pairs"] == (GATE,) and calls[0]["schematic"] == {"ug_icg_1"} and calls[0]["workers"] == 4
+    assert calls[0]["command"] == "python3 -m unison.kit_compare --cell ug_icg_1 --schematic ug_icg_1 --workers 4 " \
+                                  "--runs runs --out out.md"
+    assert calls[1]["pairs"] == kit_compare.PAIRS and calls[1]["workers"] is None
+
+
+@pytest.mark.parametrize("argv", [["--cell", "ug_icg_1", "--schematic", "ug_dlhq_1"], ["--cell", "ug_c2_1"],
+                                  ["--workers", "0"]])
+def test_options_refused(argv, monkeypatch, capsys):
+    monkeypatch.setattr(kit_compare, "compare", lambda *args, **options: pytest.fail("compare ran"))
+    with pytest.raises(SystemExit):
+        kit_compare.main(argv)
+    print(f"{' '.join(argv)}: {capsys.readouterr().err.splitlines()[-1]}")
 
 
 # Report
@@ -547,6 +683,57 @@ def section(schematic, area=5.0):
     ours = kit_figures | {("area",): area, ("delay", "D", 1): 1e-12, ("setup", 1): -3e-12}
     found.points[TYP.name] = (ours, kit_figures, kit_figures)
     return found
+
+
+def gate_section(schematic):
+    pair = kit_compare.Pair("ug_icg_1", "sg13g2_lgcp_1", 3, 3, constraint_index=1)
+    logic = load("ug_icg_1")
+    found = Section(pair, logic, schematic, ports=["GCLK", "CLK", "GATE", "VDD", "VSS"],
+                    sizes={"ug_icg_1": [("nmos", 0.6, 0.13), ("pmos", 1.2, 0.13)],
+                           "sg13g2_lgcp_1": [("nmos", 0.74, 0.13), ("pmos", 0.84, 0.13), ("pmos", 1.12, 0.13)]})
+    kit_figures = {row.key: 2e-12 for row in kit_compare.ratio_rows(logic) + kit_compare.constraint_rows(logic)}
+    kit_figures[("area",)] = 27.216
+    ours = kit_figures | {("area",): None, ("delay", "CLK", 0): 3e-12, ("hold", 1): -1.5e-12}
+    found.points[TYP.name] = (ours, kit_figures, kit_figures)
+    return found
+
+
+def test_report_of_the_clock_gate_on_its_schematic():
+    text = kit_compare.report_text([gate_section(True)], [TYP], "python3 -m unison.kit_compare --cell ug_icg_1 "
+                                   "--schematic ug_icg_1", Path("build") / "kit_compare", 1.0, 2.0, 4)
+    print("\n".join(line for line in text.splitlines() if "GATE" in line or "GCLK" in line))
+    assert "## ug_icg_1 against sg13g2_lgcp_1" in text
+    assert "sg13g2_lgcp_1 has the ports of ug_icg_1 in the same order (GCLK CLK GATE VDD VSS)" in text
+    assert "entry (2,2) of its constraint tables, with the slew of GATE first and that of CLK second" in text
+    assert "| sg13g2_lgcp_1 | the kit's schematic (CDL), without wiring |" in text
+    assert "| CLK to GCLK, fall delay | ps | cell_fall of CLK | 3.000 | 2.000 | 2.000 | 1.500 | 1.500 | 1.000 |" in text
+    assert "| CLK to GCLK, internal energy, rise plus fall | fJ | rise_power and fall_power of CLK |" in text
+    assert "| Setup, GATE rising | ps | rise_constraint of setup_rising | 2.0 | 2.0 | 2.0 | +0.0 | +0.0 | +0.0 |" \
+        in text
+    assert "| Hold, GATE rising | ps | rise_constraint of hold_rising | -1.5 | 2.0 | 2.0 | -3.5 | -3.5 | +0.0 |" in text
+    assert "The latch of a clock gate closes on the rising edge of CLK, and the searches judge the GCLK pulse" in text
+    assert "falls more than 10% of its fall delay early, or when GCLK moves 10% of the supply where GATE has shut " \
+           "the clock." in text
+    assert "with the setup and hold searches of GATE rising and falling at entry (2,2) only" in text
+    assert "This run left out the pairs of ug_inv_1 and ug_dlhq_1." in text
+
+    assert "our benches give ug_icg_1 1.00 to 1.50 times the delays of sg13g2_lgcp_1" in text
+
+    # GATE moves GCLK on no edge, so it has no arc of its own
+    assert "GATE to GCLK" not in text
+
+
+def test_report_delay_range_at_three_decimals():
+    # Both delay ratios round to 1.00 at two decimals, so the range takes a third
+    found = gate_section(False)
+    ours, theirs, library = found.points[TYP.name]
+    found.points[TYP.name] = (ours | {("delay", "CLK", 1): 2.002e-12, ("delay", "CLK", 0): 1.994e-12}, theirs, library)
+    text = kit_compare.report_text([found], [TYP], "python3 -m unison.kit_compare", Path("build") / "kit_compare",
+                                   1.0, 2.0, 4)
+    line = next(line for line in text.splitlines() if line.startswith("At typ_1p20V_25C"))
+    print(line)
+    assert "give ug_icg_1 0.997 to 1.001 times the delays" in line
+    assert "| sg13g2_lgcp_1 | the kit's SPICE netlist, with diffusion areas and without wiring |" in text
 
 
 def test_report_of_the_latch_on_its_schematic():
@@ -570,6 +757,7 @@ def test_report_of_the_extracted_latch():
     assert "schematic netlist of" not in text and "column is from the schematic" not in text
     assert "| ug_dlhq_1 | extracted by `signoff extract` |" in text
     assert "| sg13g2_dlhq_1 | the kit's SPICE netlist, with diffusion areas and without wiring |" in text
+    assert "clock gate" not in text and "This run left out the pairs of ug_inv_1 and ug_icg_1." in text
     assert "| Area | µm² | area | 5.000 | 30.84 | 30.84 | 0.162 | 0.162 | 1.000 |" in text
     print("extracted latch report names its netlists")
 
@@ -579,3 +767,19 @@ def test_report_row_labels():
     print([row.label for row in rows])
     assert Row(("hold", 0), "Hold, D falling", "ps", 1e12, "fall_constraint of hold_falling") in rows
     assert kit_compare.constraint_rows(load("ug_inv_1")) == []
+
+
+def test_report_row_labels_of_the_clock_gate():
+    logic = load("ug_icg_1")
+    rows = kit_compare.ratio_rows(logic) + kit_compare.constraint_rows(logic)
+    print([(row.label, row.table) for row in rows])
+    assert [(row.label, row.table) for row in rows] == [
+        ("Area", "area"),
+        ("CLK to GCLK, rise delay", "cell_rise of CLK"), ("CLK to GCLK, rise slew", "rise_transition of CLK"),
+        ("CLK to GCLK, fall delay", "cell_fall of CLK"), ("CLK to GCLK, fall slew", "fall_transition of CLK"),
+        ("CLK to GCLK, internal energy, rise plus fall", "rise_power and fall_power of CLK"),
+        ("Leakage, mean of the states", "leakage_power"), ("Leakage, largest state", "leakage_power"),
+        ("Setup, GATE rising", "rise_constraint of setup_rising"),
+        ("Setup, GATE falling", "fall_constraint of setup_rising"),
+        ("Hold, GATE rising", "rise_constraint of hold_rising"),
+        ("Hold, GATE falling", "fall_constraint of hold_rising")]

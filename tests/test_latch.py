@@ -124,7 +124,7 @@ def crossing(points, share=0.5):
 @pytest.mark.parametrize("kind", ["setup", "hold"])
 def test_closing_offsets(kind):
     # Setup puts D before GATE falls, hold after it, each by the offset at the 50% points
-    points = [((0, 0), 0.1), ((3, 2), -0.25), ((1, 3), 0.4)]
+    points = [((0, 0), 0.1), ((2, 1), -0.25), ((1, 2), 0.4)]
     copies = decks.closing_copies(load("ug_dlhq_1"), TYP, kind, True, points)
     for copy in copies[:len(points)]:
         data, clock = crossing(copy.data_points), crossing(copy.enable_points)
@@ -134,7 +134,7 @@ def test_closing_offsets(kind):
         assert copy.data_points[0][1] == 0 and copy.data_points[-1][1] == 1 and copy.enable_points[-1][1] == 0
         assert min(copy.data_points[1][0], copy.enable_points[1][0]) >= decks.LEAD_NS - 1e-9
     references = copies[len(points):]
-    assert [copy.key for copy in references] == [("reference", 0), ("reference", 1), ("reference", 3)]
+    assert [copy.key for copy in references] == [("reference", 0), ("reference", 1), ("reference", 2)]
     for copy in references:
         apart = crossing(copy.enable_points) - crossing(copy.data_points)
         assert (apart > 1.0) if kind == "setup" else (apart < -1.0)
@@ -189,7 +189,7 @@ def test_searches_only_for_latches():
     kinds = {(job.cell, job.label) for job in runs.jobs_for(["ug_inv_1", "ug_dlhq_1"], [corner])
              if job.kind not in ("row", "capacitance", "leakage")}
     print(sorted(kinds))
-    assert kinds == {("ug_dlhq_1", label) for label in ("setup_rise", "setup_fall", "hold_rise", "hold_fall", "pulse")}
+    assert kinds == {("ug_dlhq_1", label) for label in ("setup_rise", "setup_fall", "hold_rise", "hold_fall", "pulse_high")}
 
 
 def test_search_finds_each_entry_on_its_own():
@@ -243,9 +243,9 @@ def latch_figures():
     found.capacitance = {pin: {"rise": [2e-15], "fall": [2.1e-15]} for pin in logic.inputs}
     found.leakage = [(state, 1e-10) for state in logic.states]
     found.constraints = {(kind, edge): [[(1 if kind == "setup" else -1) * (0.1 * edge + 0.01 * i + 0.001 * j)
-                                         for j in range(4)] for i in range(4)]
+                                         for j in range(3)] for i in range(3)]
                          for kind in ("setup", "hold") for edge in (1, 0)}
-    found.pulse = [0.05, 0.1, 0.2, 0.4]
+    found.pulse = {1: [0.05, 0.1, 0.2, 0.4]}
     return logic, found
 
 
@@ -268,7 +268,7 @@ def test_latch_fragment():
     rise = checks["setup_falling"].all("rise_constraint")[0].arguments("values", "")
     fall = checks["setup_falling"].all("fall_constraint")[0].arguments("values", "")
     print(f"setup rise {rise[0]}, fall {fall[0]}")
-    assert rise[0] == "0.1, 0.101, 0.102, 0.103" and fall[0] == "0, 0.001, 0.002, 0.003"
+    assert rise[0] == "0.1, 0.101, 0.102" and fall[0] == "0, 0.001, 0.002"
     pulse = pins["GATE"].all("timing")[0]
     assert pulse.attribute("timing_type", "") == "min_pulse_width"
     assert pulse.all("rise_constraint")[0].names == [kit.PULSE_TEMPLATE]
@@ -284,7 +284,7 @@ def test_latch_fragment_without_a_table():
 
 def test_pulse_width_of_zero_refused():
     logic, found = latch_figures()
-    found.pulse = [0.0, 0.1, 0.2, 0.4]
+    found.pulse = {1: [0.0, 0.1, 0.2, 0.4]}
     text = liberty.fragment(logic, TYP, found, 29.0)
     with pytest.raises(CharacteriseError, match="pulse width of zero or less"):
         liberty.check_fragment(text, "ug_dlhq_1", TYP.name, templates(TYP.name), "case")

@@ -1,6 +1,7 @@
 # Dual-row back end and LEF writer tests
 
 import copy
+import itertools
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -430,3 +431,46 @@ def test_latch_without_feedback_draws():
     assert rule_errors(drawing) == []
     for pin in ("D", "GATE", "Q"):
         assert landings_of(drawing, pin) >= 2, pin
+
+
+# Column order search
+
+def row_of(*pairs):
+    return [placement.Finger(f"M{k}", "nmos", f"g{k}", left, right, 600) for k, (left, right) in enumerate(pairs)]
+
+
+@pytest.mark.parametrize("pairs, least", [
+    ((("a", "b"), ("b", "c"), ("c", "d")), 0),
+    ((("a", "b"), ("c", "d")), 1),
+    ((("x", "a"), ("x", "b"), ("x", "c"), ("x", "d")), 1),
+    ((("a", "b"), ("a", "b"), ("c", "d"), ("e", "f")), 2),
+])
+def test_least_breaks_of_a_row(pairs, least):
+    # one run per connected group, or one per two nets that end an odd number of fingers
+    fingers = row_of(*pairs)
+    found = placement.least_breaks(fingers)
+    best = min(placement.orient_row(list(order))[0] for order in itertools.permutations(fingers))
+    print(f"{pairs}: bound {found}, best order {best}")
+    assert found == least and found <= best
+
+
+@pytest.mark.parametrize("cell", [latch, inverter, c_element_without_keeper])
+def test_pruned_order_search_matches_every_permutation(cell):
+    # the search drops prefixes by their bound, so it must keep the same orders as trying every permutation
+    columns = pair_columns(fingers_of(cell(), Template(TEMPLATE)))
+    found = placement.fewest_breaks(columns, 3, placement.arrange, placement.least_column_breaks)
+    every, seen = [], set()
+    for rank, order in enumerate(itertools.permutations(columns)):
+        key = tuple(id(column) for column in order)
+        if key[::-1] in seen:
+            continue
+        seen.add(key)
+        cost, laid = placement.arrange(list(order))
+        every.append((cost, rank, laid))
+    every.sort(key=lambda item: item[:2])
+
+    def shown(laid):
+        return [(c.gate, c.nmos and (c.nmos.left, c.nmos.right), c.pmos and (c.pmos.left, c.pmos.right)) for c in laid]
+
+    print(f"{cell.__name__}: costs {[cost for cost, _ in found]}")
+    assert [(cost, shown(laid)) for cost, laid in found] == [(cost, shown(laid)) for cost, _, laid in every[:3]]

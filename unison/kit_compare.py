@@ -13,6 +13,7 @@ from pathlib import Path
 
 from . import kit
 from .characterise import FAILURES, CharacteriseError, decks, figures
+from .characterise.figures import LATE, MOVED
 from .characterise.logic import load
 from .characterise.runs import CONFIG, EXTRACTED, Job, load_config, read_area, run_jobs
 from .formats import liberty, spice
@@ -43,10 +44,11 @@ class Pair:
     kit_extracted: bool = False
 
 
-# The inverter at the kit's fastest slew and lightest load, the latch at the middle slew and load of the delay
-# tables and the second slew of the constraint tables
+# The inverter at the kit's fastest slew and lightest load, the latch and the clock gate at the middle slew and
+# load of the delay tables and the second slew of the constraint tables
 PAIRS = (Pair("ug_inv_1", "sg13g2_inv_1", 0, 0, kit_extracted=True),
-         Pair("ug_dlhq_1", "sg13g2_dlhq_1", 3, 3, constraint_index=1))
+         Pair("ug_dlhq_1", "sg13g2_dlhq_1", 3, 3, constraint_index=1),
+         Pair("ug_icg_1", "sg13g2_lgcp_1", 3, 3, constraint_index=1))
 
 # Liberty units that the kit reader converts, each with its attribute and SI unit
 UNITS = (("time_unit", "s"), ("voltage_unit", "V"), ("leakage_power_unit", "W"))
@@ -111,8 +113,8 @@ def timing_type(latch, kind):
 
 
 def constraint_rows(logic):
-    # Setup and hold of a latch's data, set beside the kit's as a difference
-    latch = logic.latch()
+    # Setup and hold of the data of a latch or a clock gate, set beside the kit's as a difference
+    latch = logic.closing()
     if latch is None:
         return []
     return [Row((kind, edge), f"{kind.capitalize()}, {latch.data} {'rising' if edge else 'falling'}", "ps", 1e12,
@@ -141,7 +143,7 @@ def leakage_summary(watts):
 def kit_point(corner, pair):
     # Slew and load of the pair's entry of the kit's delay tables, and the slew of its constraint entry
     return (decks.slews_ns(corner)[pair.slew_index], decks.loads_pf(corner)[pair.load_index],
-            decks.constraint_slews_ns(corner)[pair.constraint_index])
+            decks.grid_slews_ns(corner)[pair.constraint_index])
 
 
 def si_factor(text, unit, where):
@@ -249,7 +251,7 @@ def read_kit(path, cell, logic, corner, pair):
         found[("energy", pin)] = energy * scale["energy"]
 
     # setup and hold of the data pin against the enable, in the kit's order of data slew then enable slew
-    latch = logic.latch()
+    latch = logic.closing()
     if latch:
         data = pin_group(group, latch.data, where)
         for row in constraint_rows(logic):
@@ -450,9 +452,9 @@ def section_lines(section, corners):
     entries = (f"Delays, slews and energies are entry ({pair.slew_index + 1},{pair.load_index + 1}) of the kit's "
                "delay and power tables")
     if rows:
+        latch = logic.closing()
         entries += (f", and setup and hold are entry ({pair.constraint_index + 1},{pair.constraint_index + 1}) of "
-                    f"its constraint tables, with the slew of {logic.latch().data} first and that of "
-                    f"{logic.latch().enable} second")
+                    f"its constraint tables, with the slew of {latch.data} first and that of {latch.enable} second")
     lines = [f"## {pair.cell} against {pair.kit_cell}", "",
              f"{pair.kit_cell} has the ports of {pair.cell} in the same order ({' '.join(section.ports)}). "
              f"{entries}. The ngspice runs of this pair took {section.cpu:.1f} CPU-seconds.", "",
@@ -470,9 +472,12 @@ def section_lines(section, corners):
     ours, theirs, _ = section.points[first.name]
     delays = [row for row in ratio_rows(logic) if row.key[0] == "delay"]
     spread = [ratio(ours[row.key], theirs[row.key]) for row in delays]
+
+    # Show a third decimal where two decimals would make the range a single value
+    places = 2 if f"{min(spread):.2f}" != f"{max(spread):.2f}" else 3
     lines += [f"### What differs in {pair.cell}", "",
-              f"At {first.name} our benches give {pair.cell} {min(spread):.2f} to {max(spread):.2f} times the "
-              f"delays of {pair.kit_cell}. The two schematics hold these transistors:", ""]
+              f"At {first.name} our benches give {pair.cell} {min(spread):.{places}f} to {max(spread):.{places}f} "
+              f"times the delays of {pair.kit_cell}. The two schematics hold these transistors:", ""]
     return lines + devices_lines(section)
 
 
@@ -506,9 +511,17 @@ def report_text(sections, corners, command, runs, cpu, wall, workers):
               "energy drawn from the supply, less C·V² for the load on the rising edge, summed over one rising and "
               "one falling output edge of the arc. Leakage is the mean and the largest over the reachable states.", "",
               "Setup and hold are searched against the closing edge of the enable to 1 ps, with the criteria of the "
-              "characteriser (an output edge 10% late against a reference copy, or a stored output moving 10% of "
-              "the supply). A setup or hold time can be zero or negative, so these tables give differences in "
-              "picoseconds in place of ratios.", ""]
+              f"characteriser (an output edge {LATE:.0%} late against a reference copy, or a stored output moving "
+              f"{MOVED:.0%} of the supply). A setup or hold time can be zero or negative, so these tables give "
+              "differences in picoseconds in place of ratios.", ""]
+    logic = next((section.logic for section in sections if section.logic.clock_gate()), None)
+    if logic:
+        gate = logic.clock_gate()
+        lines += [f"The latch of a clock gate closes on the rising edge of {gate.clock}, and the searches judge the "
+                  f"{logic.output} pulse that follows it edge by edge. A point fails when the pulse rises more than "
+                  f"{LATE:.0%} of the reference copy's rise delay late or falls more than {LATE:.0%} of its fall "
+                  f"delay early, or when {logic.output} moves {MOVED:.0%} of the supply where {gate.enable} has "
+                  "shut the clock.", ""]
     for section in sections:
         lines += section_lines(section, corners)
 
@@ -519,13 +532,16 @@ def report_text(sections, corners, command, runs, cpu, wall, workers):
         text = (f"For {pair.cell} and {pair.kit_cell}, only the row deck of input slew {pair.slew_index + 1} and "
                 "the leakage deck ran at each locked corner")
         if constraint_rows(logic):
-            text += (f", with the setup and hold searches of {logic.latch().data} rising and falling at entry "
+            text += (f", with the setup and hold searches of {logic.closing().data} rising and falling at entry "
                      f"({pair.constraint_index + 1},{pair.constraint_index + 1}) only")
         lines += [text + f". The row deck drives all {len(decks.loads_pf(corners[0]))} loads, and load "
                   f"{pair.load_index + 1} is reported.", ""]
     lines += ["The other slews, the other constraint entries, the input capacitance deck, the pulse width "
               "search and the kit's other corners (typ_1p50V_25C, slow_1p35V_125C and fast_1p65V_m40C) were not "
               "run. Neither was any mismatch or Monte Carlo run.", ""]
+    left = [pair.cell for pair in PAIRS if pair not in [section.pair for section in sections]]
+    if left:
+        lines += [f"This run left out the {'pair' if len(left) == 1 else 'pairs'} of {' and '.join(left)}.", ""]
     return "\n".join(lines)
 
 
@@ -620,16 +636,27 @@ def compare(config=CONFIG, root=ROOT, out=REPORT, runs=RUN_ROOT, schematic=(), w
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
+    cells = [pair.cell for pair in PAIRS]
     parser = argparse.ArgumentParser(prog=COMMAND)
     parser.add_argument("--config", default=str(CONFIG))
-    parser.add_argument("--schematic", action="append", default=[], choices=[pair.cell for pair in PAIRS],
+    parser.add_argument("--cell", action="append", default=[], choices=cells,
+                        help="compare only this cell with its kit cell (may repeat; all pairs when left out)")
+    parser.add_argument("--schematic", action="append", default=[], choices=cells,
                         help="run this cell and its kit cell on their schematics (may repeat)")
     parser.add_argument("--runs", default=str(RUN_ROOT), help="folder of the runs")
     parser.add_argument("--out", default=str(REPORT), help="report to write")
+    parser.add_argument("--workers", type=int, help="ngspice processes at once (default: one for each core)")
     args = parser.parse_args(argv)
+    chosen = args.cell or cells
+    outside = sorted(set(args.schematic) - set(chosen))
+    if outside:
+        parser.error(f"--schematic {' '.join(outside)}: not among the compared cells {' '.join(chosen)}")
+    if args.workers is not None and args.workers < 1:
+        parser.error(f"--workers {args.workers}: at least one worker is needed")
+    pairs = tuple(pair for pair in PAIRS if pair.cell in chosen)
     try:
         compare(args.config, out=Path(args.out), runs=Path(args.runs), schematic=set(args.schematic),
-                command=" ".join([COMMAND, *map(shlex.quote, argv)]))
+                workers=args.workers, command=" ".join([COMMAND, *map(shlex.quote, argv)]), pairs=pairs)
     except FAILURES as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -358,6 +358,14 @@ def read_cell(group, known, units, source, middle):
         used = names_in(text)
         reads[pin] = (used - set(nodes)) | (set(table.inputs) if table and used & set(nodes) else set())
 
+    # A clock gate's enable moves only its latch, never the gated clock, so no arc comes from it
+    if group.attribute("clock_gating_integrated_cell", where):
+        enables = {pin for pin in inputs if pins[pin].attribute("clock_gate_enable_pin", where) == "true"}
+        if len(enables) != 1:
+            raise LibertyError(f"{where}: a clock-gating cell with {len(enables)} clock_gate_enable_pin inputs")
+        for pin in outputs:
+            reads[pin] -= enables
+
     # Gather the rise and fall delay of each arc
     found = {}
     for pin in outputs:

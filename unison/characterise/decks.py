@@ -313,6 +313,9 @@ CONSTRAINT_OPTIONS = ".option method=gear reltol=1e-3 chgtol=1e-16 trtol=1"
 # Rest between the edges that prepare a pulse-width copy
 PREPARE_NS = 0.5
 
+# High phase of the clock gate's clock in a setup or hold copy, past the full ramp of its edge
+GATED_HIGH_NS = 1.0
+
 KINDS = ("setup", "hold")
 
 
@@ -326,9 +329,25 @@ class Copy:
     end: float
     edge: int
 
+    # Time the clock crosses its threshold on a pulse's way back
+    back: float = 0.0
+
+
+# Points of the kit's constraint index that the setup and hold tables keep: a 3 by 3 grid where the kit has
+# 4 by 4, so that the searches fit the central stage's CPU budget
+CONSTRAINT_GRID = (0, 1, 3)
+
 
 def constraint_slews_ns(corner):
     return kit.library(corner.name).constraint_ns
+
+
+def grid_slews_ns(corner):
+    slews = constraint_slews_ns(corner)
+    if max(CONSTRAINT_GRID) >= len(slews):
+        raise CharacteriseError(f"{corner.name}: the kit's constraint index has {len(slews)} points, too few for "
+                                f"points {', '.join(str(at + 1) for at in CONSTRAINT_GRID)}")
+    return tuple(slews[at] for at in CONSTRAINT_GRID)
 
 
 def constraint_load_pf(corner):
@@ -386,7 +405,7 @@ def constraint_header(logic, corner, title):
 
 def place(logic, ports, copy, corner, load):
     inputs = {pin: f"{pin.lower()}_{copy.name}" for pin in logic.inputs}
-    latch = logic.latch()
+    latch = logic.closing()
     output = f"{logic.output.lower()}_{copy.name}"
     return [f"* {copy.key}",
             source(inputs[latch.data], list(copy.data_points), corner.vdd),
@@ -395,18 +414,38 @@ def place(logic, ports, copy, corner, load):
             f"c{copy.name} {output} 0 {load:g}p"]
 
 
+def reference_of(logic):
+    # Slew of the reference copy that judges a point: the data's for a latch, the clock's for a clock gate
+    if logic.clock_gate():
+        return lambda key: key[1]
+    return lambda key: key[0]
+
+
+def latched(kind, rising):
+    # Enable that the clock gate holds after its closing edge: the new level for setup, the old one for hold
+    return int(rising) if kind == "setup" else int(not rising)
+
+
 def closing_copies(logic, corner, kind, rising, points):
     """The copies of one step of a setup or hold search at the data edge rising or falling, and one
-    reference for each data slew."""
-    latch, levels = logic.latch(), thresholds(corner)
-    ramp = {index: levels.ramp_ns(slew) for index, slew in enumerate(constraint_slews_ns(corner))}
+    reference for each data slew, or for each clock slew of a clock gate."""
+    latch, gate, levels = logic.closing(), logic.clock_gate(), thresholds(corner)
+    ramp = {index: levels.ramp_ns(slew) for index, slew in enumerate(grid_slews_ns(corner))}
     quick_ramp = levels.ramp_ns(quick_slew_ns(corner))
     before, closing_rises = 0 if rising else 1, latch.active == 0
+    edge_of = latched(kind, rising) if gate else 1 - before
 
     # Put every data edge of a setup step, or every clock edge of a hold step, at one anchor time, so that
     # the copies share the time steps of their edges; the offset moves the other edge
     def middles(offset):
         return (0.0, offset) if kind == "setup" else (offset, 0.0)
+
+    # Close the latch, then open the clock gate again after its high phase
+    def clock(middle, clock_ramp):
+        points = edge([(0.0, latch.active)], middle, clock_ramp, levels)
+        if gate:
+            points = edge(points, middle + clock_ramp + GATED_HIGH_NS, clock_ramp, levels)
+        return points
 
     anchor = LEAD_NS
     for (data, enable), offset in points:
@@ -418,24 +457,27 @@ def closing_copies(logic, corner, kind, rising, points):
     for n, ((data, enable), offset) in enumerate(points):
         data_middle, clock_middle = middles(offset)
         data_points = edge([(0.0, before)], anchor + data_middle, ramp[data], levels)
-        enable_points = edge([(0.0, latch.active)], anchor + clock_middle, ramp[enable], levels)
+        enable_points = clock(anchor + clock_middle, ramp[enable])
         start = min(data_points[1][0], enable_points[1][0])
         copies.append(Copy(f"t{n}", ((data, enable), offset), tuple(data_points), tuple(enable_points), start,
-                           max(data_points[-1][0], enable_points[-1][0]), 1 - before))
+                           max(data_points[-1][0], enable_points[-1][0]), edge_of))
 
-    # References: the data settles well before the clock edge for setup and well after it for hold
-    for data in sorted({key[0] for key, _ in points}):
+    # References: the data settles well before the clock edge for setup and well after it for hold. A latch's
+    # reference holds its data slew; a clock gate's holds its clock slew, which sets the delays to GCLK.
+    slews = sorted({reference_of(logic)(key) for key, _ in points})
+    for slew in slews:
+        data_ramp, clock_ramp = (quick_ramp, ramp[slew]) if gate else (ramp[slew], quick_ramp)
         if kind == "setup":
-            data_points = edge([(0.0, before)], anchor, ramp[data], levels)
-            shut_at = data_points[-1][0] + REFERENCE_SETTLE_NS - edge_start(0.0, closing_rises, quick_ramp, levels)
-            enable_points = edge([(0.0, latch.active)], shut_at, quick_ramp, levels)
+            data_points = edge([(0.0, before)], anchor, data_ramp, levels)
+            shut_at = data_points[-1][0] + REFERENCE_SETTLE_NS - edge_start(0.0, closing_rises, clock_ramp, levels)
+            enable_points = clock(shut_at, clock_ramp)
         else:
-            enable_points = edge([(0.0, latch.active)], anchor, quick_ramp, levels)
+            enable_points = clock(anchor, clock_ramp)
             begin = enable_points[-1][0] + REFERENCE_SETTLE_NS
-            data_points = [(0.0, before), (begin, before), (begin + ramp[data], 1 - before)]
+            data_points = [(0.0, before), (begin, before), (begin + data_ramp, 1 - before)]
         start = min(data_points[1][0], enable_points[1][0])
-        copies.append(Copy(f"r{data}", ("reference", data), tuple(data_points), tuple(enable_points), start,
-                           max(data_points[-1][0], enable_points[-1][0]), 1 - before))
+        copies.append(Copy(f"r{slew}", ("reference", slew), tuple(data_points), tuple(enable_points), start,
+                           max(data_points[-1][0], enable_points[-1][0]), edge_of))
     return copies
 
 
@@ -443,7 +485,7 @@ def closing_deck(logic, corner, ports, kind, rising, points):
     # One copy for each search point and a reference for each data slew, judged in figures
     if kind not in KINDS:
         raise CharacteriseError(f"no constraint kind {kind!r}")
-    latch, levels, vdd = logic.latch(), thresholds(corner), corner.vdd
+    latch, gate, levels, vdd = logic.closing(), logic.clock_gate(), thresholds(corner), corner.vdd
     copies = closing_copies(logic, corner, kind, rising, points)
     end = max(copy.end for copy in copies) + CONSTRAINT_SETTLE_NS
     load = constraint_load_pf(corner)
@@ -453,14 +495,29 @@ def closing_deck(logic, corner, ports, kind, rising, points):
     for copy in copies:
         lines += place(logic, ports, copy, corner, load)
 
-    # Setup: the data to output delay and the level at the end; hold: the stored output's farthest excursion
+    # Setup: the data to output delay and the level at the end; hold: the stored output's farthest excursion.
+    # A clock gate that passes its pulse: both delays from the clock to GCLK; one that stays shut: its peak.
     lines += ["", "* measures"]
     names, optional = [], []
     for copy in copies:
         data, output = f"{latch.data.lower()}_{copy.name}", f"{logic.output.lower()}_{copy.name}"
+        clock = f"{latch.enable.lower()}_{copy.name}"
         lines.append(f".meas tran u_{copy.name} FIND v({output}) AT={copy.start:.9g}n")
         names.append(f"u_{copy.name}")
-        if kind == "setup":
+        if gate and copy.edge:
+            lines += [f".meas tran d_{copy.name} TRIG {crossing(clock, levels.input * vdd, True, 0)} "
+                      f"TARG {crossing(output, levels.output * vdd, True, 0)}",
+                      f".meas tran f_{copy.name} TRIG {crossing(clock, levels.input * vdd, False, 0)} "
+                      f"TARG {crossing(output, levels.output * vdd, False, 0)}",
+                      f".meas tran e_{copy.name} FIND v({output}) AT={end:.9g}n"]
+            names += [f"d_{copy.name}", f"f_{copy.name}", f"e_{copy.name}"]
+            if copy.name.startswith("t"):
+                optional += [f"d_{copy.name}", f"f_{copy.name}"]
+        elif gate:
+            lines += [f".meas tran m_{copy.name} MAX v({output}) FROM={copy.start:.9g}n TO={end:.9g}n",
+                      f".meas tran e_{copy.name} FIND v({output}) AT={end:.9g}n"]
+            names += [f"m_{copy.name}", f"e_{copy.name}"]
+        elif kind == "setup":
             lines += [f".meas tran d_{copy.name} TRIG {crossing(data, levels.input * vdd, rising, 0)} "
                       f"TARG {crossing(output, levels.output * vdd, rising, 0)}",
                       f".meas tran e_{copy.name} FIND v({output}) AT={end:.9g}n"]
@@ -479,7 +536,7 @@ def closing_deck(logic, corner, ports, kind, rising, points):
 
 def pulse_copies(logic, corner, points):
     # Store the other value, set the data, then open the latch for one pulse of the entry's slew
-    latch, levels = logic.latch(), thresholds(corner)
+    latch, levels = logic.closing(), thresholds(corner)
     slews, quick_ramp = constraint_slews_ns(corner), levels.ramp_ns(quick_slew_ns(corner))
     shut_at = LEAD_NS + levels.input * quick_ramp
     data_at = shut_at + quick_ramp + PREPARE_NS
@@ -492,17 +549,42 @@ def pulse_copies(logic, corner, points):
         enable_points = pulse(enable_points, opening, width, ramp, levels)
         start = edge_start(opening, latch.active == 1, ramp, levels)
         copies.append(Copy(f"t{n}", ((enable, value), width), tuple(data_points), tuple(enable_points), start,
-                           max(enable_points[-1][0], opening + width), value))
+                           max(enable_points[-1][0], opening + width), value, opening + width))
     return copies
 
 
-def pulse_deck(logic, corner, ports, points):
-    latch, vdd = logic.latch(), corner.vdd
-    copies = pulse_copies(logic, corner, points)
+def gate_pulse_copies(logic, corner, level, points):
+    """A clock gate's copies for one pulse of its clock. Low: the latch's own pulse, which must write the
+    enable. High: the enable latched high, then one pulse that GCLK must pass."""
+    if not level:
+        return pulse_copies(logic, corner, points)
+    levels, slews = thresholds(corner), constraint_slews_ns(corner)
+    copies = []
+    for n, ((clock, value), width) in enumerate(points):
+        ramp = levels.ramp_ns(slews[clock])
+        opening = LEAD_NS + PREPARE_NS + ramp
+        clock_points = pulse([(0.0, 0)], opening, width, ramp, levels)
+        start = edge_start(opening, True, ramp, levels)
+        copies.append(Copy(f"t{n}", ((clock, value), width), ((0.0, value),), tuple(clock_points), start,
+                           max(clock_points[-1][0], opening + width), value, opening + width))
+    return copies
+
+
+def pulse_deck(logic, corner, ports, points, level=None):
+    latch, gate, vdd = logic.closing(), logic.clock_gate(), corner.vdd
+    if gate and level not in (0, 1):
+        raise CharacteriseError(f"{logic.name}: a clock gate's pulse is high (1) or low (0), not {level!r}")
+    if gate:
+        copies = gate_pulse_copies(logic, corner, level, points)
+    else:
+        copies = pulse_copies(logic, corner, points)
     end = max(copy.end for copy in copies) + CONSTRAINT_SETTLE_NS
-    lines = constraint_header(logic, corner, f"pulse width of {latch.enable}, {len(points)} points")
+    shape = "" if not gate else "high " if level else "low "
+    lines = constraint_header(logic, corner, f"{shape}pulse width of {latch.enable}, {len(points)} points")
     for copy in copies:
         lines += place(logic, ports, copy, corner, constraint_load_pf(corner))
+
+    # The level at the end; a clock gate's peak over a high pulse, and after a low pulse that shuts it
     lines += ["", "* measures"]
     names = []
     for copy in copies:
@@ -510,5 +592,10 @@ def pulse_deck(logic, corner, ports, points):
         lines += [f".meas tran u_{copy.name} FIND v({output}) AT={copy.start:.9g}n",
                   f".meas tran e_{copy.name} FIND v({output}) AT={end:.9g}n"]
         names += [f"u_{copy.name}", f"e_{copy.name}"]
+        if gate and (level or not copy.edge):
+            since = copy.start if level else copy.back
+            lines.append(f".meas tran m_{copy.name} MAX v({output}) FROM={since:.9g}n TO={end:.9g}n")
+            names.append(f"m_{copy.name}")
     lines += ["", stop(end), ".end", ""]
-    return Deck("pulse", "\n".join(lines), tuple(names), copies=tuple(copies))
+    name = f"pulse_{shape.strip()}" if gate else "pulse"
+    return Deck(name, "\n".join(lines), tuple(names), copies=tuple(copies))

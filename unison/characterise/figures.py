@@ -36,7 +36,7 @@ class Figures:
     capacitance: dict = field(default_factory=dict)
     leakage: list = field(default_factory=list)
     constraints: dict = field(default_factory=dict)
-    pulse: list = field(default_factory=list)
+    pulse: dict = field(default_factory=dict)
     cpu: float = 0.0
 
 
@@ -156,20 +156,47 @@ def written(volts, value, vdd):
     return Verdict(abs(volts - value * vdd) <= MOVED * vdd)
 
 
+def reached(peak, vdd):
+    # A pulse that comes within MOVED of the supply passes, since coupling can lift its peak past the rail
+    return Verdict(peak >= (1 - MOVED) * vdd)
+
+
+def gated(rise, fall, reference):
+    # Judge a passed GCLK pulse edge by edge: its rise may come late and its fall early by a share of the
+    # reference's own delay; a missing edge fails with no margin
+    reference_rise, reference_fall = reference
+    for delay in reference:
+        if delay is None or delay <= 0:
+            raise CharacteriseError(f"reference delay {delay!r} is no delay")
+    if rise is None or fall is None:
+        return Verdict(False)
+    share = max((rise - reference_rise) / reference_rise, (reference_fall - fall) / reference_fall) / LATE
+    return Verdict(share <= 1, math.log(share) if share > NOISE else None)
+
+
+def measured(values, name, source):
+    if name not in values:
+        raise CharacteriseError(f"{source}: no measure {name}")
+    return values[name]
+
+
 def closing_verdicts(logic, vdd, deck, values, kind, source):
+    if logic.clock_gate():
+        return gate_verdicts(vdd, deck, values, source)
+
     # Check the references, then judge each search point against the reference of its data slew
     references = {}
     for copy in deck.copies:
         if copy.name.startswith("r"):
             where = f"{source}: reference copy {copy.name}"
-            settled(values[f"u_{copy.name}"], 1 - copy.edge, vdd, where + ", start")
+            settled(measured(values, f"u_{copy.name}", source), 1 - copy.edge, vdd, where + ", start")
             if kind == "setup":
-                settled(values[f"e_{copy.name}"], copy.edge, vdd, where + ", end")
-                references[copy.key[1]] = values[f"d_{copy.name}"]
+                settled(measured(values, f"e_{copy.name}", source), copy.edge, vdd, where + ", end")
+                references[copy.key[1]] = measured(values, f"d_{copy.name}", source)
             else:
-                level = values[f"e_{copy.name}"]
+                level = measured(values, f"e_{copy.name}", source)
                 settled(level, 1 - copy.edge, vdd, where + ", end")
-                if not moved(values[f"m_{copy.name}"], level, vdd).passes:
+                if not moved(measured(values, f"m_{copy.name}", source), level, vdd).passes:
                     raise CharacteriseError(f"{where}: the output moves to {values[f'm_{copy.name}']:.4g} V "
                                             "with its data far from the clock edge")
                 references[copy.key[1]] = level
@@ -178,15 +205,49 @@ def closing_verdicts(logic, vdd, deck, values, kind, source):
         if copy.name.startswith("r"):
             continue
         (data, _), offset = copy.key
-        settled(values[f"u_{copy.name}"], 1 - copy.edge, vdd, f"{source}: copy {copy.name} at {offset:.4f} ns, start")
+        settled(measured(values, f"u_{copy.name}", source), 1 - copy.edge, vdd, f"{source}: copy {copy.name} at {offset:.4f} ns, start")
         if data not in references:
             raise CharacteriseError(f"{source}: no reference copy for data slew {data}")
         if kind == "setup":
-            verdict = late(values[f"d_{copy.name}"], references[data])
-            if not written(values[f"e_{copy.name}"], copy.edge, vdd).passes:
+            verdict = late(measured(values, f"d_{copy.name}", source), references[data])
+            if not written(measured(values, f"e_{copy.name}", source), copy.edge, vdd).passes:
                 verdict = Verdict(False)
         else:
-            verdict = moved(values[f"m_{copy.name}"], references[data], vdd)
+            verdict = moved(measured(values, f"m_{copy.name}", source), references[data], vdd)
+        verdicts.append(verdict)
+    return verdicts
+
+
+def gate_verdicts(vdd, deck, values, source):
+    # Check the references, then judge each point against the reference of its clock slew: a GCLK pulse
+    # that the latched enable passes edge by edge, one that it shuts by its peak over VSS
+    references = {}
+    for copy in deck.copies:
+        if copy.name.startswith("r"):
+            where = f"{source}: reference copy {copy.name}"
+            settled(measured(values, f"u_{copy.name}", source), 0, vdd, where + ", start")
+            settled(measured(values, f"e_{copy.name}", source), 0, vdd, where + ", end")
+            if copy.edge:
+                references[copy.key[1]] = (measured(values, f"d_{copy.name}", source), measured(values, f"f_{copy.name}", source))
+            elif not moved(measured(values, f"m_{copy.name}", source), 0, vdd).passes:
+                raise CharacteriseError(f"{where}: GCLK moves to {values[f'm_{copy.name}']:.4g} V "
+                                        "with its enable far from the clock edge")
+            else:
+                references[copy.key[1]] = None
+    verdicts = []
+    for copy in deck.copies:
+        if copy.name.startswith("r"):
+            continue
+        (_, clock), offset = copy.key
+        settled(measured(values, f"u_{copy.name}", source), 0, vdd, f"{source}: copy {copy.name} at {offset:.4f} ns, start")
+        if clock not in references:
+            raise CharacteriseError(f"{source}: no reference copy for clock slew {clock}")
+        if copy.edge:
+            verdict = gated(measured(values, f"d_{copy.name}", source), measured(values, f"f_{copy.name}", source), references[clock])
+            if not written(measured(values, f"e_{copy.name}", source), 0, vdd).passes:
+                verdict = Verdict(False)
+        else:
+            verdict = moved(measured(values, f"m_{copy.name}", source), 0, vdd)
         verdicts.append(verdict)
     return verdicts
 
@@ -195,8 +256,29 @@ def pulse_verdicts(vdd, deck, values, source):
     verdicts = []
     for copy in deck.copies:
         (_, _), width = copy.key
-        settled(values[f"u_{copy.name}"], 1 - copy.edge, vdd, f"{source}: copy {copy.name} at {width:.4f} ns, start")
-        verdicts.append(written(values[f"e_{copy.name}"], copy.edge, vdd))
+        settled(measured(values, f"u_{copy.name}", source), 1 - copy.edge, vdd, f"{source}: copy {copy.name} at {width:.4f} ns, start")
+        verdicts.append(written(measured(values, f"e_{copy.name}", source), copy.edge, vdd))
+    return verdicts
+
+
+def gate_pulse_verdicts(vdd, deck, values, level, source):
+    # A high pulse passes when GCLK reaches its rail; a low pulse when it writes the enable, and one that
+    # shuts the gate leaves GCLK still once the clock is high again
+    if level not in (0, 1):
+        raise CharacteriseError(f"{source}: a clock gate's pulse is high (1) or low (0), not {level!r}")
+    verdicts = []
+    for copy in deck.copies:
+        (_, value), width = copy.key
+        where = f"{source}: copy {copy.name} at {width:.4f} ns"
+        if level:
+            settled(measured(values, f"u_{copy.name}", source), 0, vdd, where + ", start")
+            verdicts.append(reached(measured(values, f"m_{copy.name}", source), vdd))
+            continue
+        settled(measured(values, f"u_{copy.name}", source), 1 - value, vdd, where + ", start")
+        verdict = written(measured(values, f"e_{copy.name}", source), value, vdd)
+        if not value and not moved(measured(values, f"m_{copy.name}", source), 0, vdd).passes:
+            verdict = Verdict(False)
+        verdicts.append(verdict)
     return verdicts
 
 

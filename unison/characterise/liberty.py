@@ -5,7 +5,7 @@ import math
 from ..formats.liberty import numbers, parse
 from ..kit import CONSTRAINT_TEMPLATE, DELAY_TEMPLATE, POWER_TEMPLATE, PULSE_TEMPLATE
 from . import CharacteriseError
-from .decks import constraint_slews_ns, loads_pf, slews_ns
+from .decks import constraint_slews_ns, grid_slews_ns, loads_pf, slews_ns
 
 GENERATOR = "unison.characterise"
 STATE_NODE = "IQ"
@@ -48,7 +48,7 @@ def senses(logic, pin):
 
 def constraint_groups(logic, corner, figures):
     # Setup and hold of the data against the closing edge of the enable, by data slew and enable slew
-    latch, slews = logic.latch(), constraint_slews_ns(corner)
+    latch, slews = logic.closing(), grid_slews_ns(corner)
     closing = "falling" if latch.active else "rising"
     lines = []
     for kind in ("setup", "hold"):
@@ -64,19 +64,28 @@ def constraint_groups(logic, corner, figures):
 
 
 def pulse_group(logic, corner, figures):
-    # Narrowest pulse of the enable's active level that writes, by enable slew
-    latch = logic.latch()
-    if len(figures.pulse) != len(constraint_slews_ns(corner)):
-        raise CharacteriseError(f"{logic.name} at {corner.name}: {len(figures.pulse)} pulse widths for "
-                                f"{len(constraint_slews_ns(corner))} slews")
-    return ["    timing () {", f'      related_pin : "{latch.enable}";', "      timing_type : min_pulse_width;",
-            *table(f"{'rise' if latch.active else 'fall'}_constraint", PULSE_TEMPLATE, corner, [figures.pulse], 1, 6,
-                   (constraint_slews_ns(corner),)),
-            "    }"]
+    # Narrowest pulse of each searched level of the enable, by enable slew: high as rise_constraint
+    latch, count = logic.closing(), len(constraint_slews_ns(corner))
+    wanted = {1, 0} if logic.clock_gate() else {latch.active}
+    if set(figures.pulse) != wanted:
+        raise CharacteriseError(f"{logic.name} at {corner.name}: pulse widths of levels {sorted(figures.pulse)}, "
+                                f"not {sorted(wanted)}")
+    lines = ["    timing () {", f'      related_pin : "{latch.enable}";', "      timing_type : min_pulse_width;"]
+    for level in (1, 0):
+        if level not in figures.pulse:
+            continue
+        widths = figures.pulse[level]
+        if len(widths) != count:
+            raise CharacteriseError(f"{logic.name} at {corner.name}: {len(widths)} pulse widths for {count} slews")
+        lines += table(f"{'rise' if level else 'fall'}_constraint", PULSE_TEMPLATE, corner, [widths], 1, 6,
+                       (constraint_slews_ns(corner),))
+    return lines + ["    }"]
 
 
 def fragment(logic, corner, figures, area):
     lines = [first_line(logic.name, corner), f"cell ({logic.name}) {{", f"  area : {number(area)};"]
+    if logic.clock_gate():
+        lines.append('  clock_gating_integrated_cell : "latch_posedge";')
 
     # leakage of every state, and their mean
     watts = [value for _, value in figures.leakage]
@@ -86,8 +95,15 @@ def fragment(logic, corner, figures, area):
                   f'    when : "{logic.when(state)}";', "  }"]
 
     # function
-    latch = logic.latch()
-    if latch:
+    latch, gate = logic.latch(), logic.clock_gate()
+    if gate:
+        if STATE_NODE in logic.inputs + (logic.output,):
+            raise CharacteriseError(f"{logic.name}: a pin is named {STATE_NODE}, the statetable's node")
+        lines += [f'  statetable ("{gate.clock} {gate.enable}", "{STATE_NODE}") {{',
+                  '    table : "L L : - : L, \\', "             L H : - : H, \\", '             H - : - : N";', "  }",
+                  f"  pin ({STATE_NODE}) {{", "    direction : internal;", f'    internal_node : "{STATE_NODE}";', "  }"]
+        function = f'state_function : "{gate.clock} * {STATE_NODE}";'
+    elif latch:
         if {STATE_NODE, INVERSE_NODE} & set(logic.inputs + (logic.output,)):
             raise CharacteriseError(f"{logic.name}: a pin is named {STATE_NODE} or {INVERSE_NODE}, the latch's nodes")
         lines += [f"  latch ({STATE_NODE}, {INVERSE_NODE}) {{", f'    enable : "{latch.enable_text}";',
@@ -106,26 +122,32 @@ def fragment(logic, corner, figures, area):
 
     # Greatest input slew and output load, the last index of the kit's tables
     max_transition, max_capacitance = slews_ns(corner)[-1], loads_pf(corner)[-1]
+    closing = logic.closing()
 
     # inputs
     for pin in logic.inputs:
         charges = figures.capacitance[pin]
         every = charges["rise"] + charges["fall"]
         lines += [f"  pin ({pin}) {{", "    direction : input;"]
-        if latch and pin == latch.enable:
+        if latch and pin == latch.enable or gate and pin == gate.clock:
             lines.append("    clock : true;")
+        if gate:
+            lines.append(f"    clock_gate_{'clock' if pin == gate.clock else 'enable'}_pin : true;")
         lines += [f"    capacitance : {number(sum(every) / len(every) * 1e12)};",
                   f"    rise_capacitance : {number(sum(charges['rise']) / len(charges['rise']) * 1e12)};",
                   f"    fall_capacitance : {number(sum(charges['fall']) / len(charges['fall']) * 1e12)};",
                   f"    max_transition : {number(max_transition)};"]
-        if latch and pin == latch.data:
+        if closing and pin == closing.data:
             lines += constraint_groups(logic, corner, figures)
-        if latch and pin == latch.enable:
+        if closing and pin == closing.enable:
             lines += pulse_group(logic, corner, figures)
         lines.append("  }")
 
     # output, its arcs and their energy
-    lines += [f"  pin ({logic.output}) {{", "    direction : output;", f"    {function}",
+    lines += [f"  pin ({logic.output}) {{", "    direction : output;"]
+    if gate:
+        lines.append("    clock_gate_out_pin : true;")
+    lines += [f"    {function}",
               f"    max_capacitance : {number(max_capacitance)};"]
     for pin in logic.inputs:
         edges = {edge: figures.tables[(pin, edge)] for edge in (1, 0) if (pin, edge) in figures.tables}

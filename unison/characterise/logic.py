@@ -37,6 +37,12 @@ class Latch:
         return self.enable if self.active else f"!{self.enable}"
 
 
+@dataclass(frozen=True)
+class ClockGate:
+    clock: str
+    enable: str
+
+
 def evaluate(guard, values):
     if isinstance(guard, Literal):
         return values[guard.name] != guard.negated
@@ -223,6 +229,34 @@ class Logic:
                                 if move.pin == data)
                 if open_states and shut_states and follows and holds and still:
                     return Latch(enable, data, active)
+        return None
+
+    def clock_gate(self):
+        # The output is the clock and'd with the enable that was latched while the clock was low
+        if len(self.inputs) != 2:
+            return None
+        for clock, enable in (self.inputs, self.inputs[::-1]):
+            at, enable_at = self.inputs.index(clock), self.inputs.index(enable)
+            low = [state for state in self.states if state.vector[at] == 0]
+            high = [state for state in self.states if state.vector[at] == 1]
+            quiet = all(self.output_of(state) == 0 for state in low)
+            holds = all(len(self.outputs_with(state.vector)) == 2 for state in high)
+            still = not any(self.switches(move) for state in self.states for move in self.moves(state)
+                            if move.pin == enable)
+            passes = all(self.output_of(move.after) == state.vector[enable_at] for state in low
+                         for move in self.moves(state) if move.pin == clock)
+            if low and high and quiet and holds and still and passes:
+                return ClockGate(clock, enable)
+        return None
+
+    def closing(self):
+        # The latch whose closing edge the setup and hold searches measure against
+        latch = self.latch()
+        if latch:
+            return latch
+        gate = self.clock_gate()
+        if gate:
+            return Latch(gate.clock, gate.enable, 0)
         return None
 
     def statetable(self):

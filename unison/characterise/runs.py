@@ -19,8 +19,9 @@ LIB_ROOT = Path("build") / "views" / "lib"
 EXTRACTED = Path("build") / "extracted"
 LEF_ROOT = Path("build") / "views" / "lef"
 
-# Searches of a latch: setup and hold of the data rising (1) and falling (0), and the enable's pulse width
-SEARCHES = (("setup", 1), ("setup", 0), ("hold", 1), ("hold", 0), ("pulse", 1))
+# Searches of a latch or a clock gate: setup and hold of the data rising (1) and falling (0), and the
+# enable's pulse width at each level it is searched (a latch's open level, both levels of a clock gate)
+SEARCHES = (("setup", 1), ("setup", 0), ("hold", 1), ("hold", 0))
 
 # First bracket of a setup or hold search, around the kit's own latch figures (-0.54 to 0.56 ns at the
 # slow corner), and the margin of a pulse width bracket over the full ramp of its slew
@@ -50,6 +51,8 @@ class Job:
             return f"row{self.index}"
         if self.kind in decks.KINDS:
             return f"{self.kind}_{'rise' if self.index else 'fall'}"
+        if self.kind == "pulse":
+            return f"pulse_{'high' if self.index else 'low'}"
         return self.kind
 
 
@@ -159,58 +162,89 @@ def simulate(job):
 # Constraint searches
 
 class Prober:
-    # Run one transient for each step of a search, each in its own folder
-    def __init__(self, job, netlist, folder, write, judge):
+    """Run each step of a search, one transient for each part of its points, in a folder of its own.
+    A part holds the points judged against one reference copy, since a deck of many copies costs more
+    than its parts run apart: every copy is solved at every time step of the others' edges."""
+
+    def __init__(self, job, netlist, folder, write, judge, part=lambda key: 0):
         self.job, self.netlist, self.folder = job, netlist, folder
-        self.write, self.judge = write, judge
-        self.step, self.cpu = 0, 0.0
+        self.write, self.judge, self.part = write, judge, part
+        self.step, self.cpu, self.cleared = 0, 0.0, set()
 
     def __call__(self, points):
-        deck = self.write(points)
-        where = self.folder / deck.name / f"step{self.step:02d}"
-        if self.step == 0:
-            shutil.rmtree(where.parent, ignore_errors=True)
-        values, cpu = spice.run(deck, where, self.netlist, self.job.cell, deck.optional)
+        parts = {}
+        for at, point in enumerate(points):
+            parts.setdefault(self.part(point[0]), []).append(at)
+        verdicts = [None] * len(points)
+        for name, ats in sorted(parts.items()):
+            deck = self.write([points[at] for at in ats])
+            where = self.folder / deck.name / f"step{self.step:02d}" / f"part{name}"
+            if deck.name not in self.cleared:
+                shutil.rmtree(self.folder / deck.name, ignore_errors=True)
+                self.cleared.add(deck.name)
+            values, cpu = spice.run(deck, where, self.netlist, self.job.cell, deck.optional)
+            self.cpu += cpu
+            found = self.judge(deck, values, str(where))
+            if len(found) != len(ats):
+                raise CharacteriseError(f"{where}: {len(found)} verdicts for {len(ats)} points")
+            for at, verdict in zip(ats, found):
+                verdicts[at] = verdict
         self.step += 1
-        self.cpu += cpu
-        return self.judge(deck, values, str(where))
+        return verdicts
 
 
 def closing_search(logic, job, ports, netlist, folder, keys=None, first=FIRST_BRACKET_NS):
     # Search every entry of one setup or hold table at once, data slew by clock slew
     corner, rising = job.corner, job.index == 1
-    count = len(decks.constraint_slews_ns(corner))
+    count = len(decks.grid_slews_ns(corner))
     keys = keys or [(data, clock) for data in range(count) for clock in range(count)]
     prober = Prober(job, netlist, folder,
                     lambda points: decks.closing_deck(logic, corner, ports, job.kind, rising, points),
                     lambda deck, values, where: figures.closing_verdicts(logic, corner.vdd, deck, values, job.kind,
-                                                                         where))
+                                                                         where),
+                    decks.reference_of(logic))
     found, steps = search.search(prober, keys, lambda key: first, job.label)
     table = [[found.get((data, clock)) for clock in range(count)] for data in range(count)]
     return figures.Searched(table, steps), prober.cpu
 
 
 def pulse_search(logic, job, ports, netlist, folder):
-    # Search the narrowest pulse that writes each value at each slew of the enable
-    corner, levels = job.corner, decks.thresholds(job.corner)
+    # Search the narrowest pulse that writes each value, or that a clock gate passes, at each slew of the enable
+    corner, levels, gate = job.corner, decks.thresholds(job.corner), logic.clock_gate()
     slews = decks.constraint_slews_ns(corner)
-    prober = Prober(job, netlist, folder, lambda points: decks.pulse_deck(logic, corner, ports, points),
-                    lambda deck, values, where: figures.pulse_verdicts(corner.vdd, deck, values, where))
-    keys = [(enable, value) for enable in range(len(slews)) for value in (1, 0)]
+
+    def judge(deck, values, where):
+        if gate:
+            return figures.gate_pulse_verdicts(corner.vdd, deck, values, job.index, where)
+        return figures.pulse_verdicts(corner.vdd, deck, values, where)
+
+    prober = Prober(job, netlist, folder, lambda points: decks.pulse_deck(logic, corner, ports, points, job.index),
+                    judge, lambda key: key[0])
+    values = (1,) if gate and job.index else (1, 0)
+    keys = [(enable, value) for enable in range(len(slews)) for value in values]
     found, steps = search.search(prober, keys,
-                                 lambda key: (0.0, levels.ramp_ns(slews[key[0]]) + PULSE_MARGIN_NS), "pulse")
-    widths = [figures.widest([found[(enable, value)] for value in (1, 0)]) for enable in range(len(slews))]
+                                 lambda key: (0.0, levels.ramp_ns(slews[key[0]]) + PULSE_MARGIN_NS), job.label)
+    widths = [figures.widest([found[(enable, value)] for value in values]) for enable in range(len(slews))]
     return figures.Searched(widths, steps), prober.cpu
+
+
+def searches(logic):
+    # Constraint searches of a cell: none for a cell without a latch
+    latch = logic.closing()
+    if latch is None:
+        return []
+    levels = (1, 0) if logic.clock_gate() else (latch.active,)
+    return list(SEARCHES) + [("pulse", level) for level in levels]
 
 
 # All runs
 
 def jobs_for(cells, corners, root=ROOT):
     # Reading the kit's Liberty here also leaves it cached for the forked workers
-    latches = {cell for cell in cells if load(cell, root).latch()}
+    constrained = {cell: searches(load(cell, root)) for cell in cells}
     return [Job(cell, corner, kind, index, str(root)) for corner in corners for cell in cells
             for kind, index in [("row", i) for i in range(len(decks.slews_ns(corner)))]
-            + [("capacitance", 0), ("leakage", 0)] + (list(SEARCHES) if cell in latches else [])]
+            + [("capacitance", 0), ("leakage", 0)] + constrained[cell]]
 
 
 def characterise(cells, corners, root=ROOT, workers=None):
@@ -273,7 +307,7 @@ def gather(results, cell, corner):
         elif kind in decks.KINDS:
             found.constraints[(kind, index)] = result.table
         elif kind == "pulse":
-            found.pulse = result.table
+            found.pulse[index] = result.table
         elif kind == "capacitance":
             found.capacitance = result
         else:

@@ -1,6 +1,5 @@
 # Folding, column order and device rows
 
-import itertools
 import math
 from dataclasses import dataclass
 
@@ -139,29 +138,68 @@ def arrange(order):
     return cost, arranged
 
 
-def fewest_breaks(items, count, lay_out):
-    # The orders whose layout has the fewest diffusion breaks, mirror images dropped, searched up to a count
-    found, seen = [], set()
-    for tried, order in enumerate(itertools.permutations(items)):
-        if tried >= SEARCH_LIMIT:
-            break
-        key = tuple(id(item) for item in order)
-        if key[::-1] in seen:
-            continue
-        seen.add(key)
-        cost, laid = lay_out(list(order))
-        found.append((cost, tried, laid))
-        found.sort(key=lambda item: item[:2])
-        del found[count:]
+def least_breaks(fingers):
+    # Fewest breaks of any order of a row: each connected group of diffusion nets needs one run, or one for
+    # every two nets that end an odd number of fingers
+    degree, parent = {}, {}
+
+    def root(net):
+        while parent.setdefault(net, net) != net:
+            net = parent[net]
+        return net
+
+    for finger in fingers:
+        for net in (finger.left, finger.right):
+            degree[net] = degree.get(net, 0) + 1
+        parent[root(finger.left)] = root(finger.right)
+    odd = {}
+    for net, uses in degree.items():
+        odd[root(net)] = odd.get(root(net), 0) + uses % 2
+    return max(0, sum(max(1, ends // 2) for ends in odd.values()) - 1)
+
+
+def least_column_breaks(columns):
+    return sum(least_breaks([getattr(c, kind) for c in columns if getattr(c, kind) is not None])
+               for kind in ("nmos", "pmos"))
+
+
+def fewest_breaks(items, count, lay_out, least):
+    """The orders whose layout has the fewest diffusion breaks, mirror images dropped, searched up to a count
+    of visited prefixes. Orders are visited as itertools.permutations gives them, and a prefix is dropped once
+    its own breaks and the fewest the rest can have reach the worst kept order, since every order below it
+    comes later and breaks no less."""
+    found, visited = [], 0
+
+    def visit(prefix, left):
+        nonlocal visited
+        visited += 1
+        if visited > SEARCH_LIMIT:
+            return
+        if len(found) >= count and prefix:
+            bound = lay_out([items[i] for i in prefix])[0] + least([items[i] for i in left])
+            if bound >= found[-1][0]:
+                return
+        if not left:
+            # Keep an order unless its mirror image came first
+            if prefix[-1] >= prefix[0] or len(prefix) == 1:
+                cost, laid = lay_out([items[i] for i in prefix])
+                found.append((cost, tuple(prefix), laid))
+                found.sort(key=lambda item: item[:2])
+                del found[count:]
+            return
+        for at, index in enumerate(left):
+            visit(prefix + [index], left[:at] + left[at + 1:])
+
+    visit([], list(range(len(items))))
     return [(cost, laid) for cost, _, laid in found]
 
 
 def column_orders(columns, count=1):
-    return [arranged for _, arranged in fewest_breaks(columns, count, arrange)]
+    return [arranged for _, arranged in fewest_breaks(columns, count, arrange, least_column_breaks)]
 
 
 def row_orders(fingers, count):
-    return fewest_breaks(fingers, count, orient_row)
+    return fewest_breaks(fingers, count, orient_row, least_breaks)
 
 
 def split_orders(fingers, count=1):

@@ -22,11 +22,12 @@ report `reports/cells.md`, and characterises the cells with logic into one Liber
 corner (`build/views/lib/`). `make test` also creates `.venv-lclayout` for LibreCell's lclayout.
 A cell whose source says `layout none` gets its CDL and a "not drawn" row in the report, and stays
 out of the layout, extraction and characterisation until a back end draws it; today that is the
-latch ug_dlhq_1. The flow's steps are targets of their own:
+clock gate ug_icg_1. The flow's steps are targets of their own:
 
 | Target | Work |
 |---|---|
-| `make cells` | netlist, layout and LEF of every cell |
+| `make cells` | netlist, layout and LEF of every cell, or of the cells in `CELLS="ug_c2_1 ug_icg_1"` |
+| `make netlists` | CDL of every cell (or of `CELLS`), without layout |
 | `make layout CELL=ug_inv_1` | layout and LEF of one cell, from its CDL |
 | `make characterise` | extract the cells with logic, characterise them with ngspice at the three locked corners and write `build/views/lib/ug_central_CORNER.lib` |
 | `make lclayout CELL=ug_inv_1` | draw one cell with lclayout into `build/lclayout/gds/` |

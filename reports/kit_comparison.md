@@ -5,9 +5,11 @@ This report sets each cell beside the kit cell with the same ports and function,
 
 The figures come from this command:
 
-    python3 -m unison.kit_compare
+    python3 -m unison.kit_compare --schematic ug_icg_1 --workers 8
 
-`make kit-compare` runs it without options, on the extracted netlists. Each cell and corner ran in its own folder under `build/kit_compare/`. The ngspice runs took 199.2 CPU-seconds, and the command took 50.9 s of wall time on 8 workers.
+`make kit-compare` runs it without options, on the extracted netlists. Each cell and corner ran in its own folder under `build/kit_compare/`. The ngspice runs took 558.4 CPU-seconds, and the command took 88.9 s of wall time on 8 workers.
+
+This run took the schematic netlist of ug_icg_1, so the figures of that cell are not those of the drawn layout.
 
 ## Reading the tables
 
@@ -17,9 +19,11 @@ Areas come from the LEF abstracts, `views/lef/` and the kit's sg13g2_stdcell LEF
 
 Setup and hold are searched against the closing edge of the enable to 1 ps, with the criteria of the characteriser (an output edge 10% late against a reference copy, or a stored output moving 10% of the supply). A setup or hold time can be zero or negative, so these tables give differences in picoseconds in place of ratios.
 
+The latch of a clock gate closes on the rising edge of CLK, and the searches judge the GCLK pulse that follows it edge by edge. A point fails when the pulse rises more than 10% of the reference copy's rise delay late or falls more than 10% of its fall delay early, or when GCLK moves 10% of the supply where GATE has shut the clock.
+
 ## ug_inv_1 against sg13g2_inv_1
 
-sg13g2_inv_1 has the ports of ug_inv_1 in the same order (Y A VDD VSS). Delays, slews and energies are entry (1,1) of the kit's delay and power tables. The ngspice runs of this pair took 5.0 CPU-seconds.
+sg13g2_inv_1 has the ports of ug_inv_1 in the same order (Y A VDD VSS). Delays, slews and energies are entry (1,1) of the kit's delay and power tables. The ngspice runs of this pair took 6.8 CPU-seconds.
 
 | Column | Netlist |
 |---|---|
@@ -84,7 +88,7 @@ Every transistor of both cells is 0.13 µm long.
 
 ## ug_dlhq_1 against sg13g2_dlhq_1
 
-sg13g2_dlhq_1 has the ports of ug_dlhq_1 in the same order (Q D GATE VDD VSS). Delays, slews and energies are entry (4,4) of the kit's delay and power tables, and setup and hold are entry (2,2) of its constraint tables, with the slew of D first and that of GATE second. The ngspice runs of this pair took 194.3 CPU-seconds.
+sg13g2_dlhq_1 has the ports of ug_dlhq_1 in the same order (Q D GATE VDD VSS). Delays, slews and energies are entry (4,4) of the kit's delay and power tables, and setup and hold are entry (2,2) of its constraint tables, with the slew of D first and that of GATE second. The ngspice runs of this pair took 239.6 CPU-seconds.
 
 | Column | Netlist |
 |---|---|
@@ -183,10 +187,100 @@ At typ_1p20V_25C our benches give ug_dlhq_1 0.81 to 1.00 times the delays of sg1
 
 Every transistor of both cells is 0.13 µm long.
 
+## ug_icg_1 against sg13g2_lgcp_1
+
+sg13g2_lgcp_1 has the ports of ug_icg_1 in the same order (GCLK CLK GATE VDD VSS). Delays, slews and energies are entry (4,4) of the kit's delay and power tables, and setup and hold are entry (2,2) of its constraint tables, with the slew of GATE first and that of CLK second. The ngspice runs of this pair took 312.0 CPU-seconds.
+
+| Column | Netlist |
+|---|---|
+| ug_icg_1 | the schematic from `cells/ug_icg_1.prs`, without wiring |
+| sg13g2_lgcp_1 | the kit's schematic (CDL), without wiring |
+
+The ug_icg_1 column is from the schematic netlist, not from an extracted one, so its figures leave out the wiring of the layout.
+
+### typ_1p20V_25C
+
+Process tt, 1.2 V, 25 °C. Entry (4,4) is an input slew of 0.3294 ns and a load of 0.0648 pF, and entry (2,2) of the constraint tables is 0.51636 ns on both pins.
+
+| Figure | Unit | Kit table | ug_icg_1 | sg13g2_lgcp_1 | sg13g2_lgcp_1, kit Liberty | ug/kit | ug/kit Liberty | Kit cell, ours/Liberty |
+|---|---|---|---:|---:|---:|---:|---:|---:|
+| Area | µm² | area | no layout | 27.22 | 27.22 | – | – | 1.000 |
+| CLK to GCLK, rise delay | ps | cell_rise of CLK | 375.4 | 341.3 | 345.4 | 1.100 | 1.087 | 0.988 |
+| CLK to GCLK, rise slew | ps | rise_transition of CLK | 267.9 | 270.1 | 271.5 | 0.992 | 0.987 | 0.995 |
+| CLK to GCLK, fall delay | ps | cell_fall of CLK | 311.4 | 312.9 | 308.5 | 0.995 | 1.009 | 1.014 |
+| CLK to GCLK, fall slew | ps | fall_transition of CLK | 169.9 | 204.7 | 204.8 | 0.830 | 0.830 | 0.999 |
+| CLK to GCLK, internal energy, rise plus fall | fJ | rise_power and fall_power of CLK | 33.96 | 40.41 | 14.36 | 0.841 | 2.366 | 2.815 |
+| Leakage, mean of the states | pW | leakage_power | 374.3 | 375.6 | 389.7 | 0.997 | 0.961 | 0.964 |
+| Leakage, largest state | pW | leakage_power | 463.9 | 423.8 | 412.8 | 1.095 | 1.124 | 1.027 |
+
+| Figure | Unit | Kit table | ug_icg_1 | sg13g2_lgcp_1 | sg13g2_lgcp_1, kit Liberty | ug − kit | ug − kit Liberty | Kit cell, ours − Liberty |
+|---|---|---|---:|---:|---:|---:|---:|---:|
+| Setup, GATE rising | ps | rise_constraint of setup_rising | 104.3 | 178.0 | 150.6 | -73.7 | -46.3 | +27.3 |
+| Setup, GATE falling | ps | fall_constraint of setup_rising | 0.0 | 75.4 | 53.5 | -75.4 | -53.5 | +21.9 |
+| Hold, GATE rising | ps | rise_constraint of hold_rising | -55.1 | -134.8 | -102.6 | +79.6 | +47.5 | -32.2 |
+| Hold, GATE falling | ps | fall_constraint of hold_rising | 52.3 | -43.0 | -11.9 | +95.3 | +64.2 | -31.0 |
+
+### slow_1p08V_125C
+
+Process ss, 1.08 V, 125 °C. Entry (4,4) is an input slew of 0.3294 ns and a load of 0.0648 pF, and entry (2,2) of the constraint tables is 0.51636 ns on both pins.
+
+| Figure | Unit | Kit table | ug_icg_1 | sg13g2_lgcp_1 | sg13g2_lgcp_1, kit Liberty | ug/kit | ug/kit Liberty | Kit cell, ours/Liberty |
+|---|---|---|---:|---:|---:|---:|---:|---:|
+| Area | µm² | area | no layout | 27.22 | 27.22 | – | – | 1.000 |
+| CLK to GCLK, rise delay | ps | cell_rise of CLK | 540.7 | 507.1 | 514.2 | 1.066 | 1.051 | 0.986 |
+| CLK to GCLK, rise slew | ps | rise_transition of CLK | 416.4 | 417.0 | 418.8 | 0.999 | 0.994 | 0.996 |
+| CLK to GCLK, fall delay | ps | cell_fall of CLK | 450.3 | 466.3 | 465.8 | 0.966 | 0.967 | 1.001 |
+| CLK to GCLK, fall slew | ps | fall_transition of CLK | 278.4 | 337.3 | 336.5 | 0.825 | 0.827 | 1.003 |
+| CLK to GCLK, internal energy, rise plus fall | fJ | rise_power and fall_power of CLK | 26.54 | 31.45 | 11.71 | 0.844 | 2.265 | 2.685 |
+| Leakage, mean of the states | pW | leakage_power | 2080 | 1807 | 1820 | 1.151 | 1.143 | 0.993 |
+| Leakage, largest state | pW | leakage_power | 2562 | 2123 | 1934 | 1.207 | 1.325 | 1.098 |
+
+| Figure | Unit | Kit table | ug_icg_1 | sg13g2_lgcp_1 | sg13g2_lgcp_1, kit Liberty | ug − kit | ug − kit Liberty | Kit cell, ours − Liberty |
+|---|---|---|---:|---:|---:|---:|---:|---:|
+| Setup, GATE rising | ps | rise_constraint of setup_rising | 151.1 | 234.6 | 209.0 | -83.6 | -57.9 | +25.7 |
+| Setup, GATE falling | ps | fall_constraint of setup_rising | 2.1 | 100.1 | 82.1 | -98.0 | -80.0 | +18.0 |
+| Hold, GATE rising | ps | rise_constraint of hold_rising | -78.1 | -191.4 | -146.9 | +113.3 | +68.9 | -44.5 |
+| Hold, GATE falling | ps | fall_constraint of hold_rising | 70.4 | -65.3 | -23.0 | +135.7 | +93.4 | -42.3 |
+
+### fast_1p32V_m40C
+
+Process ff, 1.32 V, -40 °C. Entry (4,4) is an input slew of 0.3294 ns and a load of 0.0648 pF, and entry (2,2) of the constraint tables is 0.51636 ns on both pins.
+
+| Figure | Unit | Kit table | ug_icg_1 | sg13g2_lgcp_1 | sg13g2_lgcp_1, kit Liberty | ug/kit | ug/kit Liberty | Kit cell, ours/Liberty |
+|---|---|---|---:|---:|---:|---:|---:|---:|
+| Area | µm² | area | no layout | 27.22 | 27.22 | – | – | 1.000 |
+| CLK to GCLK, rise delay | ps | cell_rise of CLK | 263.2 | 230.3 | 231.9 | 1.143 | 1.135 | 0.993 |
+| CLK to GCLK, rise slew | ps | rise_transition of CLK | 172.1 | 174.2 | 175.2 | 0.988 | 0.982 | 0.994 |
+| CLK to GCLK, fall delay | ps | cell_fall of CLK | 218.9 | 216.6 | 213.1 | 1.010 | 1.027 | 1.016 |
+| CLK to GCLK, fall slew | ps | fall_transition of CLK | 118.0 | 140.4 | 140.9 | 0.840 | 0.837 | 0.996 |
+| CLK to GCLK, internal energy, rise plus fall | fJ | rise_power and fall_power of CLK | 45.69 | 55.79 | 21.46 | 0.819 | 2.129 | 2.600 |
+| Leakage, mean of the states | pW | leakage_power | 761.9 | 801.5 | 826.7 | 0.951 | 0.922 | 0.969 |
+| Leakage, largest state | pW | leakage_power | 971.5 | 843.4 | 872.6 | 1.152 | 1.113 | 0.967 |
+
+| Figure | Unit | Kit table | ug_icg_1 | sg13g2_lgcp_1 | sg13g2_lgcp_1, kit Liberty | ug − kit | ug − kit Liberty | Kit cell, ours − Liberty |
+|---|---|---|---:|---:|---:|---:|---:|---:|
+| Setup, GATE rising | ps | rise_constraint of setup_rising | 78.4 | 139.0 | 113.9 | -60.6 | -35.5 | +25.0 |
+| Setup, GATE falling | ps | fall_constraint of setup_rising | -7.7 | 49.3 | 26.0 | -56.9 | -33.7 | +23.2 |
+| Hold, GATE rising | ps | rise_constraint of hold_rising | -40.9 | -97.7 | -74.4 | +56.7 | +33.5 | -23.2 |
+| Hold, GATE falling | ps | fall_constraint of hold_rising | 49.1 | -21.5 | 3.1 | +70.6 | +46.0 | -24.6 |
+
+### What differs in ug_icg_1
+
+At typ_1p20V_25C our benches give ug_icg_1 1.00 to 1.10 times the delays of sg13g2_lgcp_1. The two schematics hold these transistors:
+
+| Kind | ug_icg_1, count | ug_icg_1, total width (µm) | sg13g2_lgcp_1, count | sg13g2_lgcp_1, total width (µm) |
+|---|---:|---:|---:|---:|
+| NMOS | 9 | 5.40 | 10 | 6.36 |
+| PMOS | 9 | 11.40 | 10 | 8.44 |
+
+Every transistor of both cells is 0.13 µm long.
+
 ## What was not run
 
 For ug_inv_1 and sg13g2_inv_1, only the row deck of input slew 1 and the leakage deck ran at each locked corner. The row deck drives all 7 loads, and load 1 is reported.
 
 For ug_dlhq_1 and sg13g2_dlhq_1, only the row deck of input slew 4 and the leakage deck ran at each locked corner, with the setup and hold searches of D rising and falling at entry (2,2) only. The row deck drives all 7 loads, and load 4 is reported.
+
+For ug_icg_1 and sg13g2_lgcp_1, only the row deck of input slew 4 and the leakage deck ran at each locked corner, with the setup and hold searches of GATE rising and falling at entry (2,2) only. The row deck drives all 7 loads, and load 4 is reported.
 
 The other slews, the other constraint entries, the input capacitance deck, the pulse width search and the kit's other corners (typ_1p50V_25C, slow_1p35V_125C and fast_1p65V_m40C) were not run. Neither was any mismatch or Monte Carlo run.

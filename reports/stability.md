@@ -50,11 +50,11 @@ The cell's figure is the weaker of the two directions at the chosen depths.
 
 ## Extracted netlist
 
-The stability benches run on the netlist that `signoff extract` writes from the drawn layout, with its wiring capacitance. Each bench copies the cell's subcircuit and adds the state node as an extra port. The node is found as the gate of the inverter that drives Q, because extraction renames `_q` to `q_`.
+The stability benches run on the netlist that `signoff extract` writes from the drawn layout, with its wiring capacitance. Each bench copies the cell's subcircuit and adds the state node as an extra port. The node is found by structure, because extraction renames `_q` to `q_`. The bench starts from the nets that gate both an NMOS and a PMOS of the output stage, leaves out the ports, and walks back through every net that each setting of its own gates drives to exactly one rail. Exactly one net must remain, and that is the state node.
 
 benches/keeper.py holds the state node at half the supply and Q at the rail of the value being overwritten. It reads the node source's current with the inputs at the write vector and at both holding vectors, all in one ngspice run, so that a mismatch sample applies to every point. The ratio is the main network's current over the keeper's in the weaker write direction.
 
-benches/hold.py takes the cell's name and holds the cell at each of its holding vectors with each stored value and a 0.001 pF load on Q. The holding vectors are A = 1, B = 0 and A = 0, B = 1 for ug_c2_1, and GATE = 0 with D = 0 and with D = 1 for ug_dlhq_1. Each state is written first, and the inputs then move to the holding vector one at a time, 0.2 ns apart. The latch's GATE falls before D moves, so the written value is kept. The bench takes the node capacitance from an AC admittance at 100 MHz, with the node forced to its rail, as C = Im(Y)/omega. It then injects a trapezoid current pulse (20 ps edges, 0.10 ns wide at half height) that carries C times half the supply, against the stored value. The figures are the worst over the four states.
+benches/hold.py takes the cell's name and holds the cell at each of its holding vectors with each stored value and a 0.001 pF load on Q. The holding vectors are A = 1, B = 0 and A = 0, B = 1 for ug_c2_1, GATE = 0 with D = 0 and with D = 1 for ug_dlhq_1, and CLK = 1 with GATE = 0 and with GATE = 1 for ug_icg_1, whose load is on GCLK. Each state is written first, and the inputs then move to the holding vector one at a time, 0.2 ns apart. The latch's GATE falls before D moves, and the clock gate's CLK rises before GATE moves, so the written value is kept. The bench takes the node capacitance from an AC admittance at 100 MHz, with the node forced to its rail, as C = Im(Y)/omega. It then injects a trapezoid current pulse (20 ps edges, 0.10 ns wide at half height) that carries C times half the supply, against the stored value. The figures are the worst over the four states.
 
 The table gives the figures of ug_c2_1 at each corner, without mismatch. The ratio comes from `signoff sim signoff/central.toml keeper_ug_c2_1 --corner CORNER --samples 0`. The output error and the recovery come from `signoff run signoff/central.toml --only spec`.
 
