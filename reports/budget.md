@@ -101,3 +101,42 @@ that CI is given on two cores. The central stage uses 48.0 of its 50 CPU-minutes
 The tests stage is over its budget, as in the runs above; a row in signoff/pending holds it. The
 clock gate ug_icg_1 will add a second latch to characterise. With it, the central stage will pass
 its 50 CPU-minutes unless characterisation or the faults builds get cheaper.
+
+## Two cores, with the constraint grid cut and the faults built by cell
+
+The figures below are the stage times of `taskset -c 0,1 bash .ci/run` on a clean clone of 9052b32
+with an empty HOME. The run ended with exit 0 and SIGNOFF OPEN. Three changes cut the central
+stage:
+- Setup and hold tables take a 3 by 3 grid of the kit's constraint index (0.0186, 0.51636 and
+  2.5074 ns) where the kit has 4 by 4, as the plan's budget section allows.
+- Each step of a constraint search runs one transient for each reference slew, with that
+  reference and the points judged against it. On a hold search of ug_icg_1's schematic at the
+  typical corner this cut the CPU time by 38%.
+- Each fault builds only the cells that its check reads (`make cells CELLS=...`, or
+  `make netlists` for the CDL alone), since signoff copies the rest of the build with the project.
+
+The clock gate ug_icg_1 is netlisted but not drawn, so it is neither extracted nor characterised
+in this run.
+
+| Stage in `.ci/run` | Stage of the CI budget | Wall (min) | CPU (min) | CPU budget (min) |
+|---|---|---:|---:|---:|
+| set-up | set-up | 1.56 | 1.41 | 4 |
+| tests | tests | 2.65 | 2.65 | 2 |
+| central-build | central | 1.94 | 1.94 | |
+| characterise | central | 8.30 | 14.74 | |
+| verilog | central | 0.03 | 0.02 | |
+| lclayout-study | central | 1.81 | 2.71 | |
+| stability | central | 0.07 | 0.07 | |
+| central-signoff | central | 4.26 | 6.06 | |
+| central, in all | central | 16.41 | 25.54 | 50 |
+
+The whole run took 20.7 minutes of wall time (`/usr/bin/time`: 1240 s). The characterise stage
+fell from 25.95 to 14.74 CPU-minutes for the same three cells, and central-signoff from 17.55 to
+6.06, of which its faults check took 160 s of wall time against 712 s before. The tests stage is
+over its budget, as in the runs above.
+
+The clock gate's characterisation will come back once it is drawn. On its schematic at the typical
+corner, with the grid and the split transients, its six searches took 316 CPU-seconds and two of
+its seven row decks 8.3 CPU-seconds each (characteriser runs during this work, not in CI). At three
+corners that is about 19 CPU-minutes on the schematic. The extracted netlist will cost more, by an
+amount not measured yet.
