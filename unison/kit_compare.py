@@ -491,7 +491,8 @@ def report_text(sections, corners, command, runs, cpu, wall, workers):
              "the function of the project's cell source, so both see the same decks, side states and measures. "
              "Every figure is taken at one entry of the kit's tables, which each section names.", "",
              "The figures come from this command:", "", f"    {command}", "",
-             f"`make kit-compare` runs it without options, on the extracted netlists. Each cell and corner ran in "
+             "`make kit-compare` runs it with the options in the Makefile's KIT_COMPARE_FLAGS, which name the cells "
+             "run on their schematics; every other cell runs on its extracted netlist. Each cell and corner ran in "
              f"its own folder under `{runs}/`. The ngspice runs took {cpu:.1f} CPU-seconds, and the command took "
              f"{wall:.1f} s of wall time on {workers} workers.", ""]
     if schematic:

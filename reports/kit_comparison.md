@@ -5,9 +5,9 @@ This report sets each cell beside the kit cell with the same ports and function,
 
 The figures come from this command:
 
-    python3 -m unison.kit_compare --schematic ug_icg_1 --workers 8
+    python3 -m unison.kit_compare --schematic ug_icg_1
 
-`make kit-compare` runs it without options, on the extracted netlists. Each cell and corner ran in its own folder under `build/kit_compare/`. The ngspice runs took 558.4 CPU-seconds, and the command took 88.9 s of wall time on 8 workers.
+`make kit-compare` runs it with the options in the Makefile's KIT_COMPARE_FLAGS, which name the cells run on their schematics; every other cell runs on its extracted netlist. Each cell and corner ran in its own folder under `build/kit_compare/`. The ngspice runs took 483.0 CPU-seconds, and the command took 92.6 s of wall time on 8 workers.
 
 This run took the schematic netlist of ug_icg_1, so the figures of that cell are not those of the drawn layout.
 
@@ -23,7 +23,7 @@ The latch of a clock gate closes on the rising edge of CLK, and the searches jud
 
 ## ug_inv_1 against sg13g2_inv_1
 
-sg13g2_inv_1 has the ports of ug_inv_1 in the same order (Y A VDD VSS). Delays, slews and energies are entry (1,1) of the kit's delay and power tables. The ngspice runs of this pair took 6.8 CPU-seconds.
+sg13g2_inv_1 has the ports of ug_inv_1 in the same order (Y A VDD VSS). Delays, slews and energies are entry (1,1) of the kit's delay and power tables. The ngspice runs of this pair took 6.2 CPU-seconds.
 
 | Column | Netlist |
 |---|---|
@@ -88,7 +88,7 @@ Every transistor of both cells is 0.13 µm long.
 
 ## ug_dlhq_1 against sg13g2_dlhq_1
 
-sg13g2_dlhq_1 has the ports of ug_dlhq_1 in the same order (Q D GATE VDD VSS). Delays, slews and energies are entry (4,4) of the kit's delay and power tables, and setup and hold are entry (2,2) of its constraint tables, with the slew of D first and that of GATE second. The ngspice runs of this pair took 239.6 CPU-seconds.
+sg13g2_dlhq_1 has the ports of ug_dlhq_1 in the same order (Q D GATE VDD VSS). Delays, slews and energies are entry (4,4) of the kit's delay and power tables, and setup and hold are entry (2,2) of its constraint tables, with the slew of D first and that of GATE second. The ngspice runs of this pair took 193.5 CPU-seconds.
 
 | Column | Netlist |
 |---|---|
@@ -189,7 +189,7 @@ Every transistor of both cells is 0.13 µm long.
 
 ## ug_icg_1 against sg13g2_lgcp_1
 
-sg13g2_lgcp_1 has the ports of ug_icg_1 in the same order (GCLK CLK GATE VDD VSS). Delays, slews and energies are entry (4,4) of the kit's delay and power tables, and setup and hold are entry (2,2) of its constraint tables, with the slew of GATE first and that of CLK second. The ngspice runs of this pair took 312.0 CPU-seconds.
+sg13g2_lgcp_1 has the ports of ug_icg_1 in the same order (GCLK CLK GATE VDD VSS). Delays, slews and energies are entry (4,4) of the kit's delay and power tables, and setup and hold are entry (2,2) of its constraint tables, with the slew of GATE first and that of CLK second. The ngspice runs of this pair took 283.3 CPU-seconds.
 
 | Column | Netlist |
 |---|---|
