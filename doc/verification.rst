@@ -5,8 +5,9 @@ Verification rules
 the characteriser that feed it are the project's own, and the rules below fix how they measure,
 so that a bench cannot pass a weak cell by its choice of stimulus. The hold bench of ``ug_c2_1``,
 ``ug_dlhq_1`` and ``ug_icg_1`` (``benches/hold.py CELL``) and the keeper bench of ``ug_c2_1``
-(``benches/keeper.py``) are built, and so are the constraint searches of the latch. The benches of
-the other cells are not, and each has a row in ``signoff/pending`` until it exists and passes.
+(``benches/keeper.py``) are built, and so are the constraint searches of the latch and the clock
+gate. The benches of the other cells are not, and each has a row in ``signoff/pending`` until it
+exists and passes.
 
 Hold benches
 ------------
@@ -42,8 +43,8 @@ that meets the falling GATE could overwrite the value that was written. For the 
 The bench finds the state node by structure, because extraction renames internal nets. It starts
 from the nets that gate both an NMOS and a PMOS of the stage that drives the output, leaves out the
 ports, and walks back through every net that each setting of its own gates drives to exactly one
-rail, such as the NAND and the inverter in front of GCLK in ``ug_icg_1``. The nets where the walk
-stops hold state, and there must be exactly one of them, or the bench fails.
+rail, such as the inverted clock beside the node at the NOR in front of GCLK in ``ug_icg_1``. The
+nets where the walk stops hold state, and there must be exactly one of them, or the bench fails.
 
 With this pulse the output error alone does not tell a kept node from a bare one. Without its
 staticizer, ``ug_c2_1``'s node is left beyond its rail by the input edge that enters the hold
