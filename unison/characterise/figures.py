@@ -174,7 +174,9 @@ def gated(rise, fall, reference):
     return Verdict(share <= 1, math.log(share) if share > NOISE else None)
 
 
-def measured(values, name, source):
+def measure(values, kind, copy, source):
+    # The measure of one kind on one copy, named as the decks name it
+    name = f"{kind}_{copy.name}"
     if name not in values:
         raise CharacteriseError(f"{source}: no measure {name}")
     return values[name]
@@ -189,15 +191,15 @@ def closing_verdicts(logic, vdd, deck, values, kind, source):
     for copy in deck.copies:
         if copy.name.startswith("r"):
             where = f"{source}: reference copy {copy.name}"
-            settled(measured(values, f"u_{copy.name}", source), 1 - copy.edge, vdd, where + ", start")
+            settled(measure(values, "u", copy, source), 1 - copy.edge, vdd, where + ", start")
             if kind == "setup":
-                settled(measured(values, f"e_{copy.name}", source), copy.edge, vdd, where + ", end")
-                references[copy.key[1]] = measured(values, f"d_{copy.name}", source)
+                settled(measure(values, "e", copy, source), copy.edge, vdd, where + ", end")
+                references[copy.key[1]] = measure(values, "d", copy, source)
             else:
-                level = measured(values, f"e_{copy.name}", source)
+                level = measure(values, "e", copy, source)
                 settled(level, 1 - copy.edge, vdd, where + ", end")
-                if not moved(measured(values, f"m_{copy.name}", source), level, vdd).passes:
-                    raise CharacteriseError(f"{where}: the output moves to {values[f'm_{copy.name}']:.4g} V "
+                if not moved(measure(values, "m", copy, source), level, vdd).passes:
+                    raise CharacteriseError(f"{where}: the output moves to {measure(values, 'm', copy, source):.4g} V "
                                             "with its data far from the clock edge")
                 references[copy.key[1]] = level
     verdicts = []
@@ -205,15 +207,16 @@ def closing_verdicts(logic, vdd, deck, values, kind, source):
         if copy.name.startswith("r"):
             continue
         (data, _), offset = copy.key
-        settled(measured(values, f"u_{copy.name}", source), 1 - copy.edge, vdd, f"{source}: copy {copy.name} at {offset:.4f} ns, start")
+        where = f"{source}: copy {copy.name} at {offset:.4f} ns"
+        settled(measure(values, "u", copy, source), 1 - copy.edge, vdd, where + ", start")
         if data not in references:
             raise CharacteriseError(f"{source}: no reference copy for data slew {data}")
         if kind == "setup":
-            verdict = late(measured(values, f"d_{copy.name}", source), references[data])
-            if not written(measured(values, f"e_{copy.name}", source), copy.edge, vdd).passes:
+            verdict = late(measure(values, "d", copy, source), references[data])
+            if not written(measure(values, "e", copy, source), copy.edge, vdd).passes:
                 verdict = Verdict(False)
         else:
-            verdict = moved(measured(values, f"m_{copy.name}", source), references[data], vdd)
+            verdict = moved(measure(values, "m", copy, source), references[data], vdd)
         verdicts.append(verdict)
     return verdicts
 
@@ -225,12 +228,12 @@ def gate_verdicts(vdd, deck, values, source):
     for copy in deck.copies:
         if copy.name.startswith("r"):
             where = f"{source}: reference copy {copy.name}"
-            settled(measured(values, f"u_{copy.name}", source), 0, vdd, where + ", start")
-            settled(measured(values, f"e_{copy.name}", source), 0, vdd, where + ", end")
+            settled(measure(values, "u", copy, source), 0, vdd, where + ", start")
+            settled(measure(values, "e", copy, source), 0, vdd, where + ", end")
             if copy.edge:
-                references[copy.key[1]] = (measured(values, f"d_{copy.name}", source), measured(values, f"f_{copy.name}", source))
-            elif not moved(measured(values, f"m_{copy.name}", source), 0, vdd).passes:
-                raise CharacteriseError(f"{where}: GCLK moves to {values[f'm_{copy.name}']:.4g} V "
+                references[copy.key[1]] = (measure(values, "d", copy, source), measure(values, "f", copy, source))
+            elif not moved(measure(values, "m", copy, source), 0, vdd).passes:
+                raise CharacteriseError(f"{where}: GCLK moves to {measure(values, 'm', copy, source):.4g} V "
                                         "with its enable far from the clock edge")
             else:
                 references[copy.key[1]] = None
@@ -239,15 +242,15 @@ def gate_verdicts(vdd, deck, values, source):
         if copy.name.startswith("r"):
             continue
         (_, clock), offset = copy.key
-        settled(measured(values, f"u_{copy.name}", source), 0, vdd, f"{source}: copy {copy.name} at {offset:.4f} ns, start")
+        settled(measure(values, "u", copy, source), 0, vdd, f"{source}: copy {copy.name} at {offset:.4f} ns, start")
         if clock not in references:
             raise CharacteriseError(f"{source}: no reference copy for clock slew {clock}")
         if copy.edge:
-            verdict = gated(measured(values, f"d_{copy.name}", source), measured(values, f"f_{copy.name}", source), references[clock])
-            if not written(measured(values, f"e_{copy.name}", source), 0, vdd).passes:
+            verdict = gated(measure(values, "d", copy, source), measure(values, "f", copy, source), references[clock])
+            if not written(measure(values, "e", copy, source), 0, vdd).passes:
                 verdict = Verdict(False)
         else:
-            verdict = moved(measured(values, f"m_{copy.name}", source), 0, vdd)
+            verdict = moved(measure(values, "m", copy, source), 0, vdd)
         verdicts.append(verdict)
     return verdicts
 
@@ -256,8 +259,9 @@ def pulse_verdicts(vdd, deck, values, source):
     verdicts = []
     for copy in deck.copies:
         (_, _), width = copy.key
-        settled(measured(values, f"u_{copy.name}", source), 1 - copy.edge, vdd, f"{source}: copy {copy.name} at {width:.4f} ns, start")
-        verdicts.append(written(measured(values, f"e_{copy.name}", source), copy.edge, vdd))
+        where = f"{source}: copy {copy.name} at {width:.4f} ns"
+        settled(measure(values, "u", copy, source), 1 - copy.edge, vdd, where + ", start")
+        verdicts.append(written(measure(values, "e", copy, source), copy.edge, vdd))
     return verdicts
 
 
@@ -271,12 +275,12 @@ def gate_pulse_verdicts(vdd, deck, values, level, source):
         (_, value), width = copy.key
         where = f"{source}: copy {copy.name} at {width:.4f} ns"
         if level:
-            settled(measured(values, f"u_{copy.name}", source), 0, vdd, where + ", start")
-            verdicts.append(reached(measured(values, f"m_{copy.name}", source), vdd))
+            settled(measure(values, "u", copy, source), 0, vdd, where + ", start")
+            verdicts.append(reached(measure(values, "m", copy, source), vdd))
             continue
-        settled(measured(values, f"u_{copy.name}", source), 1 - value, vdd, where + ", start")
-        verdict = written(measured(values, f"e_{copy.name}", source), value, vdd)
-        if not value and not moved(measured(values, f"m_{copy.name}", source), 0, vdd).passes:
+        settled(measure(values, "u", copy, source), 1 - value, vdd, where + ", start")
+        verdict = written(measure(values, "e", copy, source), value, vdd)
+        if not value and not moved(measure(values, "m", copy, source), 0, vdd).passes:
             verdict = Verdict(False)
         verdicts.append(verdict)
     return verdicts

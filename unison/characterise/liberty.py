@@ -71,9 +71,7 @@ def pulse_group(logic, corner, figures):
         raise CharacteriseError(f"{logic.name} at {corner.name}: pulse widths of levels {sorted(figures.pulse)}, "
                                 f"not {sorted(wanted)}")
     lines = ["    timing () {", f'      related_pin : "{latch.enable}";', "      timing_type : min_pulse_width;"]
-    for level in (1, 0):
-        if level not in figures.pulse:
-            continue
+    for level in sorted(wanted, reverse=True):
         widths = figures.pulse[level]
         if len(widths) != count:
             raise CharacteriseError(f"{logic.name} at {corner.name}: {len(widths)} pulse widths for {count} slews")
@@ -101,7 +99,8 @@ def fragment(logic, corner, figures, area):
             raise CharacteriseError(f"{logic.name}: a pin is named {STATE_NODE}, the statetable's node")
         lines += [f'  statetable ("{gate.clock} {gate.enable}", "{STATE_NODE}") {{',
                   '    table : "L L : - : L, \\', "             L H : - : H, \\", '             H - : - : N";', "  }",
-                  f"  pin ({STATE_NODE}) {{", "    direction : internal;", f'    internal_node : "{STATE_NODE}";', "  }"]
+                  f"  pin ({STATE_NODE}) {{", "    direction : internal;", f'    internal_node : "{STATE_NODE}";',
+                  "  }"]
         function = f'state_function : "{gate.clock} * {STATE_NODE}";'
     elif latch:
         if {STATE_NODE, INVERSE_NODE} & set(logic.inputs + (logic.output,)):
@@ -129,7 +128,7 @@ def fragment(logic, corner, figures, area):
         charges = figures.capacitance[pin]
         every = charges["rise"] + charges["fall"]
         lines += [f"  pin ({pin}) {{", "    direction : input;"]
-        if latch and pin == latch.enable or gate and pin == gate.clock:
+        if closing and pin == closing.enable:
             lines.append("    clock : true;")
         if gate:
             lines.append(f"    clock_gate_{'clock' if pin == gate.clock else 'enable'}_pin : true;")

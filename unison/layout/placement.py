@@ -175,18 +175,20 @@ def fewest_breaks(items, count, lay_out, least):
         visited += 1
         if visited > SEARCH_LIMIT:
             return
-        if len(found) >= count and prefix:
-            bound = lay_out([items[i] for i in prefix])[0] + least([items[i] for i in left])
-            if bound >= found[-1][0]:
-                return
         if not left:
-            # Keep an order unless its mirror image came first
-            if prefix[-1] >= prefix[0] or len(prefix) == 1:
-                cost, laid = lay_out([items[i] for i in prefix])
+            # Keep an order unless its mirror image came first or it breaks no less than the worst kept
+            if len(prefix) > 1 and prefix[-1] < prefix[0]:
+                return
+            cost, laid = lay_out([items[i] for i in prefix])
+            if len(found) < count or cost < found[-1][0]:
                 found.append((cost, tuple(prefix), laid))
                 found.sort(key=lambda item: item[:2])
                 del found[count:]
             return
+        if len(found) >= count and prefix:
+            bound = lay_out([items[i] for i in prefix])[0] + least([items[i] for i in left])
+            if bound >= found[-1][0]:
+                return
         for at, index in enumerate(left):
             visit(prefix + [index], left[:at] + left[at + 1:])
 

@@ -108,7 +108,8 @@ The figures below are the stage times of `taskset -c 0,1 bash .ci/run` on a clea
 with an empty HOME. The run ended with exit 0 and SIGNOFF OPEN. Three changes cut the central
 stage:
 - Setup and hold tables take a 3 by 3 grid of the kit's constraint index (0.0186, 0.51636 and
-  2.5074 ns) where the kit has 4 by 4, as the plan's budget section allows.
+  2.5074 ns) where the kit has 4 by 4. This is one of the cuts that "Unison gates architecture",
+  section CI, names for a stage that outgrows its budget.
 - Each step of a constraint search runs one transient for each reference slew, with that
   reference and the points judged against it. On a hold search of ug_icg_1's schematic at the
   typical corner this cut the CPU time by 38%.
