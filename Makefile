@@ -7,7 +7,7 @@ CELLS ?=
 # ug_icg_1 is not drawn yet, so its comparison runs on the schematics
 KIT_COMPARE_FLAGS ?= --schematic ug_icg_1
 
-.PHONY: all setup cells netlists layout lclayout lclayout-study views test signoff check-stability characterise kit-compare verilog clean
+.PHONY: all setup cells layout lclayout lclayout-study views test signoff check-stability characterise kit-compare verilog clean
 
 all: cells characterise verilog
 
@@ -27,10 +27,6 @@ $(LCLAYOUT): tech/lclayout-requirements.txt
 # Netlist, layout and LEF of every cell, or of the cells that CELLS names
 cells: $(PYTHON)
 	$(PYTHON) -m unison.flow cells $(CELLS)
-
-# CDL of every cell, or of the cells that CELLS names, without layout
-netlists: $(PYTHON)
-	$(PYTHON) -m unison.flow netlists $(CELLS)
 
 layout: $(PYTHON)
 	@test -n "$(CELL)" || { echo "usage: make layout CELL=ug_inv_1"; exit 2; }

@@ -318,9 +318,8 @@ and 34 are the reviewer's, taken on the kit's cells. The project has not repeate
      - A secant step on the push-out curve with bisection as the fallback, under a fixed step
        limit. Each pooled stage is budgeted at 50 CPU-minutes, and CI is timed once on two cores
        whenever a stage grows. No corner or check is dropped to fit. Setup and hold take a 3 by 3
-       grid of the kit's index, each step runs one transient per reference slew, and each fault
-       builds only the cells its check reads.
+       grid of the kit's index, and each step runs one transient per reference slew.
      - ``reports/budget.md``: the two-core run with ``ug_dlhq_1`` characterised (33.8 minutes,
-       central stage 48.0 of 50 CPU-minutes), and the run after the three cuts (20.7 minutes,
-       25.5 CPU-minutes). Not built yet: the run with ``ug_icg_1`` characterised, which waits for
-       its layout (pending ``review:latch_budget``).
+       central stage 48.0 of 50 CPU-minutes), and the runs after these cuts. Not built yet: the run
+       with ``ug_icg_1`` characterised, which waits for its layout (pending
+       ``review:latch_budget``).

@@ -101,12 +101,6 @@ def build_cells(names, template):
     return rows
 
 
-def build_netlists(names, template):
-    # The netlist step alone, for a check that reads only the CDL
-    for source in sources(names):
-        print(f"cell {source.stem}: netlist {generate_cdl(source, CDL_DIR, template)}", flush=True)
-
-
 def kit_width_sites(kit_cell, template):
     if kit_cell is None:
         return "none"
@@ -168,8 +162,6 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     cells = commands.add_parser("cells", help="netlist, layout and LEF of every cell")
     cells.add_argument("names", nargs="*")
-    netlists = commands.add_parser("netlists", help="netlist of every cell, without layout")
-    netlists.add_argument("names", nargs="*")
     layout = commands.add_parser("layout", help="layout and LEF of one cell")
     layout.add_argument("name")
     commands.add_parser("views", help="copy build/views to views")
@@ -181,8 +173,6 @@ def main(argv=None):
             rows = build_cells(args.names, template)
             if not args.names:
                 write_report(rows)
-        elif args.command == "netlists":
-            build_netlists(args.names, template)
         elif args.command == "layout":
             source = sources([args.name])[0]
             layout_cell(source, template)

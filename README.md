@@ -27,7 +27,6 @@ clock gate ug_icg_1. The flow's steps are targets of their own:
 | Target | Work |
 |---|---|
 | `make cells` | netlist, layout and LEF of every cell, or of the cells in `CELLS="ug_c2_1 ug_icg_1"` |
-| `make netlists` | CDL of every cell (or of `CELLS`), without layout |
 | `make layout CELL=ug_inv_1` | layout and LEF of one cell, from its CDL |
 | `make characterise` | extract the cells with logic, characterise them with ngspice at the three locked corners and write `build/views/lib/ug_central_CORNER.lib` |
 | `make lclayout CELL=ug_inv_1` | draw one cell with lclayout into `build/lclayout/gds/` |

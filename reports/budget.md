@@ -141,3 +141,10 @@ corner, with the grid and the split transients, its six searches took 316 CPU-se
 its seven row decks 8.3 CPU-seconds each (characteriser runs during this work, not in CI). At three
 corners that is about 19 CPU-minutes on the schematic. The extracted netlist will cost more, by an
 amount not measured yet.
+
+## Faults built with make cells again
+
+The run above had each fault build only the cells that its check reads. The fault table of
+"Unison gates architecture", section Sign-off, gives `make cells` as the build of the
+dropped-staticizer fault, so every fault builds with `make cells` again, and the narrowed builds
+are undone.
