@@ -148,3 +148,22 @@ The run above had each fault build only the cells that its check reads. The faul
 "Unison gates architecture", section Sign-off, gives `make cells` as the build of the
 dropped-staticizer fault, so every fault builds with `make cells` again, and the narrowed builds
 are undone.
+
+A two-core run of `.ci/run` on a clean clone of 1f72918 with an empty HOME ended with exit 0 and
+SIGNOFF OPEN in 25.2 minutes of wall time (`/usr/bin/time`: 1509 s).
+
+| Stage in `.ci/run` | Stage of the CI budget | Wall (min) | CPU (min) | CPU budget (min) |
+|---|---|---:|---:|---:|
+| set-up | set-up | 1.24 | 1.22 | 4 |
+| tests | tests | 2.59 | 2.62 | 2 |
+| central-build | central | 1.82 | 1.82 | |
+| characterise | central | 5.75 | 11.36 | |
+| verilog | central | 0.01 | 0.01 | |
+| lclayout-study | central | 1.29 | 2.26 | |
+| stability | central | 0.05 | 0.06 | |
+| central-signoff | central | 12.39 | 16.43 | |
+| central, in all | central | 21.31 | 31.94 | 50 |
+
+The faults check took 658 s of the central-signoff stage, against 160 s with the narrowed builds.
+The characterise stage took 11.36 CPU-minutes here and 14.74 in the run of 9052b32 for the same
+work; the machine was busier during the earlier run.
