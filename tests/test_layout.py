@@ -9,7 +9,7 @@ import klayout.db as kdb
 import pytest
 
 from unison import kit, layers
-from unison.layout import dualrow, placement, routing
+from unison.layout import dualrow, finishing, placement
 from unison.layout.checking import rule_errors
 from unison.layout.geometry import Box, Drawing, Shape
 from unison.layout.placement import LayoutError, breaks, fingers_of, order_columns, pair_columns
@@ -32,17 +32,22 @@ def inverter(n_width=0.6, p_width=1.2):
 
 
 def landings_of(drawing, net):
+    # Via1 landings of a net on Metal2 track crossings, with the kit's end cap above and below or left and right
     t = Template(TEMPLATE)
+    rules = kit.rules()
+    via, enclosure, endcap = rules.nm("V1_a") // 2, rules.nm("V1_c"), rules.nm("V1_c1")
     metal = [s.box for s in drawing.shapes if s.layer == layers.METAL1 and s.net == net]
+    region = kdb.Region([kdb.Box(b.left, b.bottom, b.right, b.top) for b in metal])
+    region.merge()
     count = 0
     for x in t.metal2_tracks(drawing.width):
         for k in t.pin_tracks:
             y = t.metal1_track(k)
-            landing = Box(x - 105, y - 145, x + 105, y + 145)
-            region = kdb.Region([kdb.Box(b.left, b.bottom, b.right, b.top) for b in metal])
-            region.merge()
-            if (kdb.Region(kdb.Box(landing.left, landing.bottom, landing.right, landing.top)) - region).is_empty():
-                count += 1
+            for hx, hy in ((via + enclosure, via + endcap), (via + endcap, via + enclosure)):
+                landing = kdb.Region(kdb.Box(x - hx, y - hy, x + hx, y + hy))
+                if (landing - region).is_empty():
+                    count += 1
+                    break
     return count
 
 
@@ -295,35 +300,14 @@ def test_cut_column_draws_two_gates():
     fingers = fingers_of(latch(), t)
     columns = placement.split_orders(fingers, 1)[0][1]
     uses = placement.net_uses(fingers, latch())
-    for column, x in zip(columns, placement.place_columns(columns, uses, t)[0]):
-        column.x = x
-    builder = placement.Builder(latch(), t)
-    placement.draw_poly(builder, columns)
-    cut = next(c for c in columns if placement.is_split(c))
-    parts = sorted((s.box.bottom, s.box.top, s.net) for s in builder.d.shapes if s.box.left < cut.x < s.box.right)
-    print(f"poly of the cut column at {cut.x}: {parts}")
+    xs = placement.place_columns(columns, uses, t)[0]
+    gates = placement.place_poly("ug_dlhq_1", columns, xs, t)
+    cut = next(i for i, c in enumerate(columns) if placement.is_split(c))
+    parts = sorted((g.box.bottom, g.box.top, g.net) for g in gates if g.column == cut)
+    print(f"poly of the cut column at {xs[cut]}: {parts}")
+    cut = columns[cut]
     assert [net for _, _, net in parts] == [cut.nmos.gate, cut.pmos.gate]
     assert parts[1][0] - parts[0][1] >= kit.rules().nm("Gat_b")
-
-
-def test_router_jumps_a_metal_wall_on_poly():
-    # A Metal1 wall of another net splits the channel; the net crosses under it on GatPoly
-    t = Template(TEMPLATE)
-    builder = placement.Builder(SimpleNamespace(name="wall", ports=[]), t)
-    builder.d.width, builder.d.height = 4800, t.height
-    builder.add(layers.METAL1, Box(2320, 0, 2480, t.height), "other")
-    left, right = Box(800, 1500, 960, 1700), Box(3840, 1500, 4000, 1700)
-    builder.add(layers.METAL1, left, "n")
-    builder.add(layers.METAL1, right, "n")
-    metal_only = routing.shortest(builder, "n", [(routing.METAL, left)], [[(routing.METAL, right)]], (routing.METAL,))
-    reached, path, grids = routing.shortest(builder, "n", [(routing.METAL, left)], [[(routing.METAL, right)]])
-    shapes = routing.path_shapes(path, grids, "n")
-    layers_used = sorted({s.layer for s in shapes})
-    print(f"Metal1 alone: {metal_only[1] is not None}; two layers: {len(path)} points on {layers_used}")
-    assert metal_only[1] is None
-    assert reached == 0 and layers.GATPOLY in layers_used and layers.CONT in layers_used
-    builder.d.shapes += shapes
-    assert rule_errors(builder.d) == []
 
 
 # Narrow fingers on the channel side, negotiated routing, fills of a net's own gaps
@@ -346,55 +330,14 @@ def test_narrow_fingers_move_to_the_channel_side_and_back():
 def test_own_gap_is_filled_below_the_spacing_and_left_at_it(layer, rule):
     space = kit.rules().nm(rule)
     for gap, filled in ((space - 10, True), (space, False)):
-        builder = placement.Builder(SimpleNamespace(name="gap", ports=[]), Template(TEMPLATE))
-        builder.add(layer, Box(0, 0, 400, 200), "n")
-        builder.add(layer, Box(400 + gap, 0, 800 + gap, 200), "n")
-        fills = routing.notch_fills(builder, "n", [], layer)
+        shapes = [Shape(layer, Box(0, 0, 400, 200), "n", (("use", "n", 0),)),
+                  Shape(layer, Box(400 + gap, 0, 800 + gap, 200), "n", (("use", "n", 1),))]
+        fills = finishing.fills(shapes)
         print(f"{layer} gap {gap}: fills {[f.box for f in fills]}")
         assert bool(fills) == filled
         if filled:
             assert fills[0].box == Box(400, 0, 400 + gap, 200) and fills[0].layer == layer
-
-
-def test_wire_on_a_strap_off_the_grid_sits_on_its_middle():
-    # a 160 nm strap centred 5 nm off the 20 nm grid holds no whole wire; the points nearest its middle serve
-    strap = Box(3475, 650, 3635, 910)
-    points = routing.grid_points(strap, (400, 400), routing.wire_half(routing.METAL))
-    xs = sorted({i * routing.ROUTE_GRID_NM for i, _ in points})
-    print(f"wire positions across the strap: {xs}")
-    assert xs == [3540, 3560]
-
-
-def crossing_builder(wall=False):
-    # nets a (left to right) and b (bottom to top) must cross, one of them on GatPoly
-    t = Template(TEMPLATE)
-    builder = placement.Builder(SimpleNamespace(name="cross", ports=[]), t)
-    builder.d.width, builder.d.height = 4800, t.height
-    ends = {"a": [Box(800, 1800, 960, 2000), Box(3840, 1800, 4000, 2000)],
-            "b": [Box(2320, 0, 2480, 1200), Box(2320, 2600, 2480, t.height)]}
-    for net, boxes in ends.items():
-        for box in boxes:
-            builder.add(layers.METAL1, box, net)
-    if wall:
-        for box in (Box(3600, 1400, 4400, 1560), Box(3600, 2240, 4400, 2400), Box(3600, 1400, 3760, 2400),
-                    Box(4240, 1400, 4400, 2400)):
-            builder.add(layers.METAL1, box, "other")
-    return builder, {net: [[(routing.METAL, box)] for box in boxes] for net, boxes in ends.items()}
-
-
-def test_negotiated_router_crosses_two_nets():
-    builder, pieces = crossing_builder()
-    routing.negotiate(builder, pieces, {})
-    used = {net: sorted({s.layer for s in builder.d.shapes if s.net == net}) for net in pieces}
-    print(f"layers per net: {used}")
-    assert rule_errors(builder.d) == []
-    assert any(layers.GATPOLY in found for found in used.values())
-
-
-def test_negotiated_router_fails_on_a_walled_in_end():
-    builder, pieces = crossing_builder(wall=True)
-    with pytest.raises(routing.RouteError, match="no route for net a"):
-        routing.negotiate(builder, pieces, {})
+            assert fills[0].keys == (("use", "n", 0), ("use", "n", 1))
 
 
 def latch_without_feedback():
@@ -410,18 +353,16 @@ def c_element_without_keeper():
         device("MN2", "nmos", "Q", "_q", "VSS", 0.6), device("MP2", "pmos", "Q", "_q", "VDD", 1.2)])
 
 
-@pytest.mark.parametrize("cell, first", [(latch, True), (latch_without_feedback, True), (inverter, False),
+@pytest.mark.parametrize("cell, apart", [(latch, True), (latch_without_feedback, True), (inverter, False),
                                          (c_element_without_keeper, False)])
-def test_rows_apart_come_first_only_where_they_gain(cell, first):
-    # fewer breaks (the latch), as many with a device alone in a paired column (the latch without its feedback),
-    # no cut column (the inverter), as many with every paired column full (the C-element without its keeper)
-    fingers = fingers_of(cell(), Template(TEMPLATE))
-    paired = placement.column_orders(pair_columns(fingers), 1)
-
-    # the best orders apart that cut a column, so that the C-element's tie is judged on its full columns
-    split = [s for s in placement.split_orders(fingers, 6) if any(placement.is_split(c) for c in s[1])]
-    print(f"{cell.__name__}: paired {breaks(paired[0])} breaks, apart {split[0][0] if split else None}")
-    assert dualrow.rows_apart_first(paired, split) == first
+def test_orders_are_ranked_by_least_width_then_breaks(cell, apart):
+    # the latch gains a column and two breaks by ordering its rows apart; the inverter and the C-element without
+    # its keeper are narrowest paired
+    uses, orders = dualrow.candidate_orders(cell(), Template(TEMPLATE))
+    keys = [(sites, breaks(columns)) for sites, columns, _ in orders]
+    print(f"{cell.__name__}: {keys}, first cuts a column: {any(placement.is_split(c) for c in orders[0][1])}")
+    assert keys == sorted(keys) and 0 < len(orders) <= dualrow.ORDER_CHOICES
+    assert any(placement.is_split(c) for c in orders[0][1]) == apart
 
 
 def test_latch_without_feedback_draws():

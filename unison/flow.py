@@ -10,12 +10,12 @@ from unison import kit
 from unison.checks import check_cell
 from unison.formats import lef
 from unison.generate import generate_cdl
-from unison.layout import dualrow
+from unison.layout import dualrow, store
 from unison.layout.writing import write_gds
 from unison.lef import write_lef, write_site_lef
 from unison.measure import NetlistError, read_spice_netlist, size_measure
 from unison.prs import SourceError, parse_file
-from unison.template import ROOT, TemplateError, load_template
+from unison.template import ROOT, TEMPLATE_PATH, TemplateError, load_template
 
 BUILD = Path("build")
 CDL_DIR = BUILD / "views" / "cdl"
@@ -68,18 +68,32 @@ def layout_cell(source, template, cell=None):
     if not cdl.is_file():
         raise FlowError(f"{cdl} is missing: run make cells first")
     netlist = read_spice_netlist(cdl)
+    report = None
     if cell.kind == "tap":
         drawing = dualrow.draw_tap(cell.name, template)
     elif cell.kind == "fill":
         drawing = dualrow.draw_fill(cell.name, template)
     else:
-        drawing = dualrow.draw_logic(netlist, template)
+        drawing, report = stored_layout(cell.name, netlist, template)
     GDS_DIR.mkdir(parents=True, exist_ok=True)
     gds = GDS_DIR / f"{cell.name}.gds"
     write_gds(drawing, gds)
     write_lef(gds, CDL_DIR / f"{cell.name}.cdl", LEF_DIR / f"{cell.name}.lef", cell.name, cell.kind,
               template["site"]["name"])
-    return cell, drawing
+    return cell, drawing, report
+
+
+def stored_layout(name, netlist, template):
+    # Reuse a stored layout whose key matches the netlist, the template and the back end, else search and store
+    digest = store.key(netlist, TEMPLATE_PATH.read_text())
+    found = store.load(name, digest)
+    if found is not None:
+        print(f"cell {name}: stored layout {store.path_of(name, digest)}", flush=True)
+        return found
+    drawing, search = dualrow.search_widths(netlist, template)
+    report = {"answers": search.answers(), "seconds": round(search.seconds, 1)}
+    store.save(drawing, digest, report)
+    return drawing, report
 
 
 def build_cells(names, template):
@@ -95,8 +109,8 @@ def build_cells(names, template):
             rows.append(report_row(cell, cdl, None, template))
             continue
         print(f"cell {source.stem}: layout", flush=True)
-        cell, drawing = layout_cell(source, template, cell)
-        rows.append(report_row(cell, cdl, drawing, template))
+        cell, drawing, report = layout_cell(source, template, cell)
+        rows.append(report_row(cell, cdl, drawing, template, report))
         print(f"cell {cell.name}: done in {time.process_time() - start:.1f} CPU-s", flush=True)
     return rows
 
@@ -111,7 +125,16 @@ def kit_width_sites(kit_cell, template):
     return f"{round(macro.width_um / template['site']['width_um'])} ({kit_cell})"
 
 
-def report_row(cell, cdl, drawing, template):
+def narrower(report, sites):
+    # the answer at each width narrower than the drawn one
+    if not report:
+        return ""
+    names = {"infeasible": "infeasible", "undecided": "not proven"}
+    return ", ".join(f"{width}: {names[verdict]}" for width, verdict, _ in report["answers"]
+                     if str(width) != sites and verdict != "drawn")
+
+
+def report_row(cell, cdl, drawing, template, report=None):
     w, h, t = size_measure(read_spice_netlist(cdl))
     sites = "not drawn" if drawing is None else str(drawing.width // round(template["site"]["width_um"] * 1000))
     back_end = {"klayout": "klayout.db", "none": "none"}.get(cell.layout, cell.layout)
@@ -122,11 +145,17 @@ def report_row(cell, cdl, drawing, template):
         "size": f"({w},{h},{t})",
         "document": DOCUMENT_SIZES.get(cell.name, ""),
         "sites": sites,
+        "narrower": narrower(report, sites) or ("none tried" if report else ""),
+        "seconds": "" if not report else f"{report['seconds']:.1f}",
         "kit": kit_width_sites(KIT_CELLS.get(cell.name), template),
     }
 
 
 NOTES = """
+The narrower widths are those the width search tried before the drawn one, each proven infeasible for
+the column orders tried or not proven within the solver's limits. The solver time is CP-SAT's
+deterministic time over every width tried, in its own seconds.
+
 The size measure counts every transistor on its gate node. The keeper of ug_c2_1 is a stack of
 minimum-length devices on Q, so Q controls nmos_depth + pmos_depth transistors and sets h. The
 first document's C-element holds its state through feedback from its output and has no keeper.
@@ -135,9 +164,10 @@ first document's C-element holds its state through feedback from its output and 
 
 def write_report(rows, path=Path("reports/cells.md")):
     header = ("| Cell | Back end | Reason for the back end | (w,h,t) | First document's size | Drawn width, sites "
-              "| Kit cell width, sites |\n|---|---|---|---|---|---|---|\n")
+              "| Narrower widths, sites | Solver time, s | Kit cell width, sites |\n"
+              "|---|---|---|---|---|---|---|---:|---|\n")
     body = "".join(f"| {r['cell']} | {r['back end']} | {r['fallback']} | {r['size']} | {r['document']} | {r['sites']} "
-                   f"| {r['kit']} |\n" for r in rows)
+                   f"| {r['narrower']} | {r['seconds']} | {r['kit']} |\n" for r in rows)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("<!-- Generated by unison.flow cells; do not edit -->\n# Cells\n\n"
                     "Each row is written by `make cells` from the cell source, its CDL and its drawn layout.\n\n"
@@ -179,7 +209,8 @@ def main(argv=None):
             print(f"cell {args.name}: layout and LEF written")
         else:
             copy_views()
-    except (SourceError, TemplateError, FlowError, NetlistError, dualrow.LayoutError, kit.KitError) as error:
+    except (SourceError, TemplateError, FlowError, NetlistError, dualrow.LayoutError, kit.KitError,
+            store.StoreError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,277 +1,206 @@
 # Dual-row layout back end on klayout.db
 
-import heapq
-import random
-from collections import namedtuple
+import time
+from dataclasses import dataclass, field
 from types import SimpleNamespace
 
 from unison import kit, layers
-from unison.layout import rules
-from unison.layout.checking import rule_errors
-from unison.layout.geometry import Box
-from unison.layout.pads import PadError, place_pads
-from unison.layout.placement import (Builder, LayoutError, align_fingers, best_shift, breaks, column_orders,
-                                     draw_poly, draw_rows, fingers_of, is_split, net_uses, pair_columns,
-                                     place_columns, split_orders)
-from unison.layout.routing import ROUTE_GRID_NM, RouteError, draw_straps, metal_of, negotiate, pin_access, route
+from unison.layout import bounds, rules
+from unison.layout.checking import violations
+from unison.layout.finishing import draw_rails, draw_wells, finish, label_pins
+from unison.layout.geometry import Box, Drawing
+from unison.layout.placement import (LayoutError, align_fingers, breaks, column_orders, fingers_of, is_split, net_uses,
+                                     pair_columns, place_cell, place_columns, split_orders)
+from unison.layout.routing import DRAWN, INFEASIBLE, UNDECIDED, Limits, route
 from unison.template import Template, nm
 
 SUPPLY, GROUND = kit.RAILS
-ORDER_CHOICES = 4
-ATTEMPTS = 24
-PAD_RETRIES = 4
-GAP_STEP_NM = 90
-# Drawing styles, tried in turn: contact stacks (all, or the two next to the channel), whether facing straps
-# join straight across, whether every gate gets a contact before routing ("all") or none does ("none"), whether
-# narrow fingers sit on the rail side of their row or on its channel side, and the router: one net at a time
-# with rip-up, or all nets negotiating for the contested points
-Style = namedtuple("Style", "strap_contacts join padded toward_channel negotiated")
-STYLES = (Style(None, True, "all", False, False),)
-SPLIT_STYLES = (Style(2, True, "none", True, True), Style(2, False, "none", True, True))
-# Negotiated styles widen every inner gap alike, and the gaps beside a cut column by half as much again
-NEGOTIATED_GAPS_NM = (0, 180, 360, 540)
+
+# Width search: the orders tried at each width, the widest width tried past the least, and the rounds of finishing
+ORDER_CHOICES = 2
+MOST_EXTRA_SITES = 8
+FINISH_ROUNDS = 4
+
+# Gaps beside the columns of a net that the bounds or a core name take this many shares of the slack, others one
+NAMED_SHARES = 3
 
 
-# cell frame
-
-def draw_rails(builder):
-    t = builder.t
-    half = t.rail // 2
-    width = builder.d.width
-    builder.add(layers.METAL1, Box(0, -half, width, half), GROUND)
-    builder.add(layers.METAL1, Box(0, t.height - half, width, t.height + half), SUPPLY)
-
-
-def draw_wells(builder):
-    # Draw the kit's pSD strip under VSS too, so a kit cell's small strip beside ours keeps its area
-    t = builder.t
-    width = builder.d.width
-    builder.add(layers.NWELL, Box(-t.nwell_overhang, t.nwell[0], width + t.nwell_overhang, t.nwell[1]))
-    builder.add(layers.PSD, Box(-t.psd_overhang, t.psd[0], width + t.psd_overhang, t.psd[1]))
-    builder.add(layers.PSD, Box(-t.psd_overhang, -t.psd_strip, width + t.psd_overhang, t.psd_strip))
+@dataclass
+class Attempt:
+    sites: int
+    order: int
+    verdict: str
+    seconds: float = 0.0
+    reason: str = ""
 
 
-def label_pins(builder, ports):
-    t = builder.t
-    for net in ports:
-        boxes = metal_of(builder, net)
-        if net in kit.RAILS:
-            half = t.rail // 2
-            y = 0 if net == GROUND else t.height
-            boxes = [Box(0, y - half, builder.d.width, y + half)]
-        for box in boxes:
-            builder.add(layers.METAL1_PIN, box, net)
-        anchor = max(boxes, key=lambda b: b.width * b.height)
-        builder.d.labels.append((net, (anchor.left + anchor.right) // 2, (anchor.bottom + anchor.top) // 2))
+@dataclass
+class Search:
+    attempts: list = field(default_factory=list)
+    seconds: float = 0.0
+
+    def answers(self):
+        # One answer a width: drawn, infeasible when every order tried is proven so, else not proven
+        found = {}
+        for attempt in self.attempts:
+            found.setdefault(attempt.sites, []).append(attempt)
+        answers = []
+        for sites, tried in sorted(found.items()):
+            if any(a.verdict == DRAWN for a in tried):
+                verdict = DRAWN
+            elif all(a.verdict == INFEASIBLE for a in tried):
+                verdict = INFEASIBLE
+            else:
+                verdict = UNDECIDED
+            answers.append((sites, verdict, "; ".join(a.reason for a in tried if a.reason)))
+        return answers
+
+
+# orders
+
+def candidate_orders(netlist, t):
+    # The best paired orders and the best orders of rows apart, each with its least width in sites
+    fingers = fingers_of(netlist, t)
+    uses = net_uses(fingers, netlist)
+    orders = [(columns, False) for columns in column_orders(pair_columns(fingers), ORDER_CHOICES)]
+    orders += [(columns, True) for _, columns in split_orders(fingers, ORDER_CHOICES)
+               if any(is_split(c) for c in columns)]
+    ranked = []
+    for rank, (columns, apart) in enumerate(orders):
+        align_fingers(columns, apart)
+        right = place_columns(columns, uses, t)[1]
+        ranked.append((-(-right // t.site), breaks(columns), rank, columns, right))
+    ranked.sort(key=lambda item: item[:3])
+    return uses, [(sites, columns, right) for sites, _, _, columns, right in ranked[:ORDER_CHOICES]]
+
+
+def spread(columns, slack, named, grid):
+    # Share the slack among the inner gaps, more of it beside the columns of named nets
+    inner = range(1, len(columns))
+    if not inner or slack <= 0:
+        return [0] * len(columns)
+    touched = {i for i, c in enumerate(columns) if named & column_nets(c)}
+    shares = [NAMED_SHARES if {i - 1, i} & touched else 1 for i in inner]
+    unit = slack / sum(shares)
+    extra = [0] + [int(unit * share) // grid * grid for share in shares]
+    return extra
+
+
+def column_nets(column):
+    nets = {column.gate}
+    for finger in (column.nmos, column.pmos):
+        if finger:
+            nets |= {finger.gate, finger.left, finger.right}
+    return nets
 
 
 # search
 
-def draw_logic(netlist, template):
-    # Try the best few column orders and keep the narrowest layout. Rows ordered apart, with columns whose
-    # poly is cut between the rows, come first when they have fewer diffusion breaks, or as many while paired
-    # columns leave a device alone in its column
+def draw_logic(netlist, template, limits=None):
+    drawing, _ = search_widths(netlist, template, limits)
+    return drawing
+
+
+def search_widths(netlist, template, limits=None):
+    # From the least width of the best orders, one site at a time: a width that is infeasible or undecided passes
+    # to the next, and only the stated widest width stops the search
     t = Template(template)
-    fingers = fingers_of(netlist, t)
-    uses = net_uses(fingers, netlist)
-    best, failures = None, []
-    paired = column_orders(pair_columns(fingers), ORDER_CHOICES)
-    split = split_orders(fingers, ORDER_CHOICES)
-    candidates = [(columns, STYLES) for columns in paired]
-    if rows_apart_first(paired, split):
-        candidates = [(columns, SPLIT_STYLES) for _, columns in split] + candidates
-    orders = []
-    for rank, (columns, styles) in enumerate(candidates):
-        right = place_columns(columns, uses, t)[1]
-        orders.append((-(-right // t.site) * t.site, rank, columns, styles))
-    orders.sort(key=lambda item: item[:2])
-    for least, _, columns, styles in orders:
-        if best is not None and best.width <= least:
-            break
-        try:
-            drawing = search_layout(netlist, columns, uses, t, styles)
-        except LayoutError as error:
-            failures.append(str(error))
-            continue
-        if best is None or drawing.width < best.width:
-            best = drawing
-
-        # Negotiation costs a minute or so a try: the first order of rows apart that draws is kept
-        if styles is SPLIT_STYLES:
-            break
-    if best is None:
-        raise LayoutError(f"{netlist.name}: no layout in {len(orders)} column orders; last: {failures[-1]}")
-    return best
-
-
-def rows_apart_first(paired, split):
-    # Whether the best rows ordered apart cut a column and have fewer diffusion breaks than the best paired
-    # columns, or as many while a paired column holds one device alone
-    if not split or not any(is_split(c) for c in split[0][1]):
-        return False
-    alone = any(c.nmos is None or c.pmos is None for c in paired[0])
-    return split[0][0] < breaks(paired[0]) or (split[0][0] == breaks(paired[0]) and alone)
+    limits = limits or Limits()
+    uses, orders = candidate_orders(netlist, t)
+    least = min(sites for sites, _, _ in orders)
+    search = Search()
+    named = {rank: set() for rank in range(len(orders))}
+    for sites in range(least, least + MOST_EXTRA_SITES + 1):
+        width = sites * t.site
+        cored = False
+        for rank, (_, columns, right) in enumerate(orders):
+            if right > width:
+                continue
+            extra = spread(columns, width - right, named[rank], t.grid)
+            placed = place_cell(netlist, columns, uses, t, width, extra)
+            found = bounds.set_aside(placed, t)
+            if found:
+                reason, nets = found
+                named[rank] |= nets
+                search.attempts.append(Attempt(sites, rank, INFEASIBLE, 0.0, reason))
+                print(f"{netlist.name}: {sites} sites, order {rank}: set aside, {reason}", flush=True)
+                continue
+            start = time.process_time()
+            verdict, drawing, seconds, reason, core = finish_routing(placed, t, netlist.ports, limits, not cored)
+            cored = True
+            search.seconds += seconds
+            search.attempts.append(Attempt(sites, rank, verdict, seconds, reason))
+            print(f"{netlist.name}: {sites} sites, order {rank}: {verdict} in {seconds:.1f} s of the solver, "
+                  f"{time.process_time() - start:.1f} CPU-s" + (f", {reason}" if reason else ""), flush=True)
+            if verdict == DRAWN:
+                return drawing, search
+            named[rank] |= set(core)
+    raise LayoutError(f"{netlist.name}: no layout up to {least + MOST_EXTRA_SITES} sites; "
+                      + "; ".join(f"{s} sites {v}" + (f" ({r})" if r else "") for s, v, r in search.answers()))
 
 
-def search_layout(netlist, columns, uses, t, styles):
-    # Each drawing style in turn, from the plainest
-    failures = []
-    for style in styles:
-        try:
-            return search_gaps(netlist, columns, uses, t, style)
-        except LayoutError as error:
-            failures.append(str(error))
-    raise LayoutError(failures[-1])
-
-
-def search_gaps(netlist, columns, uses, t, style):
-    # Search gap widenings by the width they add; at each, try several contact places
-    if style.negotiated:
-        return widen_evenly(netlist, columns, uses, t, style)
-    queue, seen, failures = [(0, (0,) * len(columns))], set(), []
-    attempts = 0
-    while queue and attempts < ATTEMPTS:
-        added, extra = heapq.heappop(queue)
-        if extra in seen:
-            continue
-        seen.add(extra)
-        for choice in range(PAD_RETRIES):
-            attempts += 1
-            try:
-                return attempt_layout(netlist, columns, uses, t, list(extra), random.Random(choice), choice,
-                                      style)
-            except PadError as error:
-                failures.append(str(error))
-                first, last = error.columns
-                for index in (first, last + 1):
-                    if index < len(columns):
-                        wider = list(extra)
-                        wider[index] += GAP_STEP_NM
-                        heapq.heappush(queue, (added + GAP_STEP_NM, tuple(wider)))
-                break
-            except RouteError as error:
-                failures.append(str(error))
-                if choice == PAD_RETRIES - 1 and error.net:
-                    for index in widen_around(columns, error.net):
-                        wider = list(extra)
-                        wider[index] += GAP_STEP_NM
-                        heapq.heappush(queue, (added + GAP_STEP_NM, tuple(wider)))
-    last = failures[-1] if failures else "no attempt made"
-    raise LayoutError(f"{netlist.name}: no layout in {attempts} attempts; last: {last}")
-
-
-def widen_evenly(netlist, columns, uses, t, style):
-    # Every inner gap widened alike, and the gaps beside a cut column by half as much again, in steps
-    cut = {i for i, c in enumerate(columns) if is_split(c)}
-    failures = []
-    for step in NEGOTIATED_GAPS_NM:
-        extra = [0 if i == 0 else step + (step // 2 if {i - 1, i} & cut else 0) for i in range(len(columns))]
-        try:
-            return attempt_layout(netlist, columns, uses, t, extra, random.Random(0), 0, style)
-        except LayoutError as error:
-            failures.append(f"gaps {extra}: {error}")
-    raise LayoutError(f"{netlist.name}: no layout in {len(failures)} even widenings; last: {failures[-1]}")
-
-
-def widen_around(columns, net):
-    # Gaps beside the columns that hold a net, where a wider gap may open a route
-    touched = [i for i, c in enumerate(columns)
-               if net in (c.gate, c.pmos and c.pmos.gate)
-               or any(f and net in (f.left, f.right) for f in (c.nmos, c.pmos))]
-    if not touched:
-        return []
-    gaps = {touched[0], touched[-1] + 1}
-    return sorted(i for i in gaps if i < len(columns))
-
-
-def attempt_layout(netlist, columns, uses, t, extra, rng, attempt, style=STYLES[0]):
-    align_fingers(columns, style.toward_channel)
-    xs, right = place_columns(columns, uses, t, extra)
-
-    # Put the columns on the routing grid where GatPoly is routed from bare gates, so a poly wire can run
-    # along a column
-    step = t.grid
-    if style.padded == "none":
-        step = ROUTE_GRID_NM
-        extra = list(extra)
-        for index in range(len(columns)):
-            extra[index] += -xs[index] % step
-            xs, right = place_columns(columns, uses, t, extra)
-
-    # fit whole sites, and slide the columns so pin straps fall on Metal2 tracks
-    sites = -(-right // t.site)
-    width = sites * t.site
-    shift = best_shift(columns, xs, width - right, netlist, t, step)
-    for column, x in zip(columns, xs):
-        column.x = x + shift
-
-    builder = Builder(netlist, t)
-    builder.strap_contacts = style.strap_contacts
-    builder.d.width = width
-    builder.d.height = t.height
-    terminals = draw_rows(builder, columns, uses)
-    draw_poly(builder, columns)
-    pins = set(netlist.ports) - set(kit.RAILS)
-    draw_rails(builder)
-    pieces = draw_straps(builder, terminals, style.join)
-    pads = place_pads(builder, columns, pins, rng, attempt, style.padded)
-    router = negotiate if style.negotiated else route
-    try:
-        router(builder, pieces, pads, pins if style.padded != "all" else ())
-    except RouteError as error:
-        error.drawing = builder.d
-        raise
-    for port in netlist.ports:
-        if port not in kit.RAILS:
-            try:
-                pin_access(builder, port)
-            except RouteError as error:
-                error.drawing = builder.d
-                raise
-    draw_wells(builder)
-    builder.add(layers.BOUNDARY, Box(0, 0, width, t.height))
-    label_pins(builder, netlist.ports)
-    errors = rule_errors(builder.d)
-    if errors:
-        raise RouteError(f"{netlist.name}: generator rule errors: " + "; ".join(errors))
-    return builder.d
+def finish_routing(placed, t, ports, limits, core=True):
+    # Route, finish and check; a rule error goes back to the solver as a forbidden assignment at the same width,
+    # and a loop that does not close counts as undecided, as does an infeasible answer once anything is forbidden
+    forbidden, seconds = [], 0.0
+    for _ in range(FINISH_ROUNDS):
+        answer = route(placed, t, forbidden, limits, core)
+        seconds += answer.seconds
+        if answer.verdict != DRAWN:
+            verdict = answer.verdict if not forbidden or answer.verdict != INFEASIBLE else UNDECIDED
+            reason = f"nets that cannot all be met: {' '.join(answer.core)}" if answer.core else ""
+            if forbidden and answer.verdict == INFEASIBLE:
+                reason = f"infeasible after {len(forbidden)} forbidden assignments, which is no proof"
+            return verdict, None, seconds, reason, answer.core
+        drawing = finish(placed, answer.routing, t, ports)
+        errors = violations(drawing)
+        if not errors:
+            return DRAWN, drawing, seconds, "", []
+        for rule, keys in errors:
+            if not keys:
+                raise LayoutError(f"{placed.name}: {rule} between shapes that the router does not place")
+            forbidden.append(keys)
+    return UNDECIDED, None, seconds, f"finishing did not close in {FINISH_ROUNDS} rounds", []
 
 
 # cells without logic
 
-def frame_builder(name, t, width_sites):
-    builder = Builder(SimpleNamespace(name=name, ports=list(kit.RAILS)), t)
-    builder.d.width, builder.d.height = width_sites * t.site, t.height
-    return builder
+def frame(name, t, width_sites):
+    drawing = Drawing(name, width_sites * t.site, t.height)
+    return drawing
 
 
 def draw_tap(name, template, width_sites=1):
     t = Template(template)
-    builder = frame_builder(name, t, width_sites)
-    width = builder.d.width
+    drawing = frame(name, t, width_sites)
+    width = drawing.width
     half = nm(t.tie["activ_height_um"]) // 2
 
     # substrate tie under VSS, NWell tie under VDD
-    builder.add(layers.ACTIV, Box(0, -half, width, half), GROUND)
-    builder.add(layers.ACTIV, Box(0, t.height - half, width, t.height + half), SUPPLY)
+    drawing.add(layers.ACTIV, Box(0, -half, width, half), GROUND)
+    drawing.add(layers.ACTIV, Box(0, t.height - half, width, t.height + half), SUPPLY)
     cnt = rules.nm("Cnt_a")
     for x in range(t.site // 2, width, t.site):
         for y, net in ((0, GROUND), (t.height, SUPPLY)):
-            builder.add(layers.CONT, Box(x - cnt // 2, y - cnt // 2, x + cnt // 2, y + cnt // 2), net)
-    draw_rails(builder)
-    draw_wells(builder)
-    builder.add(layers.BOUNDARY, Box(0, 0, width, t.height))
-    label_pins(builder, list(kit.RAILS))
-    return builder.d
+            drawing.add(layers.CONT, Box(x - cnt // 2, y - cnt // 2, x + cnt // 2, y + cnt // 2), net)
+    draw_rails(drawing, t)
+    draw_wells(drawing, t)
+    drawing.add(layers.BOUNDARY, Box(0, 0, width, t.height))
+    label_pins(drawing, list(kit.RAILS), t)
+    return drawing
 
 
 def draw_fill(name, template, width_sites=1):
     t = Template(template)
-    builder = frame_builder(name, t, width_sites)
+    drawing = frame(name, t, width_sites)
 
     # the pSD box runs through so that no notch opens between logic cells
-    draw_rails(builder)
-    draw_wells(builder)
-    builder.add(layers.BOUNDARY, Box(0, 0, builder.d.width, t.height))
-    label_pins(builder, list(kit.RAILS))
-    return builder.d
+    draw_rails(drawing, t)
+    draw_wells(drawing, t)
+    drawing.add(layers.BOUNDARY, Box(0, 0, drawing.width, t.height))
+    label_pins(drawing, list(kit.RAILS), t)
+    return drawing
+
+
+def netlist_stub(name):
+    return SimpleNamespace(name=name, ports=list(kit.RAILS))

@@ -73,6 +73,7 @@ class Shape:
     layer: tuple
     box: Box
     net: str = ""
+    keys: tuple = ()
 
 
 @dataclass

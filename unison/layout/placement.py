@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 from unison import kit, layers
 from unison.layout import rules
-from unison.layout.geometry import Box, Drawing, snap, snap_down
+from unison.layout.geometry import Box, snap, snap_down
 from unison.template import nm
 
 SEARCH_LIMIT = 200000
@@ -265,46 +265,57 @@ def place_columns(columns, uses, template, extra=None):
     return x, right
 
 
-def best_shift(columns, xs, slack, netlist, t, step=None):
-    # Slide the columns within the site slack so that most pin straps fall on Metal2 tracks
+def best_shift(columns, xs, slack, netlist, t):
+    # Slide the columns within the site slack so that most pin regions fall on Metal2 tracks
     pins = set(netlist.ports) - set(kit.RAILS)
-    offset = t.length // 2 + rules.nm("Cnt_f") + rules.nm("Cnt_a") // 2
-    straps = [x + side * offset for column, x in zip(columns, xs) for side in (-1, 1)
+    offset = contact_offset(t)
+    places = [x + side * offset for column, x in zip(columns, xs) for side in (-1, 1)
               for finger in (column.nmos, column.pmos)
               if finger and (finger.left if side < 0 else finger.right) in pins]
+    places += [x for column, x in zip(columns, xs) if column.gate in pins]
     best = None
-    for shift in range(0, slack + 1, step or t.grid):
-        on_track = sum(1 for x in straps if (x + shift - t.m2_offset) % t.m2_pitch == 0)
+    for shift in range(0, slack + 1, t.grid):
+        on_track = sum(1 for x in places if (x + shift - t.m2_offset) % t.m2_pitch == 0)
         score = (on_track, -abs(2 * shift - slack))
         if best is None or score > best[0]:
             best = (score, shift)
     return best[1]
 
 
-# drawing
-
-class Builder:
-    def __init__(self, netlist, template):
-        self.netlist = netlist
-        self.t = template
-        self.d = Drawing(netlist.name)
-        self.strap_contacts = None
-
-    def add(self, layer, box, net=""):
-        return self.d.add(layer, box, net)
+def contact_offset(t):
+    return t.length // 2 + rules.nm("Cnt_f") + rules.nm("Cnt_a") // 2
 
 
-def contact_stack(x, bottom, top):
-    # Fit as many contacts as the Activ band holds, centred
-    cnt, space, enclosure = rules.nm("Cnt_a"), rules.nm("Cnt_b"), rules.nm("Cnt_c")
-    room = top - bottom - 2 * enclosure
-    count = (room + space) // (cnt + space)
-    if count < 1:
-        raise LayoutError(f"Activ band {top - bottom} nm is too narrow for a contact")
-    span = count * cnt + (count - 1) * space
-    start = snap_down(bottom + (top - bottom - span) // 2)
-    return [Box(x - cnt // 2, start + k * (cnt + space), x + cnt // 2, start + k * (cnt + space) + cnt)
-            for k in range(count)]
+# placed cell
+
+@dataclass(frozen=True)
+class Gate:
+    net: str
+    box: Box
+    column: int
+
+
+@dataclass(frozen=True)
+class Region:
+    # A source or drain region's contact line and the Activ band its contacts may use
+    net: str
+    kind: str
+    x: int
+    low: int
+    high: int
+    column: int
+
+
+@dataclass
+class Placed:
+    name: str
+    width: int
+    height: int
+    xs: list
+    activ: list
+    gates: list
+    regions: list
+    pins: list
 
 
 def finger_band(finger, template):
@@ -318,7 +329,7 @@ def finger_band(finger, template):
 
 def align_fingers(columns, toward_channel):
     # Line each row's fingers up on its rail side, or narrower fingers on the channel side of the widest, so the
-    # rail side of a narrow finger is left free for Metal1 over the row
+    # rail side of a narrow finger is left free for Metal1 and GatPoly
     for kind in ("nmos", "pmos"):
         fingers = [getattr(c, kind) for c in columns if getattr(c, kind)]
         widest = max((f.width for f in fingers), default=0)
@@ -326,59 +337,43 @@ def align_fingers(columns, toward_channel):
             finger.inset = widest - finger.width if toward_channel else 0
 
 
-def draw_rows(builder, columns, uses):
-    t = builder.t
+def place_rows(columns, xs, uses, t):
+    # Activ of each row and the contact regions that need a contact
     half = t.length // 2
     end = gate_edge_to_contact_edge()
-    terminals = []
+    offset = contact_offset(t)
+    activ, regions = [], []
     for kind in ("nmos", "pmos"):
         sequence = row_sequence(columns, kind)
         for index, (i, finger) in enumerate(sequence):
-            x = columns[i].x
+            x = xs[i]
             bottom, top = finger_band(finger, t)
             previous = sequence[index - 1] if index > 0 else None
             following = sequence[index + 1] if index + 1 < len(sequence) else None
 
-            # left and right diffusion regions; a wider finger stops short of a narrower one's gate
-            if previous and previous[1].right == finger.left:
-                left = columns[previous[0]].x + half
-                if finger.width > previous[1].width:
-                    left += rules.nm("Gat_d")
-                shared_left = True
+            # left and right diffusion; a wider finger stops short of a narrower one's gate
+            shared_left = bool(previous and previous[1].right == finger.left)
+            shared_right = bool(following and following[1].left == finger.right)
+            if shared_left:
+                left = xs[previous[0]] + half + (rules.nm("Gat_d") if finger.width > previous[1].width else 0)
             else:
                 left = x - half - end
-                shared_left = False
-            if following and following[1].left == finger.right:
-                right = columns[following[0]].x - half
-                if finger.width > following[1].width:
-                    right -= rules.nm("Gat_d")
+            if shared_right:
+                right = xs[following[0]] - half - (rules.nm("Gat_d") if finger.width > following[1].width else 0)
             else:
                 right = x + half + end
-            builder.add(layers.ACTIV, Box(left, bottom, right, top), kind)
+            activ.append(Box(left, bottom, right, top))
 
-            # contacts of the left region, and the right one at a row end or break
-            regions = []
+            # the left region, and the right one at a row end or break
             if not shared_left:
-                regions.append((x - half - rules.nm("Cnt_f") - rules.nm("Cnt_a") // 2, finger.left, bottom, top))
+                regions.append(Region(finger.left, kind, x - offset, bottom, top, i))
             elif needs_contact(finger.left, uses):
-                previous_finger = previous[1]
-                low = max(bottom, finger_band(previous_finger, t)[0])
-                high = min(top, finger_band(previous_finger, t)[1])
-                regions.append(((columns[previous[0]].x + x) // 2, finger.left, low, high))
-            if not (following and following[1].left == finger.right):
-                regions.append((x + half + rules.nm("Cnt_f") + rules.nm("Cnt_a") // 2, finger.right, bottom, top))
-            for cx, net, low, high in regions:
-                boxes = contact_stack(cx, low, high)
-
-                # Keep only the contacts next to the channel, so Metal1 can pass over the row beyond them
-                if builder.strap_contacts and net not in kit.RAILS and len(boxes) > builder.strap_contacts:
-                    boxes = boxes[-builder.strap_contacts:] if kind == "nmos" else boxes[:builder.strap_contacts]
-                for box in boxes:
-                    builder.add(layers.CONT, box, net)
-                strap = Box(cx - rules.nm("M1_a") // 2, boxes[0].bottom - rules.nm("M1_c1"),
-                            cx + rules.nm("M1_a") // 2, boxes[-1].top + rules.nm("M1_c1"))
-                terminals.append((net, kind, strap))
-    return terminals
+                low = max(bottom, finger_band(previous[1], t)[0])
+                high = min(top, finger_band(previous[1], t)[1])
+                regions.append(Region(finger.left, kind, snap_down((xs[previous[0]] + x) // 2), low, high, i))
+            if not shared_right:
+                regions.append(Region(finger.right, kind, x + offset, bottom, top, i))
+    return activ, regions
 
 
 def nmos_top(columns, t):
@@ -389,26 +384,36 @@ def pmos_bottom(columns, t):
     return min((finger_band(c.pmos, t)[0] for c in columns if c.pmos), default=t.pmos_row[1])
 
 
-def draw_poly(builder, columns):
-    t = builder.t
+def place_poly(name, columns, xs, t):
+    # Each column's gate over its fingers with the kit's end caps; a cut column holds two gates
     half = t.length // 2
     endcap = rules.nm("Gat_c")
-    for column in columns:
+    gates = []
+    for index, (column, x) in enumerate(zip(columns, xs)):
         if is_split(column):
             low_band, high_band = finger_band(column.nmos, t), finger_band(column.pmos, t)
             if high_band[0] - low_band[1] - 2 * endcap < rules.nm("Gat_b"):
-                raise LayoutError(f"{builder.d.name}: no room to cut the poly of a column between the rows")
-            builder.add(layers.GATPOLY, Box(column.x - half, low_band[0] - endcap, column.x + half,
-                                            low_band[1] + endcap), column.nmos.gate)
-            builder.add(layers.GATPOLY, Box(column.x - half, high_band[0] - endcap, column.x + half,
-                                            high_band[1] + endcap), column.pmos.gate)
+                raise LayoutError(f"{name}: no room to cut the poly of a column between the rows")
+            gates.append(Gate(column.nmos.gate, Box(x - half, low_band[0] - endcap, x + half, low_band[1] + endcap),
+                              index))
+            gates.append(Gate(column.pmos.gate, Box(x - half, high_band[0] - endcap, x + half,
+                                                    high_band[1] + endcap), index))
             continue
-        bottoms = [finger_band(f, t)[0] for f in (column.nmos, column.pmos) if f]
-        tops = [finger_band(f, t)[1] for f in (column.nmos, column.pmos) if f]
-        low = min(bottoms) - endcap
-        high = max(tops) + endcap
-        if column.nmos and not column.pmos:
-            high = pmos_bottom(columns, t) - rules.nm("Gat_d")
-        if column.pmos and not column.nmos:
-            low = nmos_top(columns, t) + rules.nm("Gat_d")
-        builder.add(layers.GATPOLY, Box(column.x - half, low, column.x + half, high), column.gate)
+        bands = [finger_band(f, t) for f in (column.nmos, column.pmos) if f]
+        low = min(b[0] for b in bands) - endcap
+        high = max(b[1] for b in bands) + endcap
+        gates.append(Gate(column.gate, Box(x - half, low, x + half, high), index))
+    return gates
+
+
+def place_cell(netlist, columns, uses, t, width, extra=None):
+    # Columns at their least pitches plus the extra gaps, slid within the sites for pins on Metal2 tracks
+    xs, right = place_columns(columns, uses, t, extra)
+    if right > width:
+        raise LayoutError(f"{netlist.name}: columns need {right} nm, more than {width} nm")
+    shift = best_shift(columns, xs, width - right, netlist, t)
+    xs = [x + shift for x in xs]
+    activ, regions = place_rows(columns, xs, uses, t)
+    gates = place_poly(netlist.name, columns, xs, t)
+    pins = sorted(set(netlist.ports) - set(kit.RAILS))
+    return Placed(netlist.name, width, t.height, xs, activ, gates, regions, pins)

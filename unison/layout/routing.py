@@ -1,538 +1,825 @@
-# Metal1 and GatPoly router and pin access
+# Exact in-cell router on CP-SAT
 
-import heapq
-import itertools
+import bisect
+from dataclasses import dataclass, field
 
-import klayout.db as kdb
-import numpy
+from ortools.sat.python import cp_model
 
-from unison import kit, layers
+from unison import kit
 from unison.layout import rules
-from unison.layout.checking import fits
-from unison.layout.geometry import METAL, POLY, Box, Shape, spacing
-from unison.layout.placement import Builder, LayoutError
+from unison.layout.geometry import METAL, POLY, Box, snap, snap_down, snap_up, spacing
+from unison.layout.placement import LayoutError
 
 SUPPLY, GROUND = kit.RAILS
-ROUTE_GRID_NM = 20
-ROUTE_WINDOW_NM = 1200
-ROUTE_EXPANSIONS = 400000
-BEND_COST = 6
+
+# Solver settings, fixed in the project and never taken from the machine
+SEED = 1
+WORKERS = 1
+TIME_LIMIT = 10.0
+LANDING_TIME_LIMIT = 1.0
+CORE_TIME_LIMIT = 0.5
+CORE_TESTS = 8
+
+# Landings of a pin: one always, and two, on two columns, wherever the cell allows
+MOST_LANDINGS = 2
+SECOND_COLUMN_COST = 40
+SECOND_LANDING_COST = 20
+
+# objective
+NODE_COST = {METAL: 2, POLY: 3}
+VIA_COST = 6
+CONTACT_COST = 1
+STUB_COST = 1
+
+MERGE_NM = 50
+
+DRAWN, INFEASIBLE, UNDECIDED = "drawn", "infeasible", "undecided"
 
 
 class RouteError(LayoutError):
-    def __init__(self, message, net=None):
-        super().__init__(message)
-        self.net = net
+    pass
 
 
-def metal_space(box):
-    return rules.nm("M1_e") if min(box.width, box.height) > rules.nm("M1_e_w") else rules.nm("M1_b")
+# rule values
 
-
-def metal_of(builder, net):
-    return [s.box for s in builder.d.shapes if s.layer == layers.METAL1 and s.net == net]
-
-
-# grid search on two layers
-
-LAYER_OF = {METAL: layers.METAL1, POLY: layers.GATPOLY}
-VIA_COST = 24
-POLY_STEP_COST = 2
-RIP_UP_LIMIT = 40
-HISTORY_COST = 8
-NEGOTIATED_HISTORY_COST = 30
-
-
-def wire_half(layer):
+def half_wire(layer):
     return rules.nm("M1_a") // 2 if layer == METAL else rules.nm("Gat_a") // 2
 
 
-def via_sizes():
-    # Half sizes of a poly contact, its GatPoly pad and its Metal1 landing (long side carries the endcap)
-    cnt = rules.nm("Cnt_a") // 2
-    return cnt, cnt + rules.nm("Cnt_d"), (cnt, cnt + rules.nm("M1_c1"))
+def space(layer):
+    return rules.nm("M1_b") if layer == METAL else rules.nm("Gat_b")
 
 
-def mark(grid, box, grow_x, grow_y=None):
-    # Set the grid points within a box grown by the given margins
-    nx, ny = grid.shape
-    grow_y = grow_x if grow_y is None else grow_y
-    left, right = box.left - grow_x, box.right + grow_x
-    bottom, top = box.bottom - grow_y, box.top + grow_y
-    low_i, high_i = max(0, -(-left // ROUTE_GRID_NM)), min(nx - 1, right // ROUTE_GRID_NM)
-    low_j, high_j = max(0, -(-bottom // ROUTE_GRID_NM)), min(ny - 1, top // ROUTE_GRID_NM)
-    if low_i <= high_i and low_j <= high_j:
-        grid[low_i:high_i + 1, low_j:high_j + 1] = True
+def contact_half():
+    return rules.nm("Cnt_a") // 2
 
 
-class Grids:
-    # Blocked points of one net on Metal1 and GatPoly, and the points where a poly contact may stand
-    def __init__(self, builder, net):
-        t = builder.t
-        self.size = (builder.d.width // ROUTE_GRID_NM + 1, t.height // ROUTE_GRID_NM + 1)
-        nx, ny = self.size
-        width = builder.d.width
-        metal = numpy.zeros((nx, ny), dtype=bool)
-        poly = numpy.zeros((nx, ny), dtype=bool)
-        via = numpy.zeros((nx, ny), dtype=bool)
-        landing_v = numpy.zeros((nx, ny), dtype=bool)
-        landing_h = numpy.zeros((nx, ny), dtype=bool)
+def metal_pad():
+    # Metal1 over a contact, with the kit's end cap above and below
+    return contact_half(), contact_half() + rules.nm("M1_c1")
 
-        # keep wires off the cell sides, where a neighbour's shapes may stand
-        m1_half, poly_half = wire_half(METAL), wire_half(POLY)
-        cnt, pad, (land_short, land_long) = via_sizes()
-        outside = 10 * t.height
-        for grid, margin in ((metal, rules.nm("M1_b") // 2 + m1_half), (poly, rules.nm("Gat_b") // 2 + poly_half),
-                             (via, rules.nm("Gat_b") // 2 + pad)):
-            mark(grid, Box(-outside, -outside, 0, t.height + outside), margin - 1)
-            mark(grid, Box(width, -outside, width + outside, t.height + outside), margin - 1)
 
-        # keep GatPoly within the rows' end caps, clear of the rails and of the next row's cells
+def poly_pad():
+    return contact_half() + rules.nm("Cnt_d")
+
+
+def landing():
+    # Metal1 under a Via1, with the kit's end cap left and right, so landings on neighbouring tracks and columns
+    # keep their space
+    via = rules.nm("V1_a") // 2
+    return via + rules.nm("V1_c1"), via + rules.nm("V1_c")
+
+
+def centred(x, y, half):
+    hx, hy = half if isinstance(half, tuple) else (half, half)
+    return Box(x - hx, y - hy, x + hx, y + hy)
+
+
+def poly_limits(t):
+    # GatPoly stays within the rows' end caps, clear of the rails and of the next row's cells
+    endcap = rules.nm("Gat_c")
+    return t.nmos_row[0] - endcap, t.pmos_row[1] + endcap
+
+
+def metal_limits(t):
+    # the first and last Metal1 lines that keep the kit's space to the rails
+    reach = t.rail // 2 + rules.nm("M1_b") + half_wire(METAL)
+    return reach, t.height - reach
+
+
+def contact_range(region):
+    # centres at which a contact keeps the kit's Activ enclosure
+    inset = rules.nm("Cnt_c") + contact_half()
+    return region.low + inset, region.high - inset
+
+
+# grid
+
+@dataclass
+class Node:
+    index: int
+    layer: int
+    i: int
+    j: int
+    x: int
+    y: int
+    nets: tuple
+    inside: str = ""
+    box: Box = None
+
+    def __post_init__(self):
+        self.box = centred(self.x, self.y, half_wire(self.layer))
+
+    def square(self):
+        return self.box
+
+
+@dataclass
+class Pad:
+    # A contact, poly contact, landing or rail stub that a net may place at a node
+    kind: str
+    net: str
+    node: Node
+    shapes: list
+    var: object = None
+    region: int = -1
+    poly: Node = None
+    index: int = -1
+
+
+@dataclass
+class Grid:
+    xs: list
+    rows: dict
+    nodes: list = field(default_factory=list)
+    at: dict = field(default_factory=dict)
+    columns: list = field(default_factory=list)
+    tracks: list = field(default_factory=list)
+
+    def node(self, layer, i, j):
+        return self.at.get((layer, i, j))
+
+    def near(self, layer, box, distance):
+        # Nodes of a layer whose squares come closer to the box than the distance
+        reach = distance + half_wire(layer)
+        low_i, high_i = bisect.bisect_right(self.xs, box.left - reach), bisect.bisect_left(self.xs, box.right + reach)
+        rows = self.rows[layer]
+        low_j, high_j = bisect.bisect_right(rows, box.bottom - reach), bisect.bisect_left(rows, box.top + reach)
+        found = []
+        for i in range(low_i, high_i):
+            for j in range(low_j, high_j):
+                node = self.at.get((layer, i, j))
+                if node is not None and spacing(box, node.box) < distance:
+                    found.append(node)
+        return found
+
+
+def m2_columns(width, t):
+    # Metal2 tracks that hold a whole landing inside the cell, clear of a neighbour's Metal1
+    margin = space(METAL) // 2 + landing()[0]
+    return [x for x in t.metal2_tracks(width) if margin <= x <= width - margin]
+
+
+def fill_lines(values, gap):
+    # Lines added evenly where neighbouring lines lie more than a gap apart
+    values = sorted(set(values))
+    added = []
+    for a, b in zip(values, values[1:]):
+        count = -(-(b - a) // gap) - 1
+        for k in range(1, count + 1):
+            added.append(snap(a + (b - a) * k / (count + 1)))
+    return sorted(set(values + added))
+
+
+def grid_lines(placed, t):
+    # Columns at contact lines and Metal2 tracks, where each must stand, then at poly contact places and gates
+    # unless a column stands within a merge distance, and lines added where two lie more than a rule pitch apart.
+    # Metal1 rows on the tracks, next to the rails, in every contact region and at both ends of the channel's
+    # room for poly contacts; GatPoly rows on the tracks, at those ends and at each gate's end cap clear of Activ
+    pitch = rules.nm("M1_a") + rules.nm("M1_b")
+    side = space(METAL) // 2 + half_wire(METAL)
+    low, high = metal_limits(t)
+    tracks = [y for y in (t.metal1_track(k) for k in range(round(t.height / t.m1_pitch) + 1)) if low <= y <= high]
+    metal = tracks + [low, high]
+    for region in placed.regions:
+        first, last = contact_range(region)
+        if first > last:
+            raise RouteError(f"{placed.name}: the {region.kind} region of {region.net} at x = {region.x} nm "
+                             f"is too narrow for a contact")
+        if not any(first <= y <= last for y in metal):
+            metal.append(snap((first + last) / 2))
+    bottom, top = poly_limits(t)
+    poly = [y for y in tracks + [low, high] if bottom + half_wire(POLY) <= y <= top - half_wire(POLY)]
+    reach = rules.nm("Gat_d") + half_wire(POLY)
+    for gate in placed.gates:
         endcap = rules.nm("Gat_c")
-        for grid, half in ((poly, poly_half), (via, pad)):
-            mark(grid, Box(-outside, -outside, width + outside, t.nmos_row[0] - endcap), half - 1)
-            mark(grid, Box(-outside, t.pmos_row[1] + endcap, width + outside, t.height + outside), half - 1)
+        for y in (gate.box.bottom + endcap - reach, gate.box.top - endcap + reach):
+            if bottom + half_wire(POLY) <= y <= top - half_wire(POLY):
+                poly.append(y)
+    clear = max(rules.nm("Gat_d") + poly_pad(), rules.nm("Cnt_e") + contact_half())
+    nmos = max((a.top for a in placed.activ if a.top < t.height // 2), default=t.nmos_row[0])
+    pmos = min((a.bottom for a in placed.activ if a.bottom > t.height // 2), default=t.pmos_row[1])
+    if nmos + clear <= pmos - clear:
+        metal += [nmos + clear, pmos - clear]
+        poly += [nmos + clear, pmos - clear]
+    rows = {METAL: sorted(set(metal)), POLY: sorted(set(poly))}
 
-        # other nets' Metal1, GatPoly and every contact and Activ
-        for shape in builder.d.shapes:
-            box = shape.box
-            if shape.layer == layers.METAL1 and shape.net != net:
-                space = metal_space(box)
-                mark(metal, box, space + m1_half - 1)
-                mark(landing_v, box, space + land_short - 1, space + land_long - 1)
-                mark(landing_h, box, space + land_long - 1, space + land_short - 1)
-            elif shape.layer == layers.GATPOLY and shape.net != net:
-                mark(poly, box, rules.nm("Gat_b") + poly_half - 1)
-                mark(via, box, rules.nm("Gat_b") + pad - 1)
-            elif shape.layer == layers.ACTIV:
-                mark(poly, box, rules.nm("Gat_d") + poly_half - 1)
-                mark(via, box, max(rules.nm("Gat_d") + pad, rules.nm("Cnt_e") + cnt) - 1)
-            elif shape.layer == layers.CONT:
-                mark(via, box, rules.nm("Cnt_b") + cnt - 1)
-        self.via_vertical = (~(via | landing_v | metal)).tolist()
-        self.via_horizontal = (~(via | landing_h | metal)).tolist()
-        self.blocked = (metal.tolist(), poly.tolist())
-
-    def via_open(self, i, j):
-        return self.via_vertical[i][j] or self.via_horizontal[i][j]
+    xs = sorted(set([r.x for r in placed.regions] + m2_columns(placed.width, t)))
+    xs = merged(xs, via_lines(placed, sorted(set(rows[METAL]) & set(rows[POLY])), xs, t))
+    xs = merged(xs, placed.xs)
+    xs = [x for x in fill_lines(xs + [side, placed.width - side], pitch) if side <= x <= placed.width - side]
+    return xs, rows
 
 
-def grid_points(box, size, half, open_point=None):
-    # Open grid points whose wire lies inside the box, or else the open points nearest its middle line
-    nx, ny = size
-    step = ROUTE_GRID_NM
-    for inset in (half, 0):
-        columns = range(max(0, -(-(box.left + inset) // step)), min(nx - 1, (box.right - inset) // step) + 1)
-        rows = range(max(0, -(-(box.bottom + inset) // step)), min(ny - 1, (box.top - inset) // step) + 1)
-        if inset == 0:
-            columns, rows = middle(columns, box.left + box.right, half), middle(rows, box.bottom + box.top, half)
-        points = [(i, j) for i in columns for j in rows if open_point is None or open_point(i, j)]
-        if points:
-            return points
-    return []
+def merged(kept, lines):
+    # Lines added to the kept ones unless one of those stands within the merge distance
+    found = list(kept)
+    for x in sorted(lines):
+        if all(abs(x - k) > MERGE_NM for k in found):
+            found.append(x)
+    return sorted(set(found))
 
 
-def middle(indexes, twice_centre, half):
-    # Of a box too narrow for a wire inside it, the grid lines nearest its middle
-    if not indexes or (indexes[-1] - indexes[0]) * ROUTE_GRID_NM >= 2 * half:
-        return indexes
-    least = min(abs(2 * i * ROUTE_GRID_NM - twice_centre) for i in indexes)
-    return [i for i in indexes if abs(2 * i * ROUTE_GRID_NM - twice_centre) <= least + ROUTE_GRID_NM]
-
-
-def layer_points(grids, pieces):
-    # Open grid points on each layer of a list of (layer, box) pieces
+def via_lines(placed, ys, xs, t):
+    # For each gate and row of the grid, the poly contact place nearest the gate, when no column of the grid
+    # stands in the same stretch of legal places
+    pad, cont = poly_pad(), contact_half()
+    side = space(POLY) // 2 + pad
+    bottom, top = poly_limits(t)
     found = []
-    for layer, box in pieces:
-        blocked = grids.blocked[layer]
-        found += [(layer, i, j) for i, j in grid_points(box, grids.size, wire_half(layer),
-                                                         lambda i, j: not blocked[i][j])]
+    for y in ys:
+        if not bottom + pad <= y <= top - pad:
+            continue
+
+        # centres where the pad comes too near another net's gate or Activ, or the contact too near Activ
+        blocked = []
+        for gate in placed.gates:
+            blocked.append((gate.net, reach(gate.box, y, pad, space(POLY))))
+        for box in placed.activ:
+            blocked.append(("", reach(box, y, pad, rules.nm("Gat_d"))))
+            blocked.append(("", reach(box, y, cont, rules.nm("Cnt_e"))))
+        for gate in placed.gates:
+            stretches = open_stretches(side, placed.width - side,
+                                       [b for net, b in blocked if b is not None and net != gate.net])
+            centre = (gate.box.left + gate.box.right) // 2
+            best = None
+            for left, right in stretches:
+                place = min(max(centre, left), right)
+                if best is None or abs(place - centre) < abs(best[0] - centre):
+                    best = (place, left, right)
+            if best is not None and not any(best[1] <= x <= best[2] for x in xs):
+                found.append(best[0])
     return found
 
 
-def shortest(builder, net, sources, targets, layers_used=(METAL, POLY), history=None):
-    # A* over Metal1 and GatPoly with a cost per bend and per contact, inside a window round the ends
-    grids = Grids(builder, net)
-    goal = {}
-    for index, piece in enumerate(targets):
-        for point in layer_points(grids, piece):
-            if point[0] in layers_used:
-                goal.setdefault(point, index)
-    if not goal:
-        return None, None, grids
-    starts = [p for p in layer_points(grids, sources) if p[0] in layers_used]
-    if not starts:
-        return None, None, grids
-    ends = list(goal)
-    reach = ROUTE_WINDOW_NM // ROUTE_GRID_NM
-    size = grids.size
-    low_i = max(0, min(p[1] for p in starts + ends) - reach)
-    high_i = min(size[0] - 1, max(p[1] for p in starts + ends) + reach)
-    low_j = max(0, min(p[2] for p in starts + ends) - reach)
-    high_j = min(size[1] - 1, max(p[2] for p in starts + ends) + reach)
-    goal_i = (min(p[1] for p in ends), max(p[1] for p in ends))
-    goal_j = (min(p[2] for p in ends), max(p[2] for p in ends))
-
-    def estimate(i, j):
-        return (max(0, goal_i[0] - i, i - goal_i[1]) + max(0, goal_j[0] - j, j - goal_j[1]))
-
-    # Each state is expanded once at most, so a limit of every state in the window never cuts a search short
-    limit = max(ROUTE_EXPANSIONS, 2 * 4 * (high_i - low_i + 1) * (high_j - low_j + 1))
-    heap, best, parent = [], {}, {}
-    for layer, i, j in starts:
-        for direction in range(4):
-            best[(layer, i, j, direction)] = 0
-            heap.append((estimate(i, j), 0, layer, i, j, direction))
-    heapq.heapify(heap)
-    steps = ((1, 0), (0, 1), (-1, 0), (0, -1))
-    expanded = 0
-    while heap:
-        _, cost, layer, i, j, direction = heapq.heappop(heap)
-        if cost > best.get((layer, i, j, direction), cost):
-            continue
-        if (layer, i, j) in goal:
-            path = [(layer, i, j)]
-            state = (layer, i, j, direction)
-            while state in parent:
-                state = parent[state]
-                path.append(state[:3])
-            return goal[(layer, i, j)], path[::-1], grids
-        expanded += 1
-        if expanded > limit:
-            break
-        blocked = grids.blocked[layer]
-        unit = 1 if layer == METAL else POLY_STEP_COST
-        moves = []
-        for turn, (di, dj) in enumerate(steps):
-            ni, nj = i + di, j + dj
-            if low_i <= ni <= high_i and low_j <= nj <= high_j and not blocked[ni][nj]:
-                extra = history[layer][ni][nj] if history else 0
-                moves.append((layer, ni, nj, turn, cost + unit + extra + (BEND_COST if turn != direction else 0)))
-        other = POLY if layer == METAL else METAL
-        if other in layers_used and not grids.blocked[other][i][j] and grids.via_open(i, j):
-            extra = history[other][i][j] if history else 0
-            moves.append((other, i, j, direction, cost + VIA_COST + extra))
-        for state_layer, ni, nj, turn, step in moves:
-            state = (state_layer, ni, nj, turn)
-            if step < best.get(state, step + 1):
-                best[state] = step
-                parent[state] = (layer, i, j, direction)
-                heapq.heappush(heap, (step + estimate(ni, nj), step, state_layer, ni, nj, turn))
-    return None, None, grids
+def reach(box, y, half, clear):
+    # The open interval of centres x at which a square of the half size at height y comes nearer the box than the
+    # clearance, or None
+    dy = max(0, box.bottom - (y + half), (y - half) - box.top)
+    if dy >= clear:
+        return None
+    extra = clear if dy == 0 else int((clear * clear - dy * dy) ** 0.5) + 1
+    return box.left - half - extra, box.right + half + extra
 
 
-def path_shapes(path, grids, net):
-    # Wires along each layer's runs, and a poly contact with its pad and landing at each change of layer
-    shapes = []
-    cnt, pad, (land_short, land_long) = via_sizes()
-    step = ROUTE_GRID_NM
-    run = [path[0]]
-    for index in range(1, len(path) + 1):
-        point = path[index] if index < len(path) else None
-        if point is not None and point[0] == run[-1][0]:
-            run.append(point)
-            continue
-        layer = run[0][0]
-        half = wire_half(layer)
-        start = run[0]
-        for k in range(1, len(run) + 1):
-            if k == len(run) or (run[k][1] != start[1] and run[k][2] != start[2]):
-                end = run[k - 1]
-                left, right = sorted((start[1], end[1]))
-                bottom, top = sorted((start[2], end[2]))
-                shapes.append(Shape(LAYER_OF[layer], Box(left * step - half, bottom * step - half,
-                                                         right * step + half, top * step + half), net))
-                start = end
-        if point is not None:
-            _, i, j = point
-            x, y = i * step, j * step
-            shapes.append(Shape(layers.CONT, Box(x - cnt, y - cnt, x + cnt, y + cnt), net))
-            shapes.append(Shape(layers.GATPOLY, Box(x - pad, y - pad, x + pad, y + pad), net))
-            short, long = (land_short, land_long) if grids.via_vertical[i][j] else (land_long, land_short)
-            shapes.append(Shape(layers.METAL1, Box(x - short, y - long, x + short, y + long), net))
-            run = [point]
-    return shapes
+def open_stretches(low, high, blocked):
+    # Closed stretches of the 5 nm grid within low and high that no open interval covers
+    stretches, start = [], snap_up(low)
+    for left, right in sorted(blocked):
+        stop = snap_down(left)
+        if stop >= left:
+            stop -= 5
+        if stop >= start:
+            stretches.append((start, min(stop, snap_down(high))))
+        start = max(start, snap_up(right) + (5 if snap_up(right) <= right else 0))
+    if start <= high:
+        stretches.append((start, snap_down(high)))
+    return [(a, b) for a, b in stretches if a <= b]
 
 
-# nets
-
-def draw_straps(builder, terminals, join=True):
-    # Run rail straps to their rails, and join straps of one net that face each other across the channel
-    t = builder.t
-    pieces = {}
-    for net, kind, strap in terminals:
-        if net == GROUND:
-            builder.add(layers.METAL1, Box(strap.left, 0, strap.right, strap.top), net)
-        elif net == SUPPLY:
-            builder.add(layers.METAL1, Box(strap.left, strap.bottom, strap.right, t.height), net)
-        else:
-            builder.add(layers.METAL1, strap, net)
-            pieces.setdefault(net, []).append((kind, strap))
-    joined = {}
-    for net, items in pieces.items():
-        lower = [s for kind, s in items if kind == "nmos"]
-        upper = [s for kind, s in items if kind == "pmos"]
-        boxes = [s for _, s in items]
-        for low in lower if join else []:
-            for high in upper:
-                if low.left == high.left and low.right == high.right:
-                    wire = Shape(layers.METAL1, Box(low.left, low.bottom, low.right, high.top), net)
-                    if fits(builder, [wire]):
-                        builder.d.shapes.append(wire)
-                        boxes = [b for b in boxes if b not in (low, high)] + [wire.box]
-        joined[net] = [[(METAL, box)] for box in boxes]
-    return joined
+def routed_nets(placed):
+    return sorted({r.net for r in placed.regions} | {g.net for g in placed.gates} | set(placed.pins))
 
 
-def net_pieces(pieces, pads, pins):
-    # Each piece is a list of (layer, box) already joined; pads bring their GatPoly and the columns they feed.
-    # The pins on bare gates come first, then the longest nets
-    pieces = {net: [list(piece) for piece in items] for net, items in pieces.items()}
-    for net, items in pads.items():
-        pieces.setdefault(net, []).extend(list(piece) for piece in items)
-    order = sorted(pieces, key=lambda n: (not gate_only_pin(n, pieces[n], pins), -len(pieces[n]), n))
-    return pieces, order
-
-
-def route(builder, pieces, pads, pins=()):
-    # One net at a time. A net left open rips up the nets in its way, which queue again; the grid points they
-    # fought over cost more each time, so that one of them moves away (a count limits it)
-    pieces, queue = net_pieces(pieces, pads, pins)
-    size = (builder.d.width // ROUTE_GRID_NM + 1, builder.t.height // ROUTE_GRID_NM + 1)
-    history = [numpy.zeros(size), numpy.zeros(size)]
-    costs = None
-    wires = {}
-    ripped = 0
-    while queue:
-        net = queue.pop(0)
-        added = join_net(builder, net, pieces[net], costs, net in pins)
-        if added is not None:
-            wires[net] = added
-            continue
-        ours = {id(shape) for shapes in wires.values() for shape in shapes[0]}
-        fixed = [shape for shape in builder.d.shapes if id(shape) not in ours]
-        trial = Builder(builder.netlist, builder.t)
-        trial.d.width, trial.d.height, trial.d.shapes = builder.d.width, builder.d.height, fixed
-        wanted = join_net(trial, net, pieces[net], None, net in pins)
-        left = " ".join(sorted([net] + queue))
-        if wanted is None or ripped >= RIP_UP_LIMIT:
-            raise RouteError(f"{builder.d.name}: no route for net {net} on Metal1 and GatPoly; "
-                             f"nets left open: {left}", net)
-        victims = [other for other, (shapes, _) in wires.items() if in_the_way(wanted[0], shapes)]
-        for other in victims:
-            shapes, _ = wires.pop(other)
-            contest(history, wanted[1], shapes)
-            take_out(builder, shapes)
-        costs = [grid.tolist() for grid in history]
-        ripped += 1
-        queue = [net] + queue + victims
-
-
-# negotiated routing
-
-ROUNDS = 30
-PRESENT_COST = 12
-PRESENT_GROWTH = 1.4
-PRESENT_LIMIT = 240
-
-
-def negotiate(builder, pieces, pads, pins=()):
-    # Route every net with the other nets' wires as a cost, not a wall; then raise the cost where two nets
-    # came too close and route those nets again, for a fixed count of rounds
-    pieces, order = net_pieces(pieces, pads, pins)
-
-    fixed = list(builder.d.shapes)
-    size = (builder.d.width // ROUTE_GRID_NM + 1, builder.t.height // ROUTE_GRID_NM + 1)
-    history = [numpy.zeros(size), numpy.zeros(size)]
-    wires = {}
-    again = list(order)
-    present = PRESENT_COST
-    for round_ in range(ROUNDS):
-        for net in again:
-            wires.pop(net, None)
-            costs = [(history[layer] + present * occupied(wires, size, layer)).tolist() for layer in (METAL, POLY)]
-            builder.d.shapes = list(fixed)
-            found = join_net(builder, net, pieces[net], costs, net in pins, metal_first=False)
-
-            # a way round the others that breaks a rule of its own: take the shortest way, and let the
-            # others' costs rise
-            if found is None:
-                builder.d.shapes = list(fixed)
-                found = join_net(builder, net, pieces[net], None, net in pins, metal_first=False)
-            builder.d.shapes = fixed
-            if found is None:
-                builder.d.shapes = fixed + [shape for other in wires for shape in wires[other][0]]
-                raise RouteError(f"{builder.d.name}: no route for net {net} on Metal1 and GatPoly", net)
-            wires[net] = found
-        clashes = [(a, b) for a, b in itertools.combinations(order, 2) if in_the_way(wires[a][0], wires[b][0])]
-        if not clashes:
-            builder.d.shapes = fixed + [shape for net in order for shape in wires[net][0]]
-            return
-        for a, b in clashes:
-            contest(history, wires[a][1], wires[b][0], NEGOTIATED_HISTORY_COST)
-            contest(history, wires[b][1], wires[a][0], NEGOTIATED_HISTORY_COST)
-        again = [net for net in order if any(net in pair for pair in clashes)]
-        again = again[round_ % len(again):] + again[:round_ % len(again)]
-        present = min(PRESENT_LIMIT, present * PRESENT_GROWTH)
-    left = " ".join(sorted({net for pair in clashes for net in pair}))
-    builder.d.shapes = fixed + [shape for net in order for shape in wires[net][0]]
-    raise RouteError(f"{builder.d.name}: nets still too close after {ROUNDS} rounds: {left}", clashes[0][0])
-
-
-def occupied(wires, size, layer):
-    # Grid points of one layer within spacing of the routed nets' wires, counted per net, as far as a contact's
-    # landing or pad reaches, which stands wider than a wire
-    grid = numpy.zeros(size)
-    _, pad, (_, land_long) = via_sizes()
-    space = {METAL: rules.nm("M1_e") + land_long, POLY: rules.nm("Gat_b") + pad}[layer]
-    for shapes, _ in wires.values():
-        mask = numpy.zeros(size, dtype=bool)
-        for shape in shapes:
-            if shape.layer == LAYER_OF[layer]:
-                mark(mask, shape.box, space)
-        grid += mask
+def build_grid(placed, t):
+    xs, rows = grid_lines(placed, t)
+    grid = Grid(xs, rows)
+    nets = tuple(routed_nets(placed))
+    bottom, top = poly_limits(t)
+    side = space(POLY) // 2
+    for layer in (METAL, POLY):
+        for i, x in enumerate(xs):
+            for j, y in enumerate(rows[layer]):
+                node = Node(len(grid.nodes), layer, i, j, x, y, nets)
+                square = node.square()
+                if layer == POLY:
+                    # GatPoly clear of every Activ, of the cell sides and of other nets' gates
+                    if square.bottom < bottom or square.top > top or square.left < side \
+                            or square.right > placed.width - side:
+                        continue
+                    if any(spacing(square, a) < rules.nm("Gat_d") for a in placed.activ):
+                        continue
+                    near = [g for g in placed.gates if spacing(square, g.box) < space(POLY)]
+                    node.nets = tuple(n for n in nets if all(g.net == n for g in near))
+                    inside = [g.net for g in near if g.box.contains(square)]
+                    node.inside = inside[0] if inside else ""
+                    if not node.nets:
+                        continue
+                grid.nodes.append(node)
+                grid.at[(layer, i, j)] = node
+    grid.columns = m2_columns(placed.width, t)
+    grid.tracks = [t.metal1_track(k) for k in t.pin_tracks]
     return grid
 
 
-def take_out(builder, shapes):
-    gone = {id(shape) for shape in shapes}
-    builder.d.shapes = [shape for shape in builder.d.shapes if id(shape) not in gone]
-
-
-def gate_only_pin(net, pieces, pins):
-    # A pin on gates alone needs a poly contact and its landings before the channel fills
-    return net in pins and all(layer == POLY for piece in pieces for layer, _ in piece)
-
-
-def contest(history, points, shapes, cost=HISTORY_COST):
-    # Raise the cost of the grid points of a wanted path that another net's shapes hold
-    space = {METAL: rules.nm("M1_e") + wire_half(METAL), POLY: rules.nm("Gat_b") + wire_half(POLY)}
-    for layer, i, j in points:
-        x, y = i * ROUTE_GRID_NM, j * ROUTE_GRID_NM
-        if any(shape.layer == LAYER_OF[layer] and shape.box.grown(space[layer]).contains(Box(x, y, x, y))
-               for shape in shapes):
-            history[layer][i, j] += cost
-
-
-def in_the_way(shapes, others):
-    # Whether two nets' new shapes come closer than their layer's spacing
-    space = {layers.METAL1: rules.nm("M1_e"), layers.GATPOLY: rules.nm("Gat_b"), layers.CONT: rules.nm("Cnt_b")}
-    return any(a.layer == b.layer and a.layer in space and spacing(a.box, b.box) < space[a.layer]
-               for a in shapes for b in others)
-
-
-def join_net(builder, net, pieces, costs=None, pin=False, metal_first=True):
-    # Grow the net as a tree from its first piece, then reach a pin's landings; on failure take its new
-    # shapes out again
-    connected, remaining = list(pieces[0]), list(pieces[1:])
-    added, points = [], []
-    while remaining:
-
-        # Try Metal1 alone first, and GatPoly jumps only where Metal1 has no way through
-        path = None
-        if metal_first:
-            reached, path, grids = shortest(builder, net, connected, remaining, (METAL,), costs)
-        if path is None:
-            reached, path, grids = shortest(builder, net, connected, remaining, (METAL, POLY), costs)
-        if path is None:
-            take_out(builder, added)
-            return None
-        points += path
-        for shape in path_shapes(path, grids, net):
-            builder.d.shapes.append(shape)
-            added.append(shape)
-            if shape.layer in (layers.METAL1, layers.GATPOLY):
-                connected.append((METAL if shape.layer == layers.METAL1 else POLY, shape.box))
-        connected.extend(remaining.pop(reached))
-
-    # Without Metal1 first, runs of the net may pass close by each other: fill between them, but never with
-    # GatPoly near Activ, which would draw a gate
-    if not metal_first:
-        fills = notch_fills(builder, net, [], layers.METAL1) + notch_fills(builder, net, [], layers.GATPOLY)
-        activ = [s.box.grown(rules.nm("Gat_d")) for s in builder.d.shapes if s.layer == layers.ACTIV]
-        if any(f.layer == layers.GATPOLY and any(f.box.touches(a) for a in activ) for f in fills):
-            take_out(builder, added)
-            return None
-        builder.d.shapes += fills
-        added += fills
-    if pin:
-        access = reach_landings(builder, net, costs)
-        if access is None:
-            take_out(builder, added)
-            return None
-        added += access
-        for shape in access:
-            x, y = (shape.box.left + shape.box.right) // 2, (shape.box.bottom + shape.box.top) // 2
-            points.append((METAL if shape.layer == layers.METAL1 else POLY, x // ROUTE_GRID_NM, y // ROUTE_GRID_NM))
-    return added, points
-
-
-# pins
-
-def notch_fills(builder, net, extra, layer=layers.METAL1):
-    # Fill the notches and gaps narrower than the layer's spacing that a landing wider than its wire, or two runs
-    # of one net, leave in the net's own shapes: close the region by half the spacing, and keep what it adds
-    region = kdb.Region()
-    own = [s.box for s in builder.d.shapes if s.layer == layer and s.net == net]
-    for box in own + [shape.box for shape in extra if shape.layer == layer]:
-        region.insert(kdb.Box(box.left, box.bottom, box.right, box.top))
-    region.merge()
-    half = (rules.nm("M1_b" if layer == layers.METAL1 else "Gat_b") - 1) // 2
-    added = region.sized(half).sized(-half) - region
-    fills = []
-    for piece in added.decompose_trapezoids_to_region().each():
-        b = piece.bbox()
-        if b.width() > 0 and b.height() > 0:
-            fills.append(Shape(layer, Box(b.left, b.bottom, b.right, b.top), net))
-    return fills
-
-
-def landing_boxes(builder):
-    # Via1 landings on the crossings of Metal2 tracks with the pin tracks
-    t = builder.t
-    via, enclosure, endcap = rules.nm("V1_a"), rules.nm("V1_c"), rules.nm("V1_c1")
-    clearance = rules.nm("M1_b") // 2
-    width = builder.d.width
-    landings = []
-    for x in t.metal2_tracks(width):
-        if x - via // 2 - enclosure < clearance or x + via // 2 + enclosure > width - clearance:
-            continue
-        for k in t.pin_tracks:
-            y = t.metal1_track(k)
-            landings.append(Box(x - via // 2 - enclosure, y - via // 2 - endcap,
-                                x + via // 2 + enclosure, y + via // 2 + endcap))
-    return landings
-
-
-def reach_landings(builder, net, costs=None):
-    # Route a pin's Metal1 to Via1 landings until two are reached; return the shapes added, or None
-    landings = landing_boxes(builder)
-    reached = [l for l in landings if any(m.contains(l) for m in metal_of(builder, net))]
-    others = [sh.box for sh in builder.d.shapes if sh.layer == layers.METAL1 and sh.net != net]
-    open_landings = [l for l in landings if l not in reached
-                     and all(spacing(l, b) >= metal_space(b) for b in others)]
-    added = []
-    while len(reached) < 2 and open_landings:
-        own = [(METAL, b) for b in metal_of(builder, net)]
-        own += [(POLY, sh.box) for sh in builder.d.shapes if sh.layer == layers.GATPOLY and sh.net == net]
-        index, path, grids = shortest(builder, net, own, [[(METAL, landing)] for landing in open_landings],
-                                      (METAL, POLY), costs)
-        if path is None:
-            break
-        landing = open_landings.pop(index)
-        extra = path_shapes(path, grids, net) + [Shape(layers.METAL1, landing, net)]
-        extra += notch_fills(builder, net, extra)
-        if fits(builder, extra):
-            builder.d.shapes += extra
-            added += extra
-            reached.append(landing)
-    if len(reached) < 2:
-        take_out(builder, added)
+def node_at(grid, layer, x, y):
+    # the node of a layer at a place, if the grid holds one
+    if x not in grid.xs or y not in grid.rows[layer]:
         return None
-    return added
+    return grid.node(layer, grid.xs.index(x), grid.rows[layer].index(y))
 
 
-def pin_access(builder, net):
-    if reach_landings(builder, net) is None:
-        reached = [l for l in landing_boxes(builder) if any(m.contains(l) for m in metal_of(builder, net))]
-        raise RouteError(f"{builder.d.name}: pin {net} reaches {len(reached)} Via1 landing(s), two needed", net)
+def neighbours(grid, node):
+    # the next node on each side along the node's own lines, when it is on the same layer
+    for di, dj in ((1, 0), (0, 1)):
+        other = grid.node(node.layer, node.i + di, node.j + dj)
+        if other is not None:
+            yield other
+
+
+def edge_box(a, b):
+    half = half_wire(a.layer)
+    return Box(min(a.x, b.x) - half, min(a.y, b.y) - half, max(a.x, b.x) + half, max(a.y, b.y) + half)
+
+
+def edges(grid, placed):
+    # Node pairs that a wire may join; GatPoly between them stays clear of Activ
+    found = []
+    for node in grid.nodes:
+        for other in neighbours(grid, node):
+            if node.layer == POLY and any(spacing(edge_box(node, other), a) < rules.nm("Gat_d")
+                                          for a in placed.activ):
+                continue
+            found.append((node, other))
+    return found
+
+
+# pads
+
+def region_pads(placed, grid):
+    pads = []
+    for index, region in enumerate(placed.regions):
+        first, last = contact_range(region)
+        for y in grid.rows[METAL]:
+            node = node_at(grid, METAL, region.x, y)
+            if first <= y <= last and node is not None:
+                pads.append(Pad("contact", region.net, node, [("cont", centred(node.x, node.y, contact_half())),
+                                                               (METAL, centred(node.x, node.y, metal_pad()))],
+                                region=index))
+    return pads
+
+
+def via_pads(placed, grid, t):
+    # Poly contacts where the pad keeps the kit's space to Activ and the contact its space from it
+    pads = []
+    bottom, top = poly_limits(t)
+    for node in grid.nodes:
+        if node.layer != POLY:
+            continue
+        metal = node_at(grid, METAL, node.x, node.y)
+        if metal is None:
+            continue
+        pad = centred(node.x, node.y, poly_pad())
+        cont = centred(node.x, node.y, contact_half())
+        if any(spacing(cont, a) < rules.nm("Cnt_e") or spacing(pad, a) < rules.nm("Gat_d") for a in placed.activ):
+            continue
+        if pad.left < space(POLY) // 2 or pad.right > placed.width - space(POLY) // 2 \
+                or pad.bottom < bottom or pad.top > top:
+            continue
+        for net in node.nets:
+            if net not in metal.nets:
+                continue
+            if any(g.net != net and spacing(pad, g.box) < space(POLY) for g in placed.gates):
+                continue
+            pads.append(Pad("via", net, metal, [("cont", centred(node.x, node.y, contact_half())),
+                                                (POLY, pad), (METAL, centred(node.x, node.y, metal_pad()))],
+                            poly=node))
+    return pads
+
+
+def landing_pads(placed, grid):
+    pads = []
+    for net in placed.pins:
+        for x in grid.columns:
+            for y in grid.tracks:
+                node = node_at(grid, METAL, x, y)
+                if node is not None and net in node.nets:
+                    pads.append(Pad("landing", net, node, [(METAL, centred(x, y, landing()))]))
+    return pads
+
+
+def stub_pads(placed, grid, t):
+    # Metal1 from the first or last line to a rail
+    pads = []
+    half = half_wire(METAL)
+    for net, j in ((GROUND, 0), (SUPPLY, len(grid.rows[METAL]) - 1)):
+        if net not in {r.net for r in placed.regions}:
+            continue
+        edge = t.rail // 2 if net == GROUND else t.height - t.rail // 2
+        for i, x in enumerate(grid.xs):
+            node = grid.node(METAL, i, j)
+            if node is None:
+                continue
+            low, high = sorted((edge, node.y))
+            pads.append(Pad("stub", net, node, [(METAL, Box(x - half, low, x + half, high))]))
+    return pads
+
+
+# model
+
+def configured(limit):
+    solver = cp_model.CpSolver()
+    solver.parameters.random_seed = SEED
+    solver.parameters.num_workers = WORKERS
+    if WORKERS > 1:
+        solver.parameters.interleave_search = True
+    solver.parameters.max_deterministic_time = limit
+
+    # Probing in presolve costs more wall time than its deterministic time shows on these models, and the whole
+    # linear relaxation up front finds routings sooner
+    solver.parameters.cp_model_probing_level = 0
+    solver.parameters.add_lp_constraints_lazily = False
+    return solver
+
+
+@dataclass
+class Routing:
+    grid: Grid
+    used: dict
+    pads: list
+    wires: list
+
+
+@dataclass
+class Answer:
+    verdict: str
+    width: int
+    seconds: float
+    routing: Routing = None
+    core: list = field(default_factory=list)
+    size: tuple = (0, 0)
+
+
+class Model:
+    def __init__(self, placed, t, forbidden=(), switched=False):
+        self.placed = placed
+        self.grid = grid = build_grid(placed, t)
+        self.model = m = cp_model.CpModel()
+        self.requirements = {}
+        self.switched = switched
+        self.use, self.occupied = {}, {}
+        for node in grid.nodes:
+            found = []
+            for net in node.nets:
+                var = m.NewBoolVar(f"use {net} {'MP'[node.layer]} {node.x} {node.y}")
+                self.use[(net, node.index)] = var
+                found.append(var)
+            if len(found) > 1:
+                occupied = m.NewBoolVar(f"occupied {'MP'[node.layer]} {node.x} {node.y}")
+                m.Add(sum(found) == occupied)
+                self.occupied[node.index] = occupied
+        self.edges = edges(grid, placed)
+        self.pads = region_pads(placed, grid) + via_pads(placed, grid, t) + landing_pads(placed, grid) \
+            + stub_pads(placed, grid, t)
+        for index, pad in enumerate(self.pads):
+            pad.index = index
+            pad.var = m.NewBoolVar(f"{pad.kind} {pad.net} {pad.node.x} {pad.node.y}")
+            m.AddImplication(pad.var, self.use[(pad.net, pad.node.index)])
+            if pad.poly is not None:
+                m.AddImplication(pad.var, self.use[(pad.net, pad.poly.index)])
+        self.objects, self.attach = {}, {}
+        self.spacing_conflicts()
+        self.contact_spacing()
+        self.rail_runs(t)
+        self.requirements_of_regions_and_pins()
+        for net in routed_nets(placed):
+            self.connect(net)
+        for clause in forbidden:
+            m.AddBoolOr([self.literal(key).Not() for key in clause])
+        self.objective()
+
+    def literal(self, key):
+        kind, net, index = key
+        if kind == "use":
+            return self.use[(net, index)]
+        return self.pads[index].var
+
+    def enforce(self, constraint, net):
+        # Tie what a net requires to one switch of the net, when the model is built for a core
+        if not self.switched:
+            return
+        if net not in self.requirements:
+            self.requirements[net] = self.model.NewBoolVar(f"net {net}")
+        constraint.OnlyEnforceIf(self.requirements[net])
+
+    # spacing
+
+    def others_off(self, literal, net, node):
+        # the literal leaves the node to its own net or free
+        if net not in node.nets:
+            self.model.AddImplication(literal, self.occupied[node.index].Not()) if node.index in self.occupied \
+                else self.model.AddBoolOr([literal.Not(), self.use[(node.nets[0], node.index)].Not()])
+        elif node.index in self.occupied:
+            self.model.AddBoolOr([literal.Not(), self.occupied[node.index].Not(), self.use[(net, node.index)]])
+
+    def spacing_conflicts(self):
+        grid, m = self.grid, self.model
+
+        # two nodes of one layer closer than the layer's space hold one net
+        for a in grid.nodes:
+            for b in grid.near(a.layer, a.box, space(a.layer)):
+                if b.index > a.index:
+                    for net in a.nets:
+                        self.others_off(self.use[(net, a.index)], net, b)
+
+        # a pad's shapes against other nets' nodes that its own node leaves alone
+        reached = {}
+        for pad in self.pads:
+            for layer, box in pad.shapes:
+                if layer == "cont":
+                    continue
+                own = pad.node if layer == METAL else pad.poly
+                if (layer, box, own.index) not in reached:
+                    mine = {n.index for n in grid.near(layer, own.box, space(layer))}
+                    reached[(layer, box, own.index)] = [n for n in grid.near(layer, box, space(layer))
+                                                        if n is not own and n.index not in mine]
+                for node in reached[(layer, box, own.index)]:
+                    self.others_off(pad.var, pad.net, node)
+
+        # two pads of different nets whose shapes come too close where neither pad's node does
+        for layer in (METAL, POLY):
+            placed = [(pad, box) for pad in self.pads for shape_layer, box in pad.shapes if shape_layer == layer]
+            placed.sort(key=lambda item: item[1].left)
+            widest = max((box.width for _, box in placed), default=0)
+            for a_index, (a, a_box) in enumerate(placed):
+                for b, b_box in placed[a_index + 1:]:
+                    if b_box.left - a_box.left >= widest + space(layer):
+                        break
+                    if a.net == b.net or spacing(a_box, b_box) >= space(layer):
+                        continue
+                    a_node = a.node if layer == METAL else a.poly
+                    b_node = b.node if layer == METAL else b.poly
+                    if spacing(a_box, b_node.square()) < space(layer) or spacing(b_box, a_node.square()) < space(layer):
+                        continue
+                    m.AddBoolOr([a.var.Not(), b.var.Not()])
+
+    def contact_spacing(self):
+        # contacts of any net keep the kit's contact space, and one contact stands at a place
+        places = {}
+        for pad in self.pads:
+            for layer, box in pad.shapes:
+                if layer == "cont":
+                    places.setdefault(box, []).append(pad.var)
+        boxes = sorted(places, key=lambda b: (b.left, b.bottom))
+        for index, a in enumerate(boxes):
+            if len(places[a]) > 1:
+                self.model.AddAtMostOne(places[a])
+            for b in boxes[index + 1:]:
+                if b.left - a.left >= 2 * contact_half() + rules.nm("Cnt_b"):
+                    break
+                if spacing(a, b) < rules.nm("Cnt_b"):
+                    self.model.AddAtMostOne(places[a] + places[b])
+
+    def rail_runs(self, t):
+        # A wire closer to a rail than M1.e allows runs no longer than its critical length beside it, and so does
+        # a wire of the rail's own net, whose gap to the rail is measured alike
+        half = half_wire(METAL)
+        for j, y in enumerate(self.grid.rows[METAL]):
+            gap = min(y - half - t.rail // 2, t.height - t.rail // 2 - (y + half))
+            if gap >= rules.nm("M1_e"):
+                continue
+            line = [n for n in self.grid.nodes if n.layer == METAL and n.j == j]
+            line.sort(key=lambda n: n.x)
+            for start, first in enumerate(line):
+                for stop in range(start + 1, len(line)):
+                    if line[stop].x - first.x + 2 * half > rules.nm("M1_e_cr"):
+                        window = line[start:stop + 1]
+                        for net in first.nets:
+                            found = [self.use[(net, n.index)] for n in window if net in n.nets]
+                            if len(found) == len(window):
+                                self.model.Add(sum(found) <= len(found) - 1)
+                        break
+
+    # requirements
+
+    def requirements_of_regions_and_pins(self):
+        m = self.model
+        for index, region in enumerate(self.placed.regions):
+            found = [p.var for p in self.pads if p.kind == "contact" and p.region == index]
+            if not found:
+                raise RouteError(f"{self.placed.name}: the contact of {region.net} at x = {region.x} nm has no "
+                                 f"place on the grid")
+            self.enforce(m.AddBoolOr(found), region.net)
+        self.landing_terms = []
+        for net in self.placed.pins:
+            found = [p for p in self.pads if p.kind == "landing" and p.net == net]
+            if not found:
+                raise RouteError(f"{self.placed.name}: pin {net} has no Via1 landing place in the cell")
+            self.enforce(m.AddBoolOr([p.var for p in found]), net)
+            m.Add(sum(p.var for p in found) <= MOST_LANDINGS)
+            columns = []
+            for x in sorted({p.node.x for p in found}):
+                column = m.NewBoolVar(f"column {net} {x}")
+                m.Add(column <= sum(p.var for p in found if p.node.x == x))
+                columns.append(column)
+            two, second = m.NewBoolVar(f"two columns {net}"), m.NewBoolVar(f"two landings {net}")
+            m.Add(2 * two <= sum(columns))
+            m.Add(2 * second <= sum(p.var for p in found))
+            self.landing_terms += [SECOND_COLUMN_COST * (1 - two), SECOND_LANDING_COST * (1 - second)]
+
+    def connect(self, net):
+        # One flow from a root to every object of the net and every landing; arcs only through what it uses
+        m, grid = self.model, self.grid
+        objects, arcs = [], []
+        if net in kit.RAILS and any(p.kind == "stub" and p.net == net for p in self.pads):
+            objects.append("rail")
+            arcs += [("rail", pad.node.index, [pad.var]) for pad in self.pads if pad.kind == "stub" and pad.net == net]
+        for index, region in enumerate(self.placed.regions):
+            if region.net == net:
+                objects.append(("region", index))
+                arcs += [(("region", index), pad.node.index, [pad.var]) for pad in self.pads
+                         if pad.kind == "contact" and pad.region == index]
+        for index, gate in enumerate(self.placed.gates):
+            if gate.net == net:
+                objects.append(("gate", index))
+                attach = [n for n in grid.nodes if n.layer == POLY and net in n.nets
+                          and spacing(n.square(), gate.box) == 0]
+                self.attach[(net, index)] = [n.index for n in attach]
+                arcs += [(("gate", index), n.index, [self.use[(net, n.index)]]) for n in attach]
+        landings = [p for p in self.pads if p.kind == "landing" and p.net == net]
+        self.objects[net] = objects
+        if len(objects) + bool(landings) < 2:
+            return
+        for a, b in self.edges:
+            if net in a.nets and net in b.nets:
+                arcs.append((a.index, b.index, [self.use[(net, a.index)], self.use[(net, b.index)]]))
+        for pad in self.pads:
+            if pad.kind == "via" and pad.net == net:
+                arcs.append((pad.node.index, pad.poly.index, [pad.var]))
+
+        # both directions of every arc, each carrying flow only while all that it passes is used
+        capacity = len(objects) - 1 + (MOST_LANDINGS if landings else 0)
+        inflow, outflow = {}, {}
+        for tail, head, gates in arcs:
+            for a, b in ((tail, head), (head, tail)):
+                flow = m.NewIntVar(0, capacity, "")
+                for gate in gates:
+                    m.Add(flow == 0).OnlyEnforceIf(gate.Not())
+                outflow.setdefault(a, []).append(flow)
+                inflow.setdefault(b, []).append(flow)
+        consumed = {}
+        for pad in landings:
+            consumed.setdefault(pad.node.index, []).append(pad.var)
+        root = objects[0]
+        total = len(objects) - 1 + sum(p.var for p in landings)
+        for vertex in sorted(set(inflow) | set(outflow) | set(objects), key=str):
+            balance = sum(inflow.get(vertex, [])) - sum(outflow.get(vertex, []))
+            if vertex == root:
+                self.enforce(m.Add(balance == -total), net)
+            elif vertex in objects:
+                self.enforce(m.Add(balance == 1), net)
+            else:
+                self.enforce(m.Add(balance == sum(consumed.get(vertex, []))), net)
+
+    def objective(self):
+        terms = list(self.landing_terms)
+        for node in self.grid.nodes:
+            for net in node.nets:
+                if node.inside != net:
+                    terms.append(NODE_COST[node.layer] * self.use[(net, node.index)])
+        cost = {"via": VIA_COST, "contact": CONTACT_COST, "stub": STUB_COST, "landing": 0}
+        terms += [cost[pad.kind] * pad.var for pad in self.pads if cost[pad.kind]]
+        self.model.Minimize(sum(terms))
+
+    # solving
+
+    def solve(self, limit):
+        solver = configured(limit)
+        return solver, solver.Solve(self.model)
+
+    def routing(self, solver):
+        used = {index: net for (net, index), var in self.use.items() if solver.Value(var)}
+        pads = [pad for pad in self.pads if solver.Value(pad.var)]
+        used, pads = self.pruned(used, pads)
+        wires = [(a, b, used[a.index]) for a, b in self.edges
+                 if used.get(a.index) is not None and used.get(a.index) == used.get(b.index)]
+        return Routing(self.grid, used, pads, wires)
+
+    def pruned(self, used, pads):
+        # Keep of each net only what joins its objects and landings: the search stops at its first routing, which
+        # may hold metal that joins nothing or joins twice. Dearer parts go first, each only while the rest stays
+        # joined
+        kept_used, kept_pads = {}, []
+        for net in sorted(set(used.values()) | {p.net for p in pads}):
+            links = {}
+
+            def link(a, b):
+                links.setdefault(a, set()).add(b)
+                links.setdefault(b, set()).add(a)
+
+            nodes = {index for index, owner in used.items() if owner == net}
+            for index in nodes:
+                links.setdefault(("node", index), set())
+            for a, b in self.edges:
+                if a.index in nodes and b.index in nodes:
+                    link(("node", a.index), ("node", b.index))
+            required = set(self.objects.get(net, []))
+            for pad in pads:
+                if pad.net != net or pad.node.index not in nodes:
+                    continue
+                vertex = ("pad", pad.index)
+                link(vertex, ("node", pad.node.index))
+                if pad.kind == "via":
+                    if pad.poly.index not in nodes:
+                        continue
+                    link(vertex, ("node", pad.poly.index))
+                elif pad.kind == "contact":
+                    link(vertex, ("region", pad.region))
+                elif pad.kind == "stub":
+                    link(vertex, "rail")
+                else:
+                    required.add(vertex)
+            for (owner, gate), attach in self.attach.items():
+                for index in attach:
+                    if owner == net and index in nodes:
+                        link(("gate", gate), ("node", index))
+            required &= set(links)
+            order = sorted((v for v in links if v not in required and v[0] in ("node", "pad")),
+                           key=lambda v: (v[0] != "pad", -self.vertex_cost(v), v))
+            alive = self.reached(links, required, set(links))
+            for vertex in order:
+                if vertex in alive and self.reached(links, required, alive - {vertex}) >= required:
+                    alive = self.reached(links, required, alive - {vertex})
+            kept_used.update({v[1]: net for v in alive if v[0] == "node"})
+            kept_pads += [self.pads[v[1]] for v in alive if v[0] == "pad"]
+        return kept_used, sorted(kept_pads, key=lambda p: p.index)
+
+    def vertex_cost(self, vertex):
+        if vertex[0] == "pad":
+            return {"via": VIA_COST, "contact": CONTACT_COST, "stub": STUB_COST}.get(self.pads[vertex[1]].kind, 0)
+        return NODE_COST[self.grid.nodes[vertex[1]].layer]
+
+    @staticmethod
+    def reached(links, required, alive):
+        # the vertices of the alive set joined to the first required one
+        if not required:
+            return set()
+        start = min(required, key=str)
+        seen, queue = {start}, [start]
+        while queue:
+            vertex = queue.pop()
+            for other in links[vertex]:
+                if other in alive and other not in seen:
+                    seen.add(other)
+                    queue.append(other)
+        return seen
+
+
+def route(placed, t, forbidden=(), limits=None, core=True):
+    # Drawn, proven infeasible (with the nets that cannot all be met), or undecided. The verdict comes from a search
+    # for any routing, which stops at the first; a second search from it asks for two landings a pin, on two columns
+    limits = limits or Limits()
+    model = Model(placed, t, forbidden)
+    model.model.ClearObjective()
+    solver, status = model.solve(limits.route)
+    seconds = solver.deterministic_time
+    size = (len(model.model.Proto().variables), len(model.model.Proto().constraints))
+    if status == cp_model.MODEL_INVALID:
+        raise RouteError(f"{placed.name}: the routing model is invalid: {model.model.Validate()}")
+    if status == cp_model.INFEASIBLE:
+        found, spent = find_core(placed, t, forbidden, limits) if core else ([], 0.0)
+        return Answer(INFEASIBLE, placed.width, seconds + spent, core=found, size=size)
+    if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+        return Answer(UNDECIDED, placed.width, seconds, size=size)
+    first = model.routing(solver)
+    if model.landing_terms:
+        model.model.ClearHints()
+        for var in [*model.use.values(), *(p.var for p in model.pads)]:
+            model.model.AddHint(var, solver.Value(var))
+        model.model.Minimize(sum(model.landing_terms))
+        better, status = model.solve(limits.landings)
+        seconds += better.deterministic_time
+        if status in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+            first = model.routing(better)
+    return Answer(DRAWN, placed.width, seconds, first, size=size)
+
+
+@dataclass(frozen=True)
+class Limits:
+    # Deterministic-time limits of the solver, in its own seconds, and the count of core tests
+    route: float = TIME_LIMIT
+    landings: float = LANDING_TIME_LIMIT
+    core: float = CORE_TIME_LIMIT
+    core_tests: int = CORE_TESTS
+
+
+def find_core(placed, t, forbidden, limits):
+    # Drop one net at a time while the rest stays proven infeasible; what is left cannot all be met
+    model = Model(placed, t, forbidden, switched=True)
+    model.model.ClearObjective()
+    nets = sorted(model.requirements)
+    kept, spent, tests = list(nets), 0.0, 0
+    for net in nets:
+        if tests >= limits.core_tests:
+            break
+        tests += 1
+        trial = model.model.Clone()
+        for other in nets:
+            literal = trial.GetBoolVarFromProtoIndex(model.requirements[other].Index())
+            trial.Add(literal == (1 if other in kept and other != net else 0))
+        solver = configured(limits.core)
+        status = solver.Solve(trial)
+        spent += solver.deterministic_time
+        if status == cp_model.INFEASIBLE:
+            kept.remove(net)
+    return kept, spent
