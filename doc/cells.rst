@@ -143,24 +143,32 @@ Drawing a latch
 ---------------
 
 A latch's clock and its inverse cross between the rows: the write stack takes GATE in the NMOS
-row and ``_gn`` in the PMOS row, and the feedback takes them the other way round. The klayout.db
-back end therefore orders the two rows apart and cuts the poly of a column between them, so a
-column may carry one gate net in each row. It tries such orders first when they cut a column and
-have fewer diffusion breaks than columns paired by gate net, or as many while a paired column
-holds one device alone (the latch without its feedback). For these orders it draws in two ways:
+row and ``_gn`` in the PMOS row, and the feedback takes them the other way round. The back end
+therefore also orders the two rows apart and cuts the poly of a column between them, so a column
+may carry one gate net in each row. In such orders narrow fingers sit on the channel side of the
+widest finger in their row, which leaves the rail side of a narrow finger free for Metal1 and
+GatPoly. Candidate orders of both kinds are ranked by their least width, then by diffusion breaks,
+and the best two are tried at each width.
 
-* Narrow fingers sit on the channel side of the widest finger in their row, not on its rail
-  side. The rail side of a narrow finger is then free for Metal1 over the row, and the contacts of
-  ``_q`` between a wide and a narrow finger sit next to the channel, so a net can pass over them.
-* All nets are routed together on GatPoly and Metal1. Each net takes the others' wires as a cost,
-  not a wall; where two nets come closer than the kit's spacing, the points they fought over cost
-  more in the next round, and only those nets are routed again. Thirty rounds are the limit.
+The router takes a placed cell and builds one CP-SAT model for all its nets. Its grid has columns
+at the contact lines, the Metal2 tracks, the gates and the poly contact place nearest each gate,
+and rows on the Metal1 tracks, next to the rails, in each contact region and at both ends of the
+channel's room for poly contacts. Each node holds at most one net, and two nodes closer than the
+kit's space hold one net, so wires that the model allows meet the spacing rules. A region chooses
+its contacts, a gate its poly contacts, a pin its Via1 landings and a rail net its stubs to the
+rail; each net is one connected flow. The first routing found gives the verdict, and a short second
+search from it looks for two landings on every pin, on two Metal2 columns where the cell allows.
+Finishing fills each net's gaps narrower than the space, carries a gate's end cap over the GatPoly
+that joins it, lengthens pieces below the least area, and runs the back end's own rule check. A rule
+error goes back to the solver as a forbidden assignment at the same width, four rounds at most.
 
-The inner gaps between columns widen alike in four steps (0, 0.18, 0.36 and 0.54 um), and the
-gaps beside a cut column by half as much again. The first order of rows apart that draws is
-kept: each try costs a minute or so. ``ug_dlhq_1`` draws in 12 sites, beside the kit's 17, with
-``_gn`` running over the PMOS row, GATE crossing under ``_q`` on GatPoly and ``_q`` running over
-the NMOS row to the output inverter (``make cells``, ``reports/cells.md``).
+At each width the column slack is shared among the gaps between columns, three shares to a gap
+beside a net that a bound or an infeasible width's core named, one share to the others. The width
+search starts at the least width of the best orders and adds one site at a time; an infeasible or
+undecided width passes to the next, and only eight sites past the least width stop the build.
+``ug_dlhq_1`` draws in 10 sites, beside the kit's 17, after the router proved 7, 8 and 9 sites
+infeasible for both orders tried; ``ug_c2_1`` draws in 8 sites, one fewer than the maze router
+before it (``make cells``, ``reports/cells.md``).
 
 Clock gate
 ----------
@@ -193,17 +201,18 @@ default widths GCLK rose 1.56 times as slowly as the kit's at entry (4,4) of the
 with these 1.10 times (two runs of ``make kit-compare`` on the schematic, before and after the
 change; ``reports/kit_comparison.md`` holds the second).
 
-The klayout.db back end does not draw it yet. Its latch has the same crossing as the latch's: the
-write stack takes ``_cn`` in the NMOS row and ``ck`` in the PMOS row, and the feedback the other way
-round, and ``_cn`` gates four columns. In every column order of rows apart and every gap widening
-tried, the negotiated router either found no route for ``_cn`` or left several nets too close after
-its 30 rounds. A variant with a NAND output failed in the same way: there the clock to the output
-stage, ``en`` back to the feedback and ``_en`` forward to its inverter must pass a shared rail
-contact where the channel holds two Metal1 tracks, and 90 rounds, with every net routed again in
-each round, did not part them either. The cell therefore says ``layout none`` and stays out of
-extraction and characterisation. Its characterisation code, Liberty group and Verilog model are
-built and tested on made-up figures, and its constraint searches were run on its schematic
-(``make kit-compare``, ``reports/kit_comparison.md``).
+The back end does not draw it yet. Its latch has the same crossing as the latch's: the write
+stack takes ``_cn`` in the NMOS row and ``ck`` in the PMOS row, and the feedback the other way round,
+and ``_cn`` gates four columns. The NOR's 2.4 um PMOS stack folds into two fingers a device, which
+leaves its inner node ``GCLK_p0`` in two regions that the router must join, as in a C-element whose
+input device folds (``test_c_element_with_folded_input_device_draws``). The exact router proves the
+cell infeasible for both column orders tried at every width from 13 to 21 sites, the widest the
+search goes. At 13 and 14 sites the core holds ``ck`` and ``en`` (and ``_en`` at 13); from 15 sites
+on no net could be dropped within the core search's limits (one ``make cells`` with the cell's
+source set to ``layout klayout``, 759 CPU-s for the clock gate). The cell therefore says
+``layout none`` and stays out of extraction and characterisation. Its characterisation code,
+Liberty group and Verilog model are built and tested on made-up figures, and its constraint
+searches were run on its schematic (``make kit-compare``, ``reports/kit_comparison.md``).
 
 Rules for cells still to be built
 ---------------------------------

@@ -229,8 +229,9 @@ kit cells and beside fillers. Rows 26 to 28 were reasoned, not run.
      - Only one row of gate contacts fits between the device rows, and the middle gate of a
        three-high stack at 0.31 um pitch cannot be contacted.
      - C
-     - The back end searches gap widenings, smallest added width first, until every gate contact
-       fits, and raises an error past its count.
+     - The router's grid holds a column at the poly contact place nearest each gate in every row
+       where one fits, and the width search shares the slack among the gaps, more of it beside the
+       nets that a bound or a core names.
      - ``test_three_high_stack_gets_its_middle_contact`` in ``tests/test_layout.py``; drc of
        ``ug_c2_1`` in CI.
    * - 27
@@ -323,3 +324,75 @@ and 34 are the reviewer's, taken on the kit's cells. The project has not repeate
        central stage 48.0 of 50 CPU-minutes), and the runs after these cuts. Not built yet: the run
        with ``ug_icg_1`` characterised, which waits for its layout (pending
        ``review:latch_budget``).
+
+Review of the exact router
+--------------------------
+
+The in-cell router was replaced by an exact one on CP-SAT, which draws a placed cell or proves a
+width infeasible. One reviewer, who saw only the requirements and the changed design (the exact
+router, the CI allowance for it, the route study's taps and antenna areas), found the cases in rows
+35 to 39. Row 40 was found by signoff's drc while the router was brought up.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 4 30 32
+
+   * - No.
+     - Failing case
+     - Sev.
+     - Fix
+     - Covered by
+   * - 35
+     - An undecided narrow width stops a cell that would draw one site wider. The clock gate's
+       narrowest placements are the hardest to prove infeasible; with one worker the proof runs
+       out, the build stops, and in the dropped-staticizer copy the same stop is a crash.
+     - A
+     - The width search passes an undecided width to the next one. The cell is drawn at the first
+       width that draws, each narrower width is reported as infeasible or not proven, and only the
+       widest width tried (eight sites past the least) stops the build.
+     - ``test_small_limit_leaves_the_narrow_width_undecided`` in ``tests/test_routing.py``; the
+       faults check in CI.
+   * - 36
+     - Wide cells cannot fill 85% of a tap period, so the route study's dense blocks never
+       legalise.
+     - B
+     - Rows of whole tap periods, utilisation over the tap-free sites, and each cell's dense point
+       at 85% or the highest fill its width allows less one instance per row.
+     - Not built yet: the route study (pending ``review:dense_point``).
+   * - 37
+     - The central stage has no room left for the router and the new cells.
+     - B
+     - A layout is stored under a key of its netlist, the template and the back end's sources, so
+       a fault re-solves only the cells whose netlist it changes. The central stage is kept item
+       by item in ``reports/budget.md``.
+     - ``test_store_reuses_a_layout_while_the_key_matches`` in ``tests/test_routing.py``;
+       ``reports/budget.md``.
+   * - 38
+     - On a Metal1 grid at the rule pitch a Via1 landing blocks two lines and meets the pin
+       tracks once in 7.14 um.
+     - C
+     - The template's Metal1 tracks are rows of the grid, and landings stand only where a track
+       crosses a Metal2 column. A landing is 0.29 um along the track and 0.21 um across, so
+       landings of two nets on neighbouring tracks or columns keep their space.
+     - ``test_landings_on_neighbouring_tracks_keep_their_space`` and
+       ``test_router_lands_two_pins_on_neighbouring_tracks_of_one_column`` in
+       ``tests/test_routing.py``; the access report later.
+   * - 39
+     - A wire on the first row beside a 0.44 um rail meets M1.b but breaks M1.e over a run longer
+       than 1 um, and finishing mends only areas and notches.
+     - C
+     - The model limits every run on a row closer to a rail than M1.e to the rule's critical
+       length. A rule error that the own check finds after finishing goes back to the solver as a
+       forbidden assignment at the same width.
+     - ``test_own_check_flags_a_long_run_beside_a_rail``,
+       ``test_router_keeps_runs_beside_a_rail_short`` and
+       ``test_rule_error_is_forbidden_in_the_next_round`` in ``tests/test_routing.py``; drc in CI.
+   * - 40
+     - Found by signoff's drc on the latch. The run limit beside a rail left out the rail's own
+       net, but the kit measures M1.e between a rail and its own wire as well, so a VDD wire on
+       the last row beside the VDD rail failed.
+     - C
+     - The run limit holds for every net, and the own check measures M1.e as the kit's deck does,
+       from all of Metal1 to its wide parts.
+     - ``test_rail_net_runs_no_longer_beside_its_own_rail`` in ``tests/test_layout.py``; drc in
+       CI.

@@ -13,6 +13,7 @@ from unison.layout import dualrow, finishing, placement
 from unison.layout.checking import rule_errors
 from unison.layout.geometry import Box, Drawing, Shape
 from unison.layout.placement import LayoutError, breaks, fingers_of, order_columns, pair_columns
+from unison.layout.routing import Limits
 from unison.layout.writing import write_gds
 from unison.lef import LefError, write_lef, write_site_lef
 from unison.template import Template, TemplateError, load_template
@@ -250,11 +251,8 @@ def test_three_high_stack_gets_its_middle_contact():
         assert landings_of(drawing, pin) >= 2, pin
 
 
-@pytest.mark.xfail(strict=True, raises=LayoutError,
-                   reason="miss: the back end finds no route for ug_c2_1 when its A NMOS is 0.90 um and folds")
-def test_c_element_with_folded_input_device_draws():
-    print("drawing ug_c2_1 with a 0.90 um A NMOS, folded into two fingers")
-    netlist = SimpleNamespace(name="ug_c2_1", ports=["Q", "A", "B", "VDD", "VSS"], devices=[
+def folded_c_element():
+    return SimpleNamespace(name="ug_c2_1", ports=["Q", "A", "B", "VDD", "VSS"], devices=[
         device("MN0", "nmos", "_q", "A", "_q_n0", 0.9), device("MN1", "nmos", "_q_n0", "B", "VSS", 0.6),
         device("MP0", "pmos", "_q", "A", "_q_p0", 1.2), device("MP1", "pmos", "_q_p0", "B", "VDD", 1.2),
         device("MN2", "nmos", "Q", "_q", "VSS", 0.6), device("MP2", "pmos", "Q", "_q", "VDD", 1.2)]
@@ -262,8 +260,23 @@ def test_c_element_with_folded_input_device_draws():
            for i, (a, b) in enumerate(zip(["_q", "k0", "k1", "k2", "k3"], ["k0", "k1", "k2", "k3", "VSS"]))]
         + [device(f"MP{3 + i}", "pmos", a, "Q", b, 0.3)
            for i, (a, b) in enumerate(zip(["_q", "j0", "j1"], ["j0", "j1", "VDD"]))])
-    drawing = dualrow.draw_logic(netlist, TEMPLATE)
-    assert rule_errors(drawing) == []
+
+
+@pytest.mark.xfail(strict=True, reason="miss: the router proves ug_c2_1 with a 0.90 um A NMOS, folded into two fingers, "
+                                       "infeasible at 11 to 19 sites in both orders tried; the folded A pair leaves "
+                                       "_q_n0 and _q_p0 on both sides of _q's contacts between the A stripes")
+def test_c_element_with_folded_input_device_draws():
+    # One routing at 13 sites, two more than the least width, where the full width search takes about 25 CPU-minutes
+    # to prove 11 to 19 sites infeasible
+    t = Template(TEMPLATE)
+    netlist = folded_c_element()
+    uses, orders = dualrow.candidate_orders(netlist, t)
+    _, columns, right = orders[0]
+    width = 13 * t.site
+    placed = placement.place_cell(netlist, columns, uses, t, width, dualrow.spread(columns, width - right, set(), t.grid))
+    verdict, drawing, seconds, reason, _ = dualrow.finish_routing(placed, t, netlist.ports, Limits(), core=False)
+    print(f"ug_c2_1 with a folded A NMOS at 13 sites: {verdict} in {seconds:.1f} s of the solver {reason}")
+    assert verdict == "drawn" and rule_errors(drawing) == []
 
 
 # Rows ordered apart and the two-layer router
@@ -415,3 +428,38 @@ def test_pruned_order_search_matches_every_permutation(cell):
 
     print(f"{cell.__name__}: costs {[cost for cost, _ in found]}")
     assert [(cost, shown(laid)) for cost, laid in found] == [(cost, shown(laid)) for cost, _, laid in every[:3]]
+
+
+# Runs beside a rail
+
+def wide_inverter_placed(sites=6):
+    t = Template(TEMPLATE)
+    netlist = inverter()
+    uses, orders = dualrow.candidate_orders(netlist, t)
+    _, columns, right = orders[0]
+    return placement.place_cell(netlist, columns, uses, t, sites * t.site), t
+
+
+@pytest.mark.parametrize("net", ["VSS", "A"])
+def test_rail_net_runs_no_longer_beside_its_own_rail(net):
+    # The kit measures M1.e between a rail and a wire of its own net as well, so the first row takes no run past
+    # the rule's critical length for any net; a run just inside it stays open
+    from ortools.sat.python import cp_model
+    from unison.layout import routing
+
+    placed, t = wide_inverter_placed()
+    critical = kit.rules().nm("M1_e_cr")
+    half = kit.rules().nm("M1_a") // 2
+    for past in (True, False):
+        model = routing.Model(placed, t)
+        model.model.ClearObjective()
+        row = sorted((n for n in model.grid.nodes if n.layer == routing.METAL and n.j == 0), key=lambda n: n.x)
+        inside = [n for n in row if n.x - row[0].x + 2 * half <= critical]
+        window = row[:len(inside) + 1] if past else inside
+        span = window[-1].x - window[0].x + 2 * half
+        for node in window:
+            model.model.Add(model.use[(net, node.index)] == 1)
+        solver, status = model.solve(5.0)
+        print(f"{net} on the first row over {span} nm: {solver.StatusName(status)}")
+        assert (span > critical) == past
+        assert (status == cp_model.INFEASIBLE) == past

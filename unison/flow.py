@@ -152,9 +152,10 @@ def report_row(cell, cdl, drawing, template, report=None):
 
 
 NOTES = """
-The narrower widths are those the width search tried before the drawn one, each proven infeasible for
-the column orders tried or not proven within the solver's limits. The solver time is CP-SAT's
-deterministic time over every width tried, in its own seconds.
+The narrower widths are those the width search tried before the drawn one, each proven infeasible on
+the router's grid for the column orders tried, or not proven within the solver's limits. "None tried"
+means that the drawn width is the least width the columns of the best orders need. The solver time is
+CP-SAT's deterministic time over every width tried, in its own seconds.
 
 The size measure counts every transistor on its gate node. The keeper of ug_c2_1 is a stack of
 minimum-length devices on Q, so Q controls nmos_depth + pmos_depth transistors and sets h. The

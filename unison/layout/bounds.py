@@ -32,6 +32,7 @@ def contact_room(placed, grid, t):
             return f"the {region.kind} region of {region.net} at x = {region.x} nm has no contact place", {region.net}
     objects = objects_of(placed, grid)
     vias = {pad.net for pad in via_pads(placed, grid, t)}
+    regions = {region.net for region in placed.regions}
     for gate in placed.gates:
         parts = objects[gate.net]
         if len(parts) + (gate.net in placed.pins) < 2:
@@ -39,7 +40,9 @@ def contact_room(placed, grid, t):
         if not any(spacing(n.square(), gate.box) == 0 for n in grid.nodes if n.layer == POLY and gate.net in n.nets):
             return f"the gate of {gate.net} at x = {(gate.box.left + gate.box.right) // 2} nm has no place to leave " \
                    f"it on GatPoly", {gate.net}
-        if gate.net not in vias:
+
+        # Only a net that reaches Metal1, for a region or a pin, needs a poly contact; gates alone join on GatPoly
+        if (gate.net in regions or gate.net in placed.pins) and gate.net not in vias:
             return f"the gate net {gate.net} has no poly contact place", {gate.net}
     return None
 

@@ -25,7 +25,7 @@ MOST_LANDINGS = 2
 SECOND_COLUMN_COST = 40
 SECOND_LANDING_COST = 20
 
-# objective
+# costs that order what pruning takes away first
 NODE_COST = {METAL: 2, POLY: 3}
 VIA_COST = 6
 CONTACT_COST = 1
@@ -104,7 +104,6 @@ class Node:
     x: int
     y: int
     nets: tuple
-    inside: str = ""
     box: Box = None
 
     def __post_init__(self):
@@ -301,8 +300,6 @@ def build_grid(placed, t):
                         continue
                     near = [g for g in placed.gates if spacing(square, g.box) < space(POLY)]
                     node.nets = tuple(n for n in nets if all(g.net == n for g in near))
-                    inside = [g.net for g in near if g.box.contains(square)]
-                    node.inside = inside[0] if inside else ""
                     if not node.nets:
                         continue
                 grid.nodes.append(node)
@@ -486,7 +483,6 @@ class Model:
             self.connect(net)
         for clause in forbidden:
             m.AddBoolOr([self.literal(key).Not() for key in clause])
-        self.objective()
 
     def literal(self, key):
         kind, net, index = key
@@ -671,16 +667,6 @@ class Model:
             else:
                 self.enforce(m.Add(balance == sum(consumed.get(vertex, []))), net)
 
-    def objective(self):
-        terms = list(self.landing_terms)
-        for node in self.grid.nodes:
-            for net in node.nets:
-                if node.inside != net:
-                    terms.append(NODE_COST[node.layer] * self.use[(net, node.index)])
-        cost = {"via": VIA_COST, "contact": CONTACT_COST, "stub": STUB_COST, "landing": 0}
-        terms += [cost[pad.kind] * pad.var for pad in self.pads if cost[pad.kind]]
-        self.model.Minimize(sum(terms))
-
     # solving
 
     def solve(self, limit):
@@ -770,7 +756,6 @@ def route(placed, t, forbidden=(), limits=None, core=True):
     # for any routing, which stops at the first; a second search from it asks for two landings a pin, on two columns
     limits = limits or Limits()
     model = Model(placed, t, forbidden)
-    model.model.ClearObjective()
     solver, status = model.solve(limits.route)
     seconds = solver.deterministic_time
     size = (len(model.model.Proto().variables), len(model.model.Proto().constraints))
@@ -806,7 +791,6 @@ class Limits:
 def find_core(placed, t, forbidden, limits):
     # Drop one net at a time while the rest stays proven infeasible; what is left cannot all be met
     model = Model(placed, t, forbidden, switched=True)
-    model.model.ClearObjective()
     nets = sorted(model.requirements)
     kept, spent, tests = list(nets), 0.0, 0
     for net in nets:

@@ -31,8 +31,8 @@ module ug_dlhq_1 (Q, D, GATE);
 
 	// Timing
 	specify
-		(D => Q) = (0.362052, 0.363921);
-		(posedge GATE => (Q : D)) = (0.335111, 0.385143);
+		(D => Q) = (0.351955, 0.352963);
+		(posedge GATE => (Q : D)) = (0.331533, 0.367463);
 	endspecify
 
 endmodule

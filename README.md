@@ -45,14 +45,26 @@ You need `python3` (3.11 or later), GNU make, and `PDK_ROOT` naming the folder t
 |---|---|
 | `signoff` | the project's sign-off: the kit's DRC and LVS, abutment, extraction, LEF, models, specification rows, faults and rebuilt views |
 | KLayout 0.30.12 (Python module `klayout`) | the dual-row layout back end and the LEF writer |
+| OR-Tools 9.15 (Python module `ortools`, CP-SAT) | the dual-row back end's in-cell router |
 | LibreCell's lclayout 0.0.18, with KLayout 0.30.12 | the second layout back end, in its own environment `.venv-lclayout` |
 | ngspice | characterisation and the stability benches, through one runner, `unison/formats/ngspice.py` |
 
 Every file format is read through one reader in `unison/formats/`: SPICE and CDL (`spice.py`),
-Liberty (`liberty.py`) and LEF macro sizes (`lef.py`). The Liberty reader is the project's own
+Liberty (`liberty.py`), LEF macro sizes (`lef.py`) and the project's placed cells, the router's
+input in the tests (`placed.py`). The Liberty reader is the project's own
 parser and not LibreCell's liberty-parser, because it keeps the line of every group for error
 messages, keeps repeated attributes so that a repeat can be refused, and needs nothing outside
 the standard library, so the benches that signoff runs with the system `python3` can use it.
+
+The dual-row back end routes a placed cell exactly: one CP-SAT model for all its nets on a grid
+of GatPoly and Metal1 gives a routing or a proof that none exists on that grid. For each width, from
+the least width of the best column orders, one site at a time, the answer is drawn, infeasible (the
+log names the nets that cannot all be met) or undecided within the solver's deterministic-time
+limit; an infeasible or undecided width passes to the next, and the cell is drawn at the first width
+that draws. `reports/cells.md` gives each cell's answers at the narrower widths. The solver runs with
+a fixed seed and one worker, so it returns the same layout on every machine. A drawn layout is
+stored in `build/layouts/` under a key of the netlist, the template and the back end's sources, and
+`make cells` reuses it while the key matches.
 
 What the project takes from the kit is read from the kit's own files by `unison/kit.py`: rule
 values by rule ID from the KLayout rule file `sg13g2_tech_default.json`, the Liberty units,

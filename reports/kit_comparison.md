@@ -7,7 +7,7 @@ The figures come from this command:
 
     python3 -m unison.kit_compare --schematic ug_icg_1
 
-`make kit-compare` runs it with the options in the Makefile's KIT_COMPARE_FLAGS, which name the cells run on their schematics; every other cell runs on its extracted netlist. Each cell and corner ran in its own folder under `build/kit_compare/`. The ngspice runs took 483.0 CPU-seconds, and the command took 92.6 s of wall time on 8 workers.
+`make kit-compare` runs it with the options in the Makefile's KIT_COMPARE_FLAGS, which name the cells run on their schematics; every other cell runs on its extracted netlist. Each cell and corner ran in its own folder under `build/kit_compare/`. The ngspice runs took 502.5 CPU-seconds, and the command took 78.7 s of wall time on 8 workers.
 
 This run took the schematic netlist of ug_icg_1, so the figures of that cell are not those of the drawn layout.
 
@@ -23,7 +23,7 @@ The latch of a clock gate closes on the rising edge of CLK, and the searches jud
 
 ## ug_inv_1 against sg13g2_inv_1
 
-sg13g2_inv_1 has the ports of ug_inv_1 in the same order (Y A VDD VSS). Delays, slews and energies are entry (1,1) of the kit's delay and power tables. The ngspice runs of this pair took 6.2 CPU-seconds.
+sg13g2_inv_1 has the ports of ug_inv_1 in the same order (Y A VDD VSS). Delays, slews and energies are entry (1,1) of the kit's delay and power tables. The ngspice runs of this pair took 6.0 CPU-seconds.
 
 | Column | Netlist |
 |---|---|
@@ -37,11 +37,11 @@ Process tt, 1.2 V, 25 °C. Entry (1,1) is an input slew of 0.0186 ns and a load 
 | Figure | Unit | Kit table | ug_inv_1 | sg13g2_inv_1 | sg13g2_inv_1, kit Liberty | ug/kit | ug/kit Liberty | Kit cell, ours/Liberty |
 |---|---|---|---:|---:|---:|---:|---:|---:|
 | Area | µm² | area | 5.443 | 5.443 | 5.443 | 1.000 | 1.000 | 1.000 |
-| A to Y, rise delay | ps | cell_rise of A | 18.15 | 19.16 | 20.56 | 0.947 | 0.883 | 0.932 |
-| A to Y, rise slew | ps | rise_transition of A | 10.85 | 11.84 | 12.63 | 0.916 | 0.859 | 0.937 |
-| A to Y, fall delay | ps | cell_fall of A | 19.57 | 17.74 | 19.88 | 1.103 | 0.984 | 0.892 |
-| A to Y, fall slew | ps | fall_transition of A | 10.34 | 9.042 | 10.37 | 1.143 | 0.997 | 0.872 |
-| A to Y, internal energy, rise plus fall | fJ | rise_power and fall_power of A | 3.028 | 3.214 | 3.068 | 0.942 | 0.987 | 1.048 |
+| A to Y, rise delay | ps | cell_rise of A | 18.95 | 19.16 | 20.56 | 0.989 | 0.921 | 0.932 |
+| A to Y, rise slew | ps | rise_transition of A | 11.27 | 11.84 | 12.63 | 0.952 | 0.892 | 0.937 |
+| A to Y, fall delay | ps | cell_fall of A | 20.41 | 17.74 | 19.88 | 1.150 | 1.027 | 0.892 |
+| A to Y, fall slew | ps | fall_transition of A | 10.79 | 9.042 | 10.37 | 1.194 | 1.041 | 0.872 |
+| A to Y, internal energy, rise plus fall | fJ | rise_power and fall_power of A | 3.337 | 3.214 | 3.068 | 1.038 | 1.088 | 1.048 |
 | Leakage, mean of the states | pW | leakage_power | 55.14 | 58.00 | 63.00 | 0.951 | 0.875 | 0.921 |
 | Leakage, largest state | pW | leakage_power | 75.90 | 78.51 | 82.47 | 0.967 | 0.920 | 0.952 |
 
@@ -52,11 +52,11 @@ Process ss, 1.08 V, 125 °C. Entry (1,1) is an input slew of 0.0186 ns and a loa
 | Figure | Unit | Kit table | ug_inv_1 | sg13g2_inv_1 | sg13g2_inv_1, kit Liberty | ug/kit | ug/kit Liberty | Kit cell, ours/Liberty |
 |---|---|---|---:|---:|---:|---:|---:|---:|
 | Area | µm² | area | 5.443 | 5.443 | 5.443 | 1.000 | 1.000 | 1.000 |
-| A to Y, rise delay | ps | cell_rise of A | 24.67 | 26.29 | 28.21 | 0.938 | 0.874 | 0.932 |
-| A to Y, rise slew | ps | rise_transition of A | 16.24 | 18.11 | 17.91 | 0.897 | 0.907 | 1.011 |
-| A to Y, fall delay | ps | cell_fall of A | 27.71 | 24.44 | 27.63 | 1.134 | 1.003 | 0.885 |
-| A to Y, fall slew | ps | fall_transition of A | 17.27 | 14.38 | 14.87 | 1.201 | 1.161 | 0.967 |
-| A to Y, internal energy, rise plus fall | fJ | rise_power and fall_power of A | 2.646 | 2.797 | 2.685 | 0.946 | 0.985 | 1.042 |
+| A to Y, rise delay | ps | cell_rise of A | 25.97 | 26.29 | 28.21 | 0.988 | 0.920 | 0.932 |
+| A to Y, rise slew | ps | rise_transition of A | 17.18 | 18.11 | 17.91 | 0.949 | 0.959 | 1.011 |
+| A to Y, fall delay | ps | cell_fall of A | 29.20 | 24.44 | 27.63 | 1.195 | 1.057 | 0.885 |
+| A to Y, fall slew | ps | fall_transition of A | 18.30 | 14.38 | 14.87 | 1.272 | 1.230 | 0.967 |
+| A to Y, internal energy, rise plus fall | fJ | rise_power and fall_power of A | 2.913 | 2.797 | 2.685 | 1.041 | 1.085 | 1.042 |
 | Leakage, mean of the states | pW | leakage_power | 303.8 | 303.5 | 306.5 | 1.001 | 0.991 | 0.990 |
 | Leakage, largest state | pW | leakage_power | 506.9 | 475.0 | 477.8 | 1.067 | 1.061 | 0.994 |
 
@@ -67,17 +67,17 @@ Process ff, 1.32 V, -40 °C. Entry (1,1) is an input slew of 0.0186 ns and a loa
 | Figure | Unit | Kit table | ug_inv_1 | sg13g2_inv_1 | sg13g2_inv_1, kit Liberty | ug/kit | ug/kit Liberty | Kit cell, ours/Liberty |
 |---|---|---|---:|---:|---:|---:|---:|---:|
 | Area | µm² | area | 5.443 | 5.443 | 5.443 | 1.000 | 1.000 | 1.000 |
-| A to Y, rise delay | ps | cell_rise of A | 13.59 | 14.40 | 15.08 | 0.943 | 0.901 | 0.955 |
-| A to Y, rise slew | ps | rise_transition of A | 8.676 | 9.117 | 9.879 | 0.952 | 0.878 | 0.923 |
-| A to Y, fall delay | ps | cell_fall of A | 15.26 | 13.88 | 14.90 | 1.099 | 1.024 | 0.932 |
-| A to Y, fall slew | ps | fall_transition of A | 8.238 | 7.616 | 8.416 | 1.082 | 0.979 | 0.905 |
-| A to Y, internal energy, rise plus fall | fJ | rise_power and fall_power of A | 3.499 | 3.731 | 3.559 | 0.938 | 0.983 | 1.048 |
+| A to Y, rise delay | ps | cell_rise of A | 14.20 | 14.40 | 15.08 | 0.986 | 0.942 | 0.955 |
+| A to Y, rise slew | ps | rise_transition of A | 8.840 | 9.117 | 9.879 | 0.970 | 0.895 | 0.923 |
+| A to Y, fall delay | ps | cell_fall of A | 15.84 | 13.88 | 14.90 | 1.141 | 1.063 | 0.932 |
+| A to Y, fall slew | ps | fall_transition of A | 8.460 | 7.616 | 8.416 | 1.111 | 1.005 | 0.905 |
+| A to Y, internal energy, rise plus fall | fJ | rise_power and fall_power of A | 3.843 | 3.731 | 3.559 | 1.030 | 1.080 | 1.048 |
 | Leakage, mean of the states | pW | leakage_power | 95.71 | 108.4 | 118.5 | 0.883 | 0.808 | 0.915 |
 | Leakage, largest state | pW | leakage_power | 122.5 | 151.2 | 157.9 | 0.810 | 0.776 | 0.957 |
 
 ### What differs in ug_inv_1
 
-At typ_1p20V_25C our benches give ug_inv_1 0.95 to 1.10 times the delays of sg13g2_inv_1. The two schematics hold these transistors:
+At typ_1p20V_25C our benches give ug_inv_1 0.99 to 1.15 times the delays of sg13g2_inv_1. The two schematics hold these transistors:
 
 | Kind | ug_inv_1, count | ug_inv_1, total width (µm) | sg13g2_inv_1, count | sg13g2_inv_1, total width (µm) |
 |---|---:|---:|---:|---:|
@@ -88,7 +88,7 @@ Every transistor of both cells is 0.13 µm long.
 
 ## ug_dlhq_1 against sg13g2_dlhq_1
 
-sg13g2_dlhq_1 has the ports of ug_dlhq_1 in the same order (Q D GATE VDD VSS). Delays, slews and energies are entry (4,4) of the kit's delay and power tables, and setup and hold are entry (2,2) of its constraint tables, with the slew of D first and that of GATE second. The ngspice runs of this pair took 193.5 CPU-seconds.
+sg13g2_dlhq_1 has the ports of ug_dlhq_1 in the same order (Q D GATE VDD VSS). Delays, slews and energies are entry (4,4) of the kit's delay and power tables, and setup and hold are entry (2,2) of its constraint tables, with the slew of D first and that of GATE second. The ngspice runs of this pair took 210.0 CPU-seconds.
 
 | Column | Netlist |
 |---|---|
@@ -101,26 +101,26 @@ Process tt, 1.2 V, 25 °C. Entry (4,4) is an input slew of 0.3294 ns and a load 
 
 | Figure | Unit | Kit table | ug_dlhq_1 | sg13g2_dlhq_1 | sg13g2_dlhq_1, kit Liberty | ug/kit | ug/kit Liberty | Kit cell, ours/Liberty |
 |---|---|---|---:|---:|---:|---:|---:|---:|
-| Area | µm² | area | 21.77 | 30.84 | 30.84 | 0.706 | 0.706 | 1.000 |
-| D to Q, rise delay | ps | cell_rise of D | 362.1 | 432.9 | 444.3 | 0.836 | 0.815 | 0.974 |
-| D to Q, rise slew | ps | rise_transition of D | 256.9 | 267.5 | 269.4 | 0.960 | 0.954 | 0.993 |
-| D to Q, fall delay | ps | cell_fall of D | 363.9 | 373.3 | 387.8 | 0.975 | 0.938 | 0.963 |
-| D to Q, fall slew | ps | fall_transition of D | 258.2 | 200.0 | 200.8 | 1.291 | 1.286 | 0.996 |
-| GATE to Q, rise delay | ps | cell_rise of GATE | 335.1 | 413.6 | 420.2 | 0.810 | 0.798 | 0.984 |
+| Area | µm² | area | 18.14 | 30.84 | 30.84 | 0.588 | 0.588 | 1.000 |
+| D to Q, rise delay | ps | cell_rise of D | 352.0 | 432.9 | 444.3 | 0.813 | 0.792 | 0.974 |
+| D to Q, rise slew | ps | rise_transition of D | 256.8 | 267.5 | 269.4 | 0.960 | 0.953 | 0.993 |
+| D to Q, fall delay | ps | cell_fall of D | 353.0 | 373.3 | 387.8 | 0.946 | 0.910 | 0.963 |
+| D to Q, fall slew | ps | fall_transition of D | 257.8 | 200.0 | 200.8 | 1.289 | 1.284 | 0.996 |
+| GATE to Q, rise delay | ps | cell_rise of GATE | 331.5 | 413.6 | 420.2 | 0.802 | 0.789 | 0.984 |
 | GATE to Q, rise slew | ps | rise_transition of GATE | 257.6 | 267.5 | 269.0 | 0.963 | 0.958 | 0.995 |
-| GATE to Q, fall delay | ps | cell_fall of GATE | 385.1 | 384.1 | 395.6 | 1.003 | 0.973 | 0.971 |
-| GATE to Q, fall slew | ps | fall_transition of GATE | 258.0 | 200.0 | 200.8 | 1.290 | 1.285 | 0.996 |
-| D to Q, internal energy, rise plus fall | fJ | rise_power and fall_power of D | 18.40 | 35.81 | 30.30 | 0.514 | 0.607 | 1.182 |
-| GATE to Q, internal energy, rise plus fall | fJ | rise_power and fall_power of GATE | 18.31 | 36.73 | 26.62 | 0.498 | 0.688 | 1.380 |
+| GATE to Q, fall delay | ps | cell_fall of GATE | 367.5 | 384.1 | 395.6 | 0.957 | 0.929 | 0.971 |
+| GATE to Q, fall slew | ps | fall_transition of GATE | 257.2 | 200.0 | 200.8 | 1.286 | 1.281 | 0.996 |
+| D to Q, internal energy, rise plus fall | fJ | rise_power and fall_power of D | 17.14 | 35.81 | 30.30 | 0.479 | 0.566 | 1.182 |
+| GATE to Q, internal energy, rise plus fall | fJ | rise_power and fall_power of GATE | 16.06 | 36.73 | 26.62 | 0.437 | 0.603 | 1.380 |
 | Leakage, mean of the states | pW | leakage_power | 169.3 | 346.9 | 368.5 | 0.488 | 0.459 | 0.941 |
 | Leakage, largest state | pW | leakage_power | 209.4 | 395.0 | 417.2 | 0.530 | 0.502 | 0.947 |
 
 | Figure | Unit | Kit table | ug_dlhq_1 | sg13g2_dlhq_1 | sg13g2_dlhq_1, kit Liberty | ug − kit | ug − kit Liberty | Kit cell, ours − Liberty |
 |---|---|---|---:|---:|---:|---:|---:|---:|
-| Setup, D rising | ps | rise_constraint of setup_falling | 428.3 | 194.2 | 191.0 | +234.2 | +237.3 | +3.2 |
-| Setup, D falling | ps | fall_constraint of setup_falling | 123.2 | 31.3 | 33.1 | +92.0 | +90.1 | -1.9 |
-| Hold, D rising | ps | rise_constraint of hold_falling | -291.3 | -170.6 | -173.2 | -120.7 | -118.1 | +2.6 |
-| Hold, D falling | ps | fall_constraint of hold_falling | -93.5 | -25.4 | -25.5 | -68.1 | -68.0 | +0.1 |
+| Setup, D rising | ps | rise_constraint of setup_falling | 406.5 | 194.2 | 191.0 | +212.3 | +215.5 | +3.2 |
+| Setup, D falling | ps | fall_constraint of setup_falling | 120.3 | 31.3 | 33.1 | +89.0 | +87.2 | -1.9 |
+| Hold, D rising | ps | rise_constraint of hold_falling | -271.5 | -170.6 | -173.2 | -100.9 | -98.3 | +2.6 |
+| Hold, D falling | ps | fall_constraint of hold_falling | -92.0 | -25.4 | -25.5 | -66.7 | -66.6 | +0.1 |
 
 ### slow_1p08V_125C
 
@@ -128,26 +128,26 @@ Process ss, 1.08 V, 125 °C. Entry (4,4) is an input slew of 0.3294 ns and a loa
 
 | Figure | Unit | Kit table | ug_dlhq_1 | sg13g2_dlhq_1 | sg13g2_dlhq_1, kit Liberty | ug/kit | ug/kit Liberty | Kit cell, ours/Liberty |
 |---|---|---|---:|---:|---:|---:|---:|---:|
-| Area | µm² | area | 21.77 | 30.84 | 30.84 | 0.706 | 0.706 | 1.000 |
-| D to Q, rise delay | ps | cell_rise of D | 536.2 | 653.0 | 672.8 | 0.821 | 0.797 | 0.971 |
-| D to Q, rise slew | ps | rise_transition of D | 397.5 | 413.9 | 415.4 | 0.960 | 0.957 | 0.996 |
-| D to Q, fall delay | ps | cell_fall of D | 565.1 | 577.8 | 601.0 | 0.978 | 0.940 | 0.961 |
-| D to Q, fall slew | ps | fall_transition of D | 428.4 | 331.6 | 333.2 | 1.292 | 1.286 | 0.995 |
-| GATE to Q, rise delay | ps | cell_rise of GATE | 501.2 | 620.3 | 633.9 | 0.808 | 0.791 | 0.979 |
-| GATE to Q, rise slew | ps | rise_transition of GATE | 397.9 | 413.8 | 415.6 | 0.962 | 0.958 | 0.996 |
-| GATE to Q, fall delay | ps | cell_fall of GATE | 601.7 | 592.7 | 614.0 | 1.015 | 0.980 | 0.965 |
-| GATE to Q, fall slew | ps | fall_transition of GATE | 428.8 | 331.6 | 332.9 | 1.293 | 1.288 | 0.996 |
-| D to Q, internal energy, rise plus fall | fJ | rise_power and fall_power of D | 14.97 | 27.96 | 23.93 | 0.535 | 0.626 | 1.169 |
-| GATE to Q, internal energy, rise plus fall | fJ | rise_power and fall_power of GATE | 14.66 | 28.89 | 20.23 | 0.507 | 0.724 | 1.428 |
-| Leakage, mean of the states | pW | leakage_power | 891.1 | 1683 | 1701 | 0.529 | 0.524 | 0.990 |
+| Area | µm² | area | 18.14 | 30.84 | 30.84 | 0.588 | 0.588 | 1.000 |
+| D to Q, rise delay | ps | cell_rise of D | 520.8 | 653.0 | 672.8 | 0.797 | 0.774 | 0.971 |
+| D to Q, rise slew | ps | rise_transition of D | 397.1 | 413.9 | 415.4 | 0.959 | 0.956 | 0.996 |
+| D to Q, fall delay | ps | cell_fall of D | 548.6 | 577.8 | 601.0 | 0.949 | 0.913 | 0.961 |
+| D to Q, fall slew | ps | fall_transition of D | 427.7 | 331.6 | 333.2 | 1.290 | 1.284 | 0.995 |
+| GATE to Q, rise delay | ps | cell_rise of GATE | 495.3 | 620.3 | 633.9 | 0.798 | 0.781 | 0.979 |
+| GATE to Q, rise slew | ps | rise_transition of GATE | 397.5 | 413.8 | 415.6 | 0.961 | 0.957 | 0.996 |
+| GATE to Q, fall delay | ps | cell_fall of GATE | 574.8 | 592.7 | 614.0 | 0.970 | 0.936 | 0.965 |
+| GATE to Q, fall slew | ps | fall_transition of GATE | 428.1 | 331.6 | 332.9 | 1.291 | 1.286 | 0.996 |
+| D to Q, internal energy, rise plus fall | fJ | rise_power and fall_power of D | 13.81 | 27.96 | 23.93 | 0.494 | 0.577 | 1.169 |
+| GATE to Q, internal energy, rise plus fall | fJ | rise_power and fall_power of GATE | 12.69 | 28.89 | 20.23 | 0.439 | 0.627 | 1.428 |
+| Leakage, mean of the states | pW | leakage_power | 891.0 | 1683 | 1701 | 0.529 | 0.524 | 0.990 |
 | Leakage, largest state | pW | leakage_power | 1339 | 2107 | 2125 | 0.636 | 0.630 | 0.992 |
 
 | Figure | Unit | Kit table | ug_dlhq_1 | sg13g2_dlhq_1 | sg13g2_dlhq_1, kit Liberty | ug − kit | ug − kit Liberty | Kit cell, ours − Liberty |
 |---|---|---|---:|---:|---:|---:|---:|---:|
-| Setup, D rising | ps | rise_constraint of setup_falling | 537.9 | 275.9 | 280.1 | +262.0 | +257.8 | -4.2 |
-| Setup, D falling | ps | fall_constraint of setup_falling | 190.8 | 61.9 | 63.7 | +129.0 | +127.2 | -1.8 |
-| Hold, D rising | ps | rise_constraint of hold_falling | -400.8 | -246.6 | -252.1 | -154.3 | -148.7 | +5.5 |
-| Hold, D falling | ps | fall_constraint of hold_falling | -142.8 | -51.8 | -50.9 | -91.0 | -91.9 | -0.8 |
+| Setup, D rising | ps | rise_constraint of setup_falling | 511.4 | 275.9 | 280.1 | +235.5 | +231.3 | -4.2 |
+| Setup, D falling | ps | fall_constraint of setup_falling | 184.5 | 61.9 | 63.7 | +122.6 | +120.9 | -1.8 |
+| Hold, D rising | ps | rise_constraint of hold_falling | -373.3 | -246.6 | -252.1 | -126.7 | -121.2 | +5.5 |
+| Hold, D falling | ps | fall_constraint of hold_falling | -139.9 | -51.8 | -50.9 | -88.2 | -89.0 | -0.8 |
 
 ### fast_1p32V_m40C
 
@@ -155,30 +155,30 @@ Process ff, 1.32 V, -40 °C. Entry (4,4) is an input slew of 0.3294 ns and a loa
 
 | Figure | Unit | Kit table | ug_dlhq_1 | sg13g2_dlhq_1 | sg13g2_dlhq_1, kit Liberty | ug/kit | ug/kit Liberty | Kit cell, ours/Liberty |
 |---|---|---|---:|---:|---:|---:|---:|---:|
-| Area | µm² | area | 21.77 | 30.84 | 30.84 | 0.706 | 0.706 | 1.000 |
-| D to Q, rise delay | ps | cell_rise of D | 247.5 | 288.4 | 297.1 | 0.858 | 0.833 | 0.970 |
-| D to Q, rise slew | ps | rise_transition of D | 165.8 | 171.4 | 173.0 | 0.967 | 0.959 | 0.991 |
-| D to Q, fall delay | ps | cell_fall of D | 241.9 | 253.3 | 263.2 | 0.955 | 0.919 | 0.962 |
-| D to Q, fall slew | ps | fall_transition of D | 176.5 | 136.8 | 137.5 | 1.290 | 1.284 | 0.995 |
-| GATE to Q, rise delay | ps | cell_rise of GATE | 222.4 | 277.1 | 282.2 | 0.803 | 0.788 | 0.982 |
-| GATE to Q, rise slew | ps | rise_transition of GATE | 166.8 | 171.5 | 173.0 | 0.972 | 0.964 | 0.992 |
-| GATE to Q, fall delay | ps | cell_fall of GATE | 262.0 | 263.0 | 271.6 | 0.996 | 0.964 | 0.968 |
-| GATE to Q, fall slew | ps | fall_transition of GATE | 175.4 | 136.8 | 137.5 | 1.282 | 1.276 | 0.995 |
-| D to Q, internal energy, rise plus fall | fJ | rise_power and fall_power of D | 24.14 | 47.48 | 38.63 | 0.508 | 0.625 | 1.229 |
-| GATE to Q, internal energy, rise plus fall | fJ | rise_power and fall_power of GATE | 25.83 | 48.93 | 34.50 | 0.528 | 0.749 | 1.418 |
+| Area | µm² | area | 18.14 | 30.84 | 30.84 | 0.588 | 0.588 | 1.000 |
+| D to Q, rise delay | ps | cell_rise of D | 240.6 | 288.4 | 297.1 | 0.834 | 0.810 | 0.970 |
+| D to Q, rise slew | ps | rise_transition of D | 165.6 | 171.4 | 173.0 | 0.966 | 0.957 | 0.991 |
+| D to Q, fall delay | ps | cell_fall of D | 234.8 | 253.3 | 263.2 | 0.927 | 0.892 | 0.962 |
+| D to Q, fall slew | ps | fall_transition of D | 176.2 | 136.8 | 137.5 | 1.288 | 1.282 | 0.995 |
+| GATE to Q, rise delay | ps | cell_rise of GATE | 219.8 | 277.1 | 282.2 | 0.793 | 0.779 | 0.982 |
+| GATE to Q, rise slew | ps | rise_transition of GATE | 166.7 | 171.5 | 173.0 | 0.972 | 0.963 | 0.992 |
+| GATE to Q, fall delay | ps | cell_fall of GATE | 250.5 | 263.0 | 271.6 | 0.952 | 0.922 | 0.968 |
+| GATE to Q, fall slew | ps | fall_transition of GATE | 174.8 | 136.8 | 137.5 | 1.277 | 1.272 | 0.995 |
+| D to Q, internal energy, rise plus fall | fJ | rise_power and fall_power of D | 22.88 | 47.48 | 38.63 | 0.482 | 0.592 | 1.229 |
+| GATE to Q, internal energy, rise plus fall | fJ | rise_power and fall_power of GATE | 23.33 | 48.93 | 34.50 | 0.477 | 0.676 | 1.418 |
 | Leakage, mean of the states | pW | leakage_power | 335.4 | 721.6 | 747.9 | 0.465 | 0.449 | 0.965 |
 | Leakage, largest state | pW | leakage_power | 428.8 | 817.5 | 843.2 | 0.525 | 0.509 | 0.969 |
 
 | Figure | Unit | Kit table | ug_dlhq_1 | sg13g2_dlhq_1 | sg13g2_dlhq_1, kit Liberty | ug − kit | ug − kit Liberty | Kit cell, ours − Liberty |
 |---|---|---|---:|---:|---:|---:|---:|---:|
-| Setup, D rising | ps | rise_constraint of setup_falling | 357.6 | 136.1 | 135.0 | +221.5 | +222.6 | +1.1 |
-| Setup, D falling | ps | fall_constraint of setup_falling | 75.1 | 13.7 | 15.3 | +61.4 | +59.8 | -1.6 |
-| Hold, D rising | ps | rise_constraint of hold_falling | -214.9 | -117.8 | -122.2 | -97.2 | -92.7 | +4.4 |
-| Hold, D falling | ps | fall_constraint of hold_falling | -53.6 | -10.7 | -10.2 | -42.9 | -43.5 | -0.6 |
+| Setup, D rising | ps | rise_constraint of setup_falling | 342.4 | 136.1 | 135.0 | +206.3 | +207.4 | +1.1 |
+| Setup, D falling | ps | fall_constraint of setup_falling | 74.2 | 13.7 | 15.3 | +60.5 | +58.9 | -1.6 |
+| Hold, D rising | ps | rise_constraint of hold_falling | -202.5 | -117.8 | -122.2 | -84.7 | -80.3 | +4.4 |
+| Hold, D falling | ps | fall_constraint of hold_falling | -53.5 | -10.7 | -10.2 | -42.8 | -43.3 | -0.6 |
 
 ### What differs in ug_dlhq_1
 
-At typ_1p20V_25C our benches give ug_dlhq_1 0.81 to 1.00 times the delays of sg13g2_dlhq_1. The two schematics hold these transistors:
+At typ_1p20V_25C our benches give ug_dlhq_1 0.80 to 0.96 times the delays of sg13g2_dlhq_1. The two schematics hold these transistors:
 
 | Kind | ug_dlhq_1, count | ug_dlhq_1, total width (µm) | sg13g2_dlhq_1, count | sg13g2_dlhq_1, total width (µm) |
 |---|---:|---:|---:|---:|
@@ -189,7 +189,7 @@ Every transistor of both cells is 0.13 µm long.
 
 ## ug_icg_1 against sg13g2_lgcp_1
 
-sg13g2_lgcp_1 has the ports of ug_icg_1 in the same order (GCLK CLK GATE VDD VSS). Delays, slews and energies are entry (4,4) of the kit's delay and power tables, and setup and hold are entry (2,2) of its constraint tables, with the slew of GATE first and that of CLK second. The ngspice runs of this pair took 283.3 CPU-seconds.
+sg13g2_lgcp_1 has the ports of ug_icg_1 in the same order (GCLK CLK GATE VDD VSS). Delays, slews and energies are entry (4,4) of the kit's delay and power tables, and setup and hold are entry (2,2) of its constraint tables, with the slew of GATE first and that of CLK second. The ngspice runs of this pair took 286.5 CPU-seconds.
 
 | Column | Netlist |
 |---|---|
