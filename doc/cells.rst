@@ -158,6 +158,11 @@ kit's space hold one net, so wires that the model allows meet the spacing rules.
 its contacts, a gate its poly contacts, a pin its Via1 landings and a rail net its stubs to the
 rail; each net is one connected flow. The first routing found gives the verdict, and a short second
 search from it looks for two landings on every pin, on two Metal2 columns where the cell allows.
+The model has no wire-length objective. On ``ug_c2_1`` at 9 sites a search for any routing took
+about 2 s, while one that minimised wire length ran for 132 s to its limit of 20 solver seconds with
+its lower bound at a quarter of its best routing (probe runs while the router was built, not
+repeated in CI). Each net of the first routing is pruned instead: it keeps only what joins its
+regions, gates, rail and landings, and poly contacts and GatPoly go before Metal1.
 Finishing fills each net's gaps narrower than the space, carries a gate's end cap over the GatPoly
 that joins it, lengthens pieces below the least area, and runs the back end's own rule check. A rule
 error goes back to the solver as a forbidden assignment at the same width, four rounds at most.

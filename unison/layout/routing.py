@@ -502,11 +502,14 @@ class Model:
 
     def others_off(self, literal, net, node):
         # the literal leaves the node to its own net or free
-        if net not in node.nets:
-            self.model.AddImplication(literal, self.occupied[node.index].Not()) if node.index in self.occupied \
-                else self.model.AddBoolOr([literal.Not(), self.use[(node.nets[0], node.index)].Not()])
-        elif node.index in self.occupied:
-            self.model.AddBoolOr([literal.Not(), self.occupied[node.index].Not(), self.use[(net, node.index)]])
+        occupied = self.occupied.get(node.index)
+        if net in node.nets:
+            if occupied is not None:
+                self.model.AddBoolOr([literal.Not(), occupied.Not(), self.use[(net, node.index)]])
+        elif occupied is not None:
+            self.model.AddImplication(literal, occupied.Not())
+        else:
+            self.model.AddImplication(literal, self.use[(node.nets[0], node.index)].Not())
 
     def spacing_conflicts(self):
         grid, m = self.grid, self.model

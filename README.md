@@ -62,7 +62,8 @@ the least width of the best column orders, one site at a time, the answer is dra
 log names the nets that cannot all be met) or undecided within the solver's deterministic-time
 limit; an infeasible or undecided width passes to the next, and the cell is drawn at the first width
 that draws. `reports/cells.md` gives each cell's answers at the narrower widths. The solver runs with
-a fixed seed and one worker, so it returns the same layout on every machine. A drawn layout is
+a fixed seed, one worker and deterministic-time limits, so two runs give the same layout; a test draws
+one cell in two processes and compares the geometry. A drawn layout is
 stored in `build/layouts/` under a key of the netlist, the template and the back end's sources, and
 `make cells` reuses it while the key matches.
 

@@ -167,3 +167,43 @@ SIGNOFF OPEN in 25.2 minutes of wall time (`/usr/bin/time`: 1509 s).
 The faults check took 658 s of the central-signoff stage, against 160 s with the narrowed builds.
 The characterise stage took 11.36 CPU-minutes here and 14.74 in the run of 9052b32 for the same
 work; the machine was busier during the earlier run.
+
+## The exact router
+
+The figures below are the stage times of `taskset -c 0,1 bash .ci/run` on a clean clone of fd9038b
+with an empty HOME, the first run with the exact router drawing ug_inv_1 (3 sites), ug_c2_1 (8) and
+ug_dlhq_1 (10). The run ended with exit 0 and SIGNOFF OPEN in 16.2 minutes of wall time
+(`/usr/bin/time`: 971 s).
+
+| Stage in `.ci/run` | Stage of the CI budget | Wall (min) | CPU (min) | CPU budget (min) |
+|---|---|---:|---:|---:|
+| set-up | set-up | 1.69 | 1.63 | 4 |
+| tests | tests | 1.92 | 1.94 | 2 |
+| central-build | central | 1.51 | 1.52 | |
+| characterise | central | 6.10 | 12.08 | |
+| verilog | central | 0.01 | 0.01 | |
+| lclayout-study | central | 1.06 | 1.88 | |
+| stability | central | 0.05 | 0.06 | |
+| central-signoff | central | 3.80 | 6.63 | |
+| central, in all | central | 12.53 | 22.18 | 50 |
+
+`make cells` for the whole library is the central-build stage: 1.52 CPU-minutes, within the 3 that
+"Unison gates architecture", section CI, allows it. Of that, ug_dlhq_1 takes most: in a `make cells`
+on a machine of eight cores its search took 10 CPU-seconds at 7 sites, 17 at 8 and 36 at 9, for both
+orders and the core search, and 16 at 10 sites where it draws; ug_c2_1 took 16 and ug_inv_1 one.
+
+signoff's faults check took 159 s of the central-signoff stage, against 658 s in the run of
+1f72918. Each fault copies build/ with the project, and a layout is stored there under a key of the
+netlist the back end reads, the template and the back end's sources, so a fault solves again only
+the cells whose netlist it changes: all three logic cells for `narrow_first_pmos`, ug_c2_1 and
+ug_dlhq_1 for each dropped-staticizer fault, and ug_dlhq_1 for `swap_dlhq_pins`.
+
+The tests stage came in under its budget for the first time: the maze router's listed miss, which
+searched the folded C-element to its count, took about half of the stage, and its successor routes
+the cell once, at 13 sites, in about 12 CPU-seconds.
+
+The clock gate ug_icg_1 is still not drawn. A `make cells` with its source set to `layout klayout`,
+on a machine of eight cores, spent 759 CPU-seconds on it before the router proved 13 to 21 sites
+infeasible for both orders, which is more than `make cells` may take for the whole library. Its
+layout, when a circuit or placement of it routes, must come from a search that starts nearer its
+drawn width or proves the narrow widths sooner.
