@@ -2,7 +2,6 @@
 
 import time
 from dataclasses import dataclass, field
-from types import SimpleNamespace
 
 from unison import kit, layers
 from unison.layout import bounds, rules
@@ -200,7 +199,3 @@ def draw_fill(name, template, width_sites=1):
     drawing.add(layers.BOUNDARY, Box(0, 0, drawing.width, t.height))
     label_pins(drawing, list(kit.RAILS), t)
     return drawing
-
-
-def netlist_stub(name):
-    return SimpleNamespace(name=name, ports=list(kit.RAILS))

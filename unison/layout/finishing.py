@@ -1,10 +1,8 @@
 # Finishing: shapes of a routing, fills, frame and pins
 
-import klayout.db as kdb
-
 from unison import kit, layers
 from unison.layout import rules
-from unison.layout.checking import area_um2
+from unison.layout.checking import area_um2, region_of
 from unison.layout.geometry import METAL, POLY, Box, Drawing, Shape, snap_up, spacing
 from unison.layout.routing import edge_box, poly_limits
 
@@ -55,14 +53,6 @@ def end_caps(placed, routing):
     return added
 
 
-def region(boxes):
-    found = kdb.Region()
-    for b in boxes:
-        found.insert(kdb.Box(b.left, b.bottom, b.right, b.top))
-    found.merge()
-    return found
-
-
 def fills(shapes):
     # Close each net's Metal1 and GatPoly by half the layer's space, so no gap of a net is narrower than the
     # space; a fill carries the literals of the shapes it touches
@@ -72,7 +62,7 @@ def fills(shapes):
         nets = sorted({s.net for s in shapes if s.layer == layer and s.net})
         for net in nets:
             own = [s for s in shapes if s.layer == layer and s.net == net]
-            metal = region(s.box for s in own)
+            metal = region_of(own, layer)
             gaps = metal.sized(half).sized(-half) - metal
             for piece in gaps.decompose_trapezoids_to_region().each():
                 b = piece.bbox()
@@ -100,7 +90,7 @@ def mended_areas(shapes, width, t):
         for net in nets:
             own = [s for s in shapes + added if s.layer == layer and s.net == net]
             others = [s.box for s in shapes + added if s.layer == layer and s.net != net]
-            for polygon in region(s.box for s in own).each():
+            for polygon in region_of(own, layer).each():
                 if polygon.area() >= least:
                     continue
                 b = polygon.bbox()

@@ -3,7 +3,7 @@
 import math
 from dataclasses import dataclass
 
-from unison import kit, layers
+from unison import kit
 from unison.layout import rules
 from unison.layout.geometry import Box, snap, snap_down
 from unison.template import nm
