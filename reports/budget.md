@@ -200,7 +200,11 @@ ug_dlhq_1 for each dropped-staticizer fault, and ug_dlhq_1 for `swap_dlhq_pins`.
 
 The tests stage came in under its budget for the first time: the maze router's listed miss, which
 searched the folded C-element to its count, took about half of the stage, and its successor routes
-the cell once, at 13 sites, in about 12 CPU-seconds.
+the cell once, at 13 sites, in about 12 CPU-seconds. A second two-core run, on a clean clone of
+be0466c (the same drawings after a tidy of the back end), ended with exit 0 and SIGNOFF OPEN in 18.2
+minutes (`/usr/bin/time`: 1095 s). Its tests stage took 2.10 CPU-minutes, over the budget again, its
+characterise stage 15.24 and its central-signoff stage 7.07 (faults check 177 s), for 25.9
+CPU-minutes in the central stage.
 
 The clock gate ug_icg_1 is still not drawn. A `make cells` with its source set to `layout klayout`,
 on a machine of eight cores, spent 759 CPU-seconds on it before the router proved 13 to 21 sites
