@@ -1,7 +1,7 @@
 # Placement bounds: cuts and contact room on the router's grid
 
 from unison.layout.geometry import METAL, POLY, spacing
-from unison.layout.routing import build_grid, region_pads, space, via_pads
+from unison.layout.routing import attach_nodes, build_grid, region_pads, space, via_pads
 
 
 def set_aside(placed, t):
@@ -17,9 +17,7 @@ def objects_of(placed, grid):
     for region in placed.regions:
         found.setdefault(region.net, []).append({grid.xs.index(region.x)})
     for gate in placed.gates:
-        touching = {n.i for n in grid.nodes if n.layer == POLY and gate.net in n.nets
-                    and spacing(n.square(), gate.box) == 0}
-        found.setdefault(gate.net, []).append(touching)
+        found.setdefault(gate.net, []).append({n.i for n in attach_nodes(grid, gate)})
     for net in placed.pins:
         found.setdefault(net, [])
     return found
@@ -37,7 +35,7 @@ def contact_room(placed, grid, t):
         parts = objects[gate.net]
         if len(parts) + (gate.net in placed.pins) < 2:
             continue
-        if not any(spacing(n.square(), gate.box) == 0 for n in grid.nodes if n.layer == POLY and gate.net in n.nets):
+        if not attach_nodes(grid, gate):
             return f"the gate of {gate.net} at x = {(gate.box.left + gate.box.right) // 2} nm has no place to leave " \
                    f"it on GatPoly", {gate.net}
 

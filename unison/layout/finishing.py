@@ -14,9 +14,7 @@ def routed_shapes(placed, routing, t):
     # Every shape of the placement and the routing, each with the model literals that put it there
     shapes = [Shape(layers.ACTIV, box) for box in placed.activ]
     shapes += [Shape(layers.GATPOLY, gate.box, gate.net) for gate in placed.gates]
-    half = t.rail // 2
-    shapes += [Shape(layers.METAL1, Box(0, -half, placed.width, half), GROUND),
-               Shape(layers.METAL1, Box(0, t.height - half, placed.width, t.height + half), SUPPLY)]
+    shapes += rails(placed.width, t)
     nodes = routing.grid.nodes
     for index, net in sorted(routing.used.items()):
         node = nodes[index]
@@ -43,13 +41,9 @@ def end_caps(placed, routing):
             b = gate.box
             if gate.net != net or spacing(square, b) > 0 or b.contains(square):
                 continue
-            left, right = min(b.left, square.left), max(b.right, square.right)
-            if square.top > b.top >= square.bottom:
-                added.append(Shape(layers.GATPOLY, Box(left, square.bottom, right, square.top), net,
-                                   (("use", net, index),)))
-            elif square.bottom < b.bottom <= square.top:
-                added.append(Shape(layers.GATPOLY, Box(left, square.bottom, right, square.top), net,
-                                   (("use", net, index),)))
+            if square.top > b.top >= square.bottom or square.bottom < b.bottom <= square.top:
+                box = Box(min(b.left, square.left), square.bottom, max(b.right, square.right), square.top)
+                added.append(Shape(layers.GATPOLY, box, net, (("use", net, index),)))
     return added
 
 
@@ -138,11 +132,14 @@ def lengthenings(polygon, area, least, narrowest):
     return pieces
 
 
-def draw_rails(drawing, t):
+def rails(width, t):
     half = t.rail // 2
-    width = drawing.width
-    drawing.add(layers.METAL1, Box(0, -half, width, half), GROUND)
-    drawing.add(layers.METAL1, Box(0, t.height - half, width, t.height + half), SUPPLY)
+    return [Shape(layers.METAL1, Box(0, -half, width, half), GROUND),
+            Shape(layers.METAL1, Box(0, t.height - half, width, t.height + half), SUPPLY)]
+
+
+def draw_rails(drawing, t):
+    drawing.shapes += rails(drawing.width, t)
 
 
 def draw_wells(drawing, t):

@@ -376,14 +376,6 @@ def place_rows(columns, xs, uses, t):
     return activ, regions
 
 
-def nmos_top(columns, t):
-    return max((finger_band(c.nmos, t)[1] for c in columns if c.nmos), default=t.nmos_row[0])
-
-
-def pmos_bottom(columns, t):
-    return min((finger_band(c.pmos, t)[0] for c in columns if c.pmos), default=t.pmos_row[1])
-
-
 def place_poly(name, columns, xs, t):
     # Each column's gate over its fingers with the kit's end caps; a cut column holds two gates
     half = t.length // 2

@@ -309,6 +309,11 @@ def build_grid(placed, t):
     return grid
 
 
+def attach_nodes(grid, gate):
+    # GatPoly nodes of the gate's net that touch or overlap the gate, through which routing joins it
+    return [n for n in grid.nodes if n.layer == POLY and gate.net in n.nets and spacing(n.box, gate.box) == 0]
+
+
 def node_at(grid, layer, x, y):
     # the node of a layer at a place, if the grid holds one
     if x not in grid.xs or y not in grid.rows[layer]:
@@ -631,8 +636,7 @@ class Model:
         for index, gate in enumerate(self.placed.gates):
             if gate.net == net:
                 objects.append(("gate", index))
-                attach = [n for n in grid.nodes if n.layer == POLY and net in n.nets
-                          and spacing(n.square(), gate.box) == 0]
+                attach = attach_nodes(grid, gate)
                 self.attach[(net, index)] = [n.index for n in attach]
                 arcs += [(("gate", index), n.index, [self.use[(net, n.index)]]) for n in attach]
         landings = [p for p in self.pads if p.kind == "landing" and p.net == net]
