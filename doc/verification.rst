@@ -91,8 +91,10 @@ the enable's 50% point to the data's, so a negative hold lets the data change be
 edge.
 
 Each point is judged against a reference copy of the cell in the same deck, whose data settled far
-from the clock edge. Its data edge ends 1 ns before the enable starts to close for setup, and starts
-1 ns after the enable has closed for hold (for the clock gate, 1 ns after CLK has fallen again). A
+from the clock edge. Its data edge ends a rest before the enable starts to close for setup, and
+starts a rest after the enable has closed for hold (for the clock gate, after CLK has fallen again).
+The rest is 1 ns plus 30 ns for each picofarad of the output's load, and the output is read the same
+time after the last edge of the deck. A
 latch's reference has the point's data slew. The clock gate's has the point's clock slew, which sets
 its delays to GCLK. The plain criterion, the output 10% late, only judges arcs where the output
 makes a real edge, so more criteria apply:
@@ -147,6 +149,20 @@ and the table takes the passing one. A search that needs more than 24 steps fail
 The constraint decks run with ngspice's truncation tolerance ``trtol`` at 1 instead of 0.15. On a
 setup deck of ``ug_dlhq_1`` this moved the delays by 0.05 ps at most and saved a quarter of the CPU
 time, and a search runs a dozen such decks for every table.
+
+Loaded constraints
+------------------
+
+A Liberty constraint table has no load index, so a setup or pulse width searched at the lightest
+load must hold at every load that a block may put on the output. The bench ``benches/loaded.py``
+(rows ``loaded_setup_CELL`` and ``loaded_pulse_CELL``) runs the characteriser's own setup searches of
+both data edges and its pulse-width search, with the decks and criteria above, at every load of the
+output's delay index up to its ``max_capacitance``. It takes the fastest constraint slew (0.0186 ns)
+on data and enable, runs on the extracted cell at each corner, and compares each figure with the
+entry of the Liberty that ``make characterise`` built. It prints the greatest ratio of a searched
+figure to the Liberty's, over loads and data edges; the rows allow 1.05, the 5% within which the
+Liberty must re-simulate. At the lightest load the bench runs the characteriser's own decks, so its
+figures there equal the Liberty's.
 
 Characterisation
 ----------------

@@ -325,9 +325,9 @@ def test_gate_clock_pulses_once(kind, rising):
         data_points, enable_points = copy.data_points, copy.enable_points
         assert data_points[2][0] - data_points[1][0] == pytest.approx(quick)
         if kind == "setup":
-            assert enable_points[1][0] - data_points[-1][0] == pytest.approx(decks.REFERENCE_SETTLE_NS)
+            assert enable_points[1][0] - data_points[-1][0] == pytest.approx(decks.reference_settle_ns(decks.constraint_load_pf(TYP)))
         else:
-            assert data_points[1][0] - enable_points[-1][0] == pytest.approx(decks.REFERENCE_SETTLE_NS)
+            assert data_points[1][0] - enable_points[-1][0] == pytest.approx(decks.reference_settle_ns(decks.constraint_load_pf(TYP)))
 
 
 def test_gate_deck_measures():
@@ -540,3 +540,30 @@ def test_gate_model_needs_one_enable_pin(tmp_path):
     with pytest.raises(LibertyError, match="0 clock_gate_enable_pin inputs"):
         verilog.read_cells(path)
     print("clock-gating cell without its enable pin refused")
+
+
+def test_reference_rest_grows_with_the_load():
+    # A heavier load gets a longer rest before its reference's clock edge, and a later reading
+    light = decks.closing_copies(ICG, TYP, "setup", True, [((0, 0), 0.1)], 0.001)
+    heavy = decks.closing_copies(ICG, TYP, "setup", True, [((0, 0), 0.1)], 0.3)
+    rest = [copy.enable_points[1][0] - copy.data_points[-1][0] for copy in (light[-1], heavy[-1])]
+    print(f"reference rest {rest[0]:.3f} ns at 0.001 pF, {rest[1]:.3f} ns at 0.3 pF")
+    assert rest[1] - rest[0] == pytest.approx(decks.SETTLE_NS_PER_PF * (0.3 - 0.001))
+    assert decks.constraint_settle_ns(0.3) - decks.constraint_settle_ns(0.001) == pytest.approx(
+        decks.SETTLE_NS_PER_PF * (0.3 - 0.001))
+
+
+def test_decks_take_a_load_and_model_lines():
+    # Every copy drives the given load, and the given lines stand in place of the kit's model line
+    models = ['.include "/nokit/header.spice"']
+    setup = decks.closing_deck(ICG, TYP, PORTS, "setup", True, [((0, 0), 0.1)], 0.0648, models)
+    pulse = decks.pulse_deck(ICG, TYP, PORTS, HIGH_POINTS, 1, 0.0648, models)
+    for deck in (setup, pulse):
+        loads = [line.split()[-1] for line in deck.text.splitlines() if line.startswith("c")]
+        print(f"{deck.name}: loads {loads}")
+        assert loads and set(loads) == {"0.0648p"}
+        lines = deck.text.splitlines()
+        assert lines[1] == models[0] and not any(line.startswith(".lib") for line in lines)
+    default = decks.closing_deck(ICG, TYP, PORTS, "setup", True, [((0, 0), 0.1)])
+    assert {line.split()[-1] for line in default.text.splitlines() if line.startswith("c")} == {"0.001p"}
+    assert default.text.splitlines()[1].startswith(".lib")

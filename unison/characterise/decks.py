@@ -120,9 +120,10 @@ def connections(logic, ports, output_node, supply_node, inputs=None, source="net
     return " ".join(nodes[port] for port in ports)
 
 
-def header(title, corner, cell, options=OPTIONS):
-    return [f"* {title}", kit.mos_library_line(corner.process), f".temp {corner.temp:g}",
-            f'.include "{cell}.spice"', options, ""]
+def header(title, corner, cell, options=OPTIONS, models=None):
+    # The kit's models at the corner, or the lines a caller gives in their place
+    models = models or [kit.mos_library_line(corner.process), f".temp {corner.temp:g}"]
+    return [f"* {title}", *models, f'.include "{cell}.spice"', options, ""]
 
 
 def schedule(logic, corner, walk, slew_of, settle):
@@ -355,6 +356,16 @@ def constraint_load_pf(corner):
     return loads_pf(corner)[0]
 
 
+def constraint_settle_ns(load):
+    # Rest after the last edge before the output is read, longer for a heavier load
+    return CONSTRAINT_SETTLE_NS + SETTLE_NS_PER_PF * load
+
+
+def reference_settle_ns(load):
+    # Rest of a reference copy's output before its clock edge, longer for a heavier load
+    return REFERENCE_SETTLE_NS + SETTLE_NS_PER_PF * load
+
+
 def edge_start(middle, rising, ramp, levels):
     # Start of a linear edge whose input-threshold crossing falls at middle
     return middle - (levels.input if rising else 1 - levels.input) * ramp
@@ -398,8 +409,8 @@ def stop(end):
     return f".tran {STEP_PS}p {end + STEP_PS / 1000:.9g}n"
 
 
-def constraint_header(logic, corner, title):
-    lines = header(f"{logic.name} at {corner.name}, {title}", corner, logic.name, CONSTRAINT_OPTIONS)
+def constraint_header(logic, corner, title, models=None):
+    lines = header(f"{logic.name} at {corner.name}, {title}", corner, logic.name, CONSTRAINT_OPTIONS, models)
     return lines + [f"vdd vdd 0 {corner.vdd:g}", ""]
 
 
@@ -426,7 +437,7 @@ def latched(kind, rising):
     return int(rising) if kind == "setup" else int(not rising)
 
 
-def closing_copies(logic, corner, kind, rising, points):
+def closing_copies(logic, corner, kind, rising, points, load=None):
     """The copies of one step of a setup or hold search at the data edge rising or falling, and one
     reference for each data slew, or for each clock slew of a clock gate."""
     latch, gate, levels = logic.closing(), logic.clock_gate(), thresholds(corner)
@@ -465,15 +476,16 @@ def closing_copies(logic, corner, kind, rising, points):
     # References: the data settles well before the clock edge for setup and well after it for hold. A latch's
     # reference holds its data slew; a clock gate's holds its clock slew, which sets the delays to GCLK.
     slews = sorted({reference_of(logic)(key) for key, _ in points})
+    rest = reference_settle_ns(constraint_load_pf(corner) if load is None else load)
     for slew in slews:
         data_ramp, clock_ramp = (quick_ramp, ramp[slew]) if gate else (ramp[slew], quick_ramp)
         if kind == "setup":
             data_points = edge([(0.0, before)], anchor, data_ramp, levels)
-            shut_at = data_points[-1][0] + REFERENCE_SETTLE_NS - edge_start(0.0, closing_rises, clock_ramp, levels)
+            shut_at = data_points[-1][0] + rest - edge_start(0.0, closing_rises, clock_ramp, levels)
             enable_points = clock(shut_at, clock_ramp)
         else:
             enable_points = clock(anchor, clock_ramp)
-            begin = enable_points[-1][0] + REFERENCE_SETTLE_NS
+            begin = enable_points[-1][0] + rest
             data_points = [(0.0, before), (begin, before), (begin + data_ramp, 1 - before)]
         start = min(data_points[1][0], enable_points[1][0])
         copies.append(Copy(f"r{slew}", ("reference", slew), tuple(data_points), tuple(enable_points), start,
@@ -481,17 +493,17 @@ def closing_copies(logic, corner, kind, rising, points):
     return copies
 
 
-def closing_deck(logic, corner, ports, kind, rising, points):
+def closing_deck(logic, corner, ports, kind, rising, points, load=None, models=None):
     # One copy for each search point and a reference for each data slew, judged in figures
     if kind not in KINDS:
         raise CharacteriseError(f"no constraint kind {kind!r}")
     latch, gate, levels, vdd = logic.closing(), logic.clock_gate(), thresholds(corner), corner.vdd
-    copies = closing_copies(logic, corner, kind, rising, points)
-    end = max(copy.end for copy in copies) + CONSTRAINT_SETTLE_NS
-    load = constraint_load_pf(corner)
+    load = constraint_load_pf(corner) if load is None else load
+    copies = closing_copies(logic, corner, kind, rising, points, load)
+    end = max(copy.end for copy in copies) + constraint_settle_ns(load)
     direction = "rising" if rising else "falling"
     lines = constraint_header(logic, corner, f"{kind} of {latch.data} {direction} at {latch.enable} closing, "
-                              f"{len(points)} points")
+                              f"{len(points)} points", models)
     for copy in copies:
         lines += place(logic, ports, copy, corner, load)
 
@@ -570,7 +582,7 @@ def gate_pulse_copies(logic, corner, level, points):
     return copies
 
 
-def pulse_deck(logic, corner, ports, points, level=None):
+def pulse_deck(logic, corner, ports, points, level=None, load=None, models=None):
     latch, gate, vdd = logic.closing(), logic.clock_gate(), corner.vdd
     if gate and level not in (0, 1):
         raise CharacteriseError(f"{logic.name}: a clock gate's pulse is high (1) or low (0), not {level!r}")
@@ -578,11 +590,12 @@ def pulse_deck(logic, corner, ports, points, level=None):
         copies = gate_pulse_copies(logic, corner, level, points)
     else:
         copies = pulse_copies(logic, corner, points)
-    end = max(copy.end for copy in copies) + CONSTRAINT_SETTLE_NS
+    load = constraint_load_pf(corner) if load is None else load
+    end = max(copy.end for copy in copies) + constraint_settle_ns(load)
     shape = "" if not gate else "high " if level else "low "
-    lines = constraint_header(logic, corner, f"{shape}pulse width of {latch.enable}, {len(points)} points")
+    lines = constraint_header(logic, corner, f"{shape}pulse width of {latch.enable}, {len(points)} points", models)
     for copy in copies:
-        lines += place(logic, ports, copy, corner, constraint_load_pf(corner))
+        lines += place(logic, ports, copy, corner, load)
 
     # The level at the end; a clock gate's peak over a high pulse, and after a low pulse that shuts it
     lines += ["", "* measures"]

@@ -93,6 +93,11 @@ def library_text(set_name, corner, fragments, source):
     return text
 
 
+def library_name(config, corner):
+    # File of one corner's library, named after the configuration
+    return f"ug_{Path(config).stem}_{corner}.lib"
+
+
 def assemble(config=CONFIG, root=ROOT, out=None):
     root = Path(root)
     out = Path(out) if out else root / LIB_ROOT
@@ -112,7 +117,7 @@ def assemble(config=CONFIG, root=ROOT, out=None):
 
     written = []
     for name, text in texts.items():
-        path = out / f"ug_{set_name}_{name}.lib"
+        path = out / library_name(config, name)
         path.write_text(text)
         written.append(path)
         print(f"assemble: wrote {shown(path, root)} with {', '.join(cells)}")

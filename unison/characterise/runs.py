@@ -193,13 +193,13 @@ class Prober:
         return verdicts
 
 
-def closing_search(logic, job, ports, netlist, folder, keys=None, first=FIRST_BRACKET_NS):
+def closing_search(logic, job, ports, netlist, folder, keys=None, first=FIRST_BRACKET_NS, load=None, models=None):
     # Search every entry of one setup or hold table at once, data slew by clock slew
     corner, rising = job.corner, job.index == 1
     count = len(decks.grid_slews_ns(corner))
     keys = keys or [(data, clock) for data in range(count) for clock in range(count)]
     prober = Prober(job, netlist, folder,
-                    lambda points: decks.closing_deck(logic, corner, ports, job.kind, rising, points),
+                    lambda points: decks.closing_deck(logic, corner, ports, job.kind, rising, points, load, models),
                     lambda deck, values, where: figures.closing_verdicts(logic, corner.vdd, deck, values, job.kind,
                                                                          where),
                     decks.reference_of(logic))
@@ -208,23 +208,25 @@ def closing_search(logic, job, ports, netlist, folder, keys=None, first=FIRST_BR
     return figures.Searched(table, steps), prober.cpu
 
 
-def pulse_search(logic, job, ports, netlist, folder):
+def pulse_search(logic, job, ports, netlist, folder, enables=None, load=None, models=None):
     # Search the narrowest pulse that writes each value, or that a clock gate passes, at each slew of the enable
     corner, levels, gate = job.corner, decks.thresholds(job.corner), logic.clock_gate()
     slews = decks.constraint_slews_ns(corner)
+    enables = range(len(slews)) if enables is None else enables
 
     def judge(deck, values, where):
         if gate:
             return figures.gate_pulse_verdicts(corner.vdd, deck, values, job.index, where)
         return figures.pulse_verdicts(corner.vdd, deck, values, where)
 
-    prober = Prober(job, netlist, folder, lambda points: decks.pulse_deck(logic, corner, ports, points, job.index),
+    prober = Prober(job, netlist, folder,
+                    lambda points: decks.pulse_deck(logic, corner, ports, points, job.index, load, models),
                     judge, lambda key: key[0])
     values = (1,) if gate and job.index else (1, 0)
-    keys = [(enable, value) for enable in range(len(slews)) for value in values]
+    keys = [(enable, value) for enable in enables for value in values]
     found, steps = search.search(prober, keys,
                                  lambda key: (0.0, levels.ramp_ns(slews[key[0]]) + PULSE_MARGIN_NS), job.label)
-    widths = [figures.widest([found[(enable, value)] for value in values]) for enable in range(len(slews))]
+    widths = [figures.widest([found[(enable, value)] for value in values]) for enable in enables]
     return figures.Searched(widths, steps), prober.cpu
 
 
