@@ -176,6 +176,26 @@ def test_missing_netlist(tmp_path):
     print("missing netlist rejected")
 
 
+def test_row_deck_options_step_and_models():
+    logic = load("ug_inv_1")
+    ports = decks.subcircuit_ports(inverter_netlist(), "ug_inv_1")
+    plain = decks.row_deck(logic, TYP, ports, 0)
+    assert decks.OPTIONS in plain.text.splitlines()
+    assert re.search(rf"^\.tran {decks.STEP_PS}p ", plain.text, re.M)
+    assert kit.mos_library_line("tt") in plain.text.splitlines()
+
+    # Give the deck its own options, step and models, with one copy on one load
+    options = ".option method=gear reltol=1e-5 chgtol=1e-18"
+    tight = decks.row_deck(logic, TYP, ports, 0, (0.3,), options, 1, ['.include "header.spice"'])
+    lines = tight.text.splitlines()
+    print("\n".join(lines[:6]))
+    assert options in lines and decks.OPTIONS not in lines
+    assert '.include "header.spice"' in lines and kit.mos_library_line("tt") not in lines
+    assert re.search(r"^\.tran 1p ", tight.text, re.M)
+    assert tight.copies == (0.3,) and "cload1" not in tight.text
+    assert [step.end for step in tight.steps] == [step.end for step in plain.steps]
+
+
 def test_node_file_read_and_garbled():
     text = "* Intermediate Transient Solution\n.ic v(a0) = 1.2\n.ic v(x0.q_) = 1.19\n.ic v(q0) = 2e-07\n"
     found = decks.nodesets(text, ["q0"])

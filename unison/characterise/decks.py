@@ -157,15 +157,15 @@ def ramps(logic, steps, vdd, suffix=""):
     return lines
 
 
-def transient(steps):
-    return f".tran {STEP_PS}p {max(step.end for step in steps) + LEAD_NS:.9g}n"
+def transient(steps, step_ps=STEP_PS):
+    return f".tran {step_ps:g}p {max(step.end for step in steps) + LEAD_NS:.9g}n"
 
 
 def crossing(node, volts, rising, after):
     return f"v({node}) VAL={volts:.6g} TD={after:.9g}n {'RISE' if rising else 'FALL'}=1"
 
 
-def row_deck(logic, corner, ports, slew_index, loads=None):
+def row_deck(logic, corner, ports, slew_index, loads=None, options=OPTIONS, step_ps=STEP_PS, models=None):
     # One ramp drives a copy for each load; every arc and side state is one measured edge
     slew, levels = slews_ns(corner)[slew_index], thresholds(corner)
     loads = loads_pf(corner) if loads is None else loads
@@ -175,7 +175,7 @@ def row_deck(logic, corner, ports, slew_index, loads=None):
                      settle_ns(slew, loads, levels))
     vdd, output = corner.vdd, logic.output.lower()
     lines = header(f"{logic.name} at {corner.name}, input slew {slew:g} ns, one copy for each load",
-                   corner, logic.name)
+                   corner, logic.name, options, models)
     lines += ["* inputs"] + ramps(logic, steps, vdd) + ["", "* copies"]
     for k, load in enumerate(loads):
         lines += [f"vdd{k} vdd{k} 0 {vdd:g}",
@@ -201,7 +201,7 @@ def row_deck(logic, corner, ports, slew_index, loads=None):
                       f".meas tran u{j}_{k} FIND v({node}) AT={step.start:.9g}n",
                       f".meas tran v{j}_{k} FIND v({node}) AT={step.end:.9g}n"]
             names += [f"{kind}{j}_{k}" for kind in "dsciuv"]
-    lines += ["", transient(steps), ".end", ""]
+    lines += ["", transient(steps, step_ps), ".end", ""]
     measured = tuple(step for step in steps if step.measured)
     return Deck(f"row{slew_index}", "\n".join(lines), tuple(names), measured, tuple(loads))
 
