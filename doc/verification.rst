@@ -210,7 +210,9 @@ every arc in turn, so one transient gives a row of every table.
        slowest at every entry
    * - internal energy
      - the supply's charge over the edge's window, less its standing current and less the charge
-       that a rising output puts on the load, times the supply
+       that a rising output puts on the load, times the supply. The load is fed through a source
+       of its own, so both charges are integrated at the same time steps and the error of
+       integrating the load's current cancels in their difference
    * - pin capacitance
      - input charge over the swing, for every input edge from every state, at the fastest slew
        on the lightest load, as a rise, a fall and an overall mean

@@ -184,6 +184,13 @@ def test_row_deck_options_step_and_models():
     assert re.search(rf"^\.tran {decks.STEP_PS}p ", plain.text, re.M)
     assert kit.mos_library_line("tt") in plain.text.splitlines()
 
+    # Each load hangs on a source of its own, and its charge is measured over the supply's window
+    lines = plain.text.splitlines()
+    assert "vload0 y0 load0 0" in lines and "cload0 load0 0 0.001p" in lines
+    supply = next(line for line in lines if line.startswith(".meas tran c0_0 "))
+    assert supply.replace("c0_0 INTEG i(vdd0)", "q0_0 INTEG i(vload0)") in lines
+    assert "q0_0" in plain.measures
+
     # Give the deck its own options, step and models, with one copy on one load
     options = ".option method=gear reltol=1e-5 chgtol=1e-18"
     tight = decks.row_deck(logic, TYP, ports, 0, (0.3,), options, 1, ['.include "header.spice"'])
@@ -281,19 +288,19 @@ def test_merge_refuses_a_missing_row():
 
 def test_internal_energy_against_hand_calculation():
     # A falling on ug_inv_1 at typ_1p20V_25C, slew 0.6408 ns, load 0.0234 pF, from make characterise
-    # (build/characterise/typ_1p20V_25C/ug_inv_1/row4): integ i(vdd1) = -3.17358e-14 C over the
-    # window from 13.102 to 25.704 ns, i(vdd1) = -2.865026e-11 A at its end, Y from 6.76e-8 to 1.2 V
-    supplied = 3.17358e-14 - 2.865026e-11 * 12.602e-9
-    load = 0.0234e-12 * (1.2 - 6.760345e-08)
-    hand = 1.2 * (supplied - load)
-    print(f"hand: 1.2 V * ({supplied:.6g} C - {load:.6g} C) = {hand:.6g} J")
-    assert hand == pytest.approx(4.3865e-15, rel=1e-4)
-    energy = internal_energy(1.2, -3.17358e-14, -2.865026e-11, 12.602e-9, 0.0234e-12, 1.2 - 6.760345e-08)
+    # (build/characterise/typ_1p20V_25C/ug_inv_1/row4): integ i(vdd1) = -3.20207e-14 C over the window from
+    # 13.102 to 25.704 ns, i(vdd1) = -2.865026e-11 A at its end, integ i(vload1) = 2.80801e-14 C as Y rises
+    supplied = 3.20207e-14 - 2.865026e-11 * 12.602e-9
+    hand = 1.2 * (supplied - 2.80801e-14)
+    print(f"hand: 1.2 V * ({supplied:.6g} C - 2.80801e-14 C) = {hand:.6g} J")
+    assert hand == pytest.approx(4.72829e-15, rel=1e-5)
+    energy = internal_energy(1.2, -3.20207e-14, -2.865026e-11, 12.602e-9, 2.80801e-14)
     assert energy == pytest.approx(hand, rel=1e-9)
 
-    # A falling output takes no load charge from the supply, so reading this edge as one is far off
-    falling = internal_energy(1.2, -3.17358e-14, -2.865026e-11, 12.602e-9, 0.0234e-12, -(1.2 - 6.760345e-08))
+    # A falling output discharges its load to ground, so the supply gives it nothing and the load's charge is left
+    falling = internal_energy(1.2, -3.20207e-14, -2.865026e-11, 12.602e-9, -2.80801e-14)
     print(f"as a falling edge: {falling:.6g} J")
+    assert falling == pytest.approx(1.2 * supplied, rel=1e-9)
     assert falling > 2 * hand
 
 

@@ -177,12 +177,17 @@ def row_deck(logic, corner, ports, slew_index, loads=None, options=OPTIONS, step
     lines = header(f"{logic.name} at {corner.name}, input slew {slew:g} ns, one copy for each load",
                    corner, logic.name, options, models)
     lines += ["* inputs"] + ramps(logic, steps, vdd) + ["", "* copies"]
+
+    # Feed each load through a source of its own, so that its charge is integrated at the same time points as the
+    # supply's. On a heavy load the two are nearly equal, and the error of integrating the load's current at
+    # the largest step then cancels in their difference.
     for k, load in enumerate(loads):
         lines += [f"vdd{k} vdd{k} 0 {vdd:g}",
                   f"x{k} {connections(logic, ports, f'{output}{k}', f'vdd{k}')} {logic.name}",
-                  f"cload{k} {output}{k} 0 {load:g}p"]
+                  f"vload{k} {output}{k} load{k} 0",
+                  f"cload{k} load{k} 0 {load:g}p"]
 
-    # delay, slew, supply charge and settling of each measured edge on each copy
+    # delay, slew, supply and load charge and settling of each measured edge on each copy
     lines += ["", "* measures"]
     names = []
     for j, step in enumerate(step for step in steps if step.measured):
@@ -197,10 +202,11 @@ def row_deck(logic, corner, ports, slew_index, loads=None, options=OPTIONS, step
                       f".meas tran s{j}_{k} TRIG {crossing(node, low, rising, step.start)} "
                       f"TARG {crossing(node, high, rising, step.start)}",
                       f".meas tran c{j}_{k} INTEG i(vdd{k}) FROM={step.start:.9g}n TO={step.end:.9g}n",
+                      f".meas tran q{j}_{k} INTEG i(vload{k}) FROM={step.start:.9g}n TO={step.end:.9g}n",
                       f".meas tran i{j}_{k} FIND i(vdd{k}) AT={step.end:.9g}n",
                       f".meas tran u{j}_{k} FIND v({node}) AT={step.start:.9g}n",
                       f".meas tran v{j}_{k} FIND v({node}) AT={step.end:.9g}n"]
-            names += [f"{kind}{j}_{k}" for kind in "dsciuv"]
+            names += [f"{kind}{j}_{k}" for kind in "dscqiuv"]
     lines += ["", transient(steps, step_ps), ".end", ""]
     measured = tuple(step for step in steps if step.measured)
     return Deck(f"row{slew_index}", "\n".join(lines), tuple(names), measured, tuple(loads))

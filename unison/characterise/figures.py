@@ -52,10 +52,11 @@ def slowest(entries):
     return max(entries, key=lambda entry: entry.delay)
 
 
-def internal_energy(vdd, integral, standing, seconds, load, swing):
-    # ngspice gives a supply's current as flowing into it, so a supply that delivers reads negative
+def internal_energy(vdd, integral, standing, seconds, charged):
+    # ngspice gives a supply's current as flowing into it, so a supply that delivers reads negative, and the
+    # load's source reads positive while a rising output charges the load
     supplied = -integral + standing * seconds
-    return vdd * (supplied - max(0.0, load * swing))
+    return vdd * (supplied - max(0.0, charged))
 
 
 def settled(volts, level, vdd, what):
@@ -79,7 +80,7 @@ def row_entries(logic, vdd, deck, values, source):
             if slew <= 0:
                 raise CharacteriseError(f"{where}: output slew of zero")
             energy = internal_energy(vdd, values[f"c{j}_{k}"], values[f"i{j}_{k}"], (step.end - step.start) * 1e-9,
-                                     load * 1e-12, values[f"v{j}_{k}"] - values[f"u{j}_{k}"])
+                                     values[f"q{j}_{k}"])
             entries.append(Entry(side, values[f"d{j}_{k}"], slew, energy))
         found.setdefault(key, []).append(entries)
     return found
