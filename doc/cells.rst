@@ -117,9 +117,10 @@ Combinational feedback
 ----------------------
 
 ``[comb=1]`` on a rule asks for combinational feedback on its node instead of a weak keeper. The
-netlist step then puts a full-width feedback network on each side of the node, in series with the
-fewest literals that are off whenever the opposite main guard holds and on in every holding state.
-For the latch ``ug_dlhq_1`` these are its clock and the clock's inverse:
+netlist step then puts a feedback network on each side of the node, in series with the fewest
+literals that are off whenever the opposite main guard holds and on in every holding state, and
+fed from an inner inverter of the node. For the latch ``ug_dlhq_1`` the literals are its clock and
+the clock's inverse, and the inverter is ``qf``:
 
 .. list-table::
    :header-rows: 1
@@ -128,16 +129,22 @@ For the latch ``ug_dlhq_1`` these are its clock and the clock's inverse:
      - Stack from the node
      - Off while
    * - NMOS
-     - ``_gn``, then ``Q``
+     - ``_gn``, then ``qf``
      - the pull-up ``~_gn & ~D`` writes (GATE = 1)
    * - PMOS
-     - ``GATE``, then ``Q``
+     - ``GATE``, then ``qf``
      - the pull-down ``GATE & D`` writes
 
 The feedback never fights a write, so its devices are one width unit wide like a keeper but not
-weak in the keeper's sense. A request on a node that holds no state, a node with no inverter to
-feed back, and a node where no set of literals cuts the feedback (a C-element, whose holding states
-A = 1, B = 0 and A = 0, B = 1 share no literal) are rejected with their line.
+weak in the keeper's sense. It must hold the node as soon as the clock closes, so it never takes
+an output pin. The output's load would delay it, and the latch would lose data that meets its
+setup. ``ug_dlhq_1`` therefore drives Q through two inverters from ``qf`` (``_qo``, then Q), and
+the load on Q reaches the loop only through the gate of ``_qo``. Where a node has an inner inverter
+and an output pin that both invert it, a staticizer takes the inner one.
+
+A request on a node that holds no state, a node with no inverter to feed back, a node whose only
+inverter drives an output pin, and a node where no set of literals cuts the feedback (a C-element,
+whose holding states A = 1, B = 0 and A = 0, B = 1 share no literal) are rejected with their line.
 
 Drawing a latch
 ---------------
@@ -171,9 +178,10 @@ At each width the column slack is shared among the gaps between columns, three s
 beside a net that a bound or an infeasible width's core named, one share to the others. The width
 search starts at the least width of the best orders and adds one site at a time; an infeasible or
 undecided width passes to the next, and only eight sites past the least width stop the build.
-``ug_dlhq_1`` draws in 10 sites, beside the kit's 17, after the router proved 7, 8 and 9 sites
-infeasible for both orders tried; ``ug_c2_1`` draws in 8 sites, one fewer than the maze router
-before it (``make cells``, ``reports/cells.md``).
+``ug_dlhq_1`` draws in 16 sites, beside the kit's 17. The router proved 10 to 13 sites infeasible
+for both orders tried, and at 14 and 15 sites one order was infeasible while the other's finishing
+did not close in four rounds. ``ug_c2_1`` draws in 8 sites, one fewer than the maze router before
+it (``make cells``, ``reports/cells.md``).
 
 Clock gate
 ----------

@@ -161,22 +161,14 @@ output's delay index up to its ``max_capacitance``. It takes the fastest constra
 on data and enable, runs on the extracted cell at each corner, and compares each figure with the
 entry of the Liberty that ``make characterise`` built. It prints the greatest ratio of a searched
 figure to the Liberty's, over loads and data edges; the rows allow 1.05, the 5% within which the
-Liberty must re-simulate. At the lightest load the bench runs the characteriser's own decks, so its
-figures there equal the Liberty's.
+Liberty must re-simulate. At the lightest load the bench runs the characteriser's own decks under
+signoff's model header, so its figures there lie within 0.1 ps of the Liberty's.
 
-Internal energy
----------------
-
-On a rising output at the heaviest load nearly all of the supply's charge goes onto the load, so the
-internal energy there is a small difference of two large charges, and an error in the integrated
-supply charge shows in it many times over. The bench ``benches/energy.py`` (row ``energy_CELL``,
-run for ``ug_inv_1``) checks the Liberty's figure at that entry. It runs the characteriser's row
-deck on one copy of the extracted cell at the fastest slew of the kit's index (0.0186 ns) and the
-heaviest load (0.3 pF), with ``method=gear``, ``reltol=1e-5``, ``chgtol=1e-18`` and a largest step
-of 1 ps, and takes the internal energy with the characteriser's definition over the same windows.
-For each arc it sums the rising and falling entries and compares the sum with the Liberty's
-``rise_power`` plus ``fall_power`` at that entry. It prints the greatest difference over the arcs as
-a percentage of the simulated sum, and the row allows 5%, within which the Liberty must re-simulate.
+The searched setup was compared once with a hand-written deck on the extracted latch at the
+typical corner and 0.3 pF, with D and GATE ramped as in the search and a reference closed 3 ns
+after D. At the searched setup (74.8 ps for D rising, 49.8 ps for D falling) Q took the new value
+8.4% and 9.5% later than the reference, within the 10% push-out. At half of each, Q kept the old
+value.
 
 Characterisation
 ----------------

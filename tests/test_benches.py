@@ -714,7 +714,7 @@ def test_latch_without_feedback_never_recovers(tmp_path):
     # Strip the four feedback devices, the ones on nets named _q_f..., so the held node is undriven
     header, _ = write_header(tmp_path)
     bare = "\n".join(line for line in latch_extracted(tmp_path).splitlines() if " q_f" not in line)
-    assert len(hold.cell_subcircuit(bare, "ug_dlhq_1").transistors()) == 8
+    assert len(hold.cell_subcircuit(bare, "ug_dlhq_1").transistors()) == 12
     outcomes = hold.measure("ug_dlhq_1", write_netlist(tmp_path, bare), header, tmp_path / "run")
     for item in outcomes:
         print(f"{item.state.label}: output error {item.output_error_pct:.1f} %, recovery {item.recovery_ns:.2f} ns")

@@ -86,16 +86,19 @@ def test_inverter_passes(tmp_path):
 
 def test_latch_holds_through_its_feedback(tmp_path):
     result = report(check_netlist(generated(CELLS / "ug_dlhq_1.prs", tmp_path)))
-    assert result.passed and result.loop == ["_q", "Q"] and result.held == ["_q", "Q"]
-    assert "held nodes _q Q" in result.message
+    assert result.passed and result.loop == ["_q", "qf"] and result.held == ["_q", "qf", "_qo", "Q"]
+    assert "held nodes _q qf _qo Q" in result.message
 
     # The feedback is not ratioed, because the clock cuts it during a write
     assert result.weak == []
 
     # A write sets one state whatever was held, and GATE = 0 keeps both with either D
-    assert settled_in(result, D=1, GATE=1) == [(("Q", 1), ("_gn", 0), ("_q", 0))]
-    assert settled_in(result, D=0, GATE=1) == [(("Q", 0), ("_gn", 0), ("_q", 1))]
-    both = [(("Q", 0), ("_gn", 1), ("_q", 1)), (("Q", 1), ("_gn", 1), ("_q", 0))]
+    one = (("Q", 1), ("_gn", 0), ("_q", 0), ("_qo", 0), ("qf", 1))
+    zero = (("Q", 0), ("_gn", 0), ("_q", 1), ("_qo", 1), ("qf", 0))
+    assert settled_in(result, D=1, GATE=1) == [one]
+    assert settled_in(result, D=0, GATE=1) == [zero]
+    both = [(("Q", 0), ("_gn", 1), ("_q", 1), ("_qo", 1), ("qf", 0)),
+            (("Q", 1), ("_gn", 1), ("_q", 0), ("_qo", 0), ("qf", 1))]
     assert settled_in(result, D=0, GATE=0) == both and settled_in(result, D=1, GATE=0) == both
 
 
@@ -161,8 +164,8 @@ def test_extracted_latch_passes(tmp_path):
     netlist = tmp_path / "ug_dlhq_1.spice"
     netlist.write_text(extracted(cdl, "ug_dlhq_1", LATCH_CAPACITORS, fold=["MP1"], split=("Q", "Q_1", 12.5)))
     result = report(check_netlist(netlist, pins, cell="ug_dlhq_1"))
-    assert result.passed and result.loop == ["q_", "Q"] and result.held == ["q_", "Q"]
-    assert settled_in(result, D=0, GATE=1) == [(("Q", 0), ("gn_", 0), ("q_", 1))]
+    assert result.passed and result.loop == ["q_", "qf"] and result.held == ["q_", "qf", "qo_", "Q"]
+    assert settled_in(result, D=0, GATE=1) == [(("Q", 0), ("gn_", 0), ("q_", 1), ("qf", 0), ("qo_", 1))]
 
 
 def test_extracted_needs_the_cdl_pins(tmp_path):

@@ -185,13 +185,13 @@ def test_keeper_off_on_a_combinational_node():
 def test_latch_feedback_is_cut_by_the_clock():
     cell = checked(CASES / "comb_latch.prs")
     netlist = build_netlist(cell, TEMPLATE)
-    nmos, pmos = staticizer_of(netlist, 8)
+    nmos, pmos = staticizer_of(netlist, 12)
     print("nmos feedback:", [(d.gate, d.drain, d.source) for d in nmos])
     print("pmos feedback:", [(d.gate, d.drain, d.source) for d in pmos])
     assert chain(nmos, "_q", "VSS") == ["_q", "_q_fn0", "VSS"]
     assert chain(pmos, "_q", "VDD") == ["_q", "_q_fp0", "VDD"]
-    assert [d.gate for d in nmos] == ["_gn", "Q"]
-    assert [d.gate for d in pmos] == ["GATE", "Q"]
+    assert [d.gate for d in nmos] == ["_gn", "qf"]
+    assert [d.gate for d in pmos] == ["GATE", "qf"]
     width = TEMPLATE["staticizer"]["width_units"] * TEMPLATE["devices"]["width_unit_um"]
     assert all(abs(d.width_um - width) < 1e-9 for d in nmos + pmos)
 
@@ -200,7 +200,7 @@ def test_latch_feedback_ignores_keeper_depths():
     cell = checked(CASES / "comb_latch.prs")
     netlist = build_netlist(cell, with_keeper(nmos_depth=7, pmos_depth=5))
     print(f"latch with deeper keepers: {len(netlist.devices)} devices")
-    assert len(netlist.devices) == 12
+    assert len(netlist.devices) == 16
 
 
 def test_cell_latch_matches_the_case():
@@ -211,6 +211,38 @@ def test_cell_latch_matches_the_case():
     assert key == [(d.kind, d.drain, d.gate, d.source, d.width_um) for d in cell.devices]
 
 
+# The staticizer's inverse: an inner node ahead of an output pin, in either order of the rules
+
+INVERSES = """cell t
+ input A B
+ output Q
+ layout klayout
+ prs {{
+  A & B -> _q-
+  ~A & ~B -> _q+
+{first}
+{second}
+ }}
+"""
+OUTPUT = "  _q -> Q-\n  ~_q -> Q+"
+INNER = "  _q -> qk-\n  ~_q -> qk+"
+
+
+@pytest.mark.parametrize("first, second", [(OUTPUT, INNER), (INNER, OUTPUT)])
+def test_staticizer_takes_the_inner_inverse(first, second):
+    cell = check_cell(parse_text(INVERSES.format(first=first, second=second)))
+    netlist = build_netlist(cell, TEMPLATE)
+    nmos, pmos = staticizer_of(netlist, 8)
+    print("keeper gates:", [d.gate for d in nmos + pmos])
+    assert {d.gate for d in nmos + pmos} == {"qk"}
+
+
+def test_keeper_takes_an_output_when_no_inner_inverse():
+    cell = check_cell(parse_text(INVERSES.format(first=OUTPUT, second="")))
+    nmos, pmos = staticizer_of(build_netlist(cell, TEMPLATE), 6)
+    assert {d.gate for d in nmos + pmos} == {"Q"}
+
+
 # Rejected cells
 
 REJECTED = [
@@ -219,6 +251,8 @@ REJECTED = [
     ("comb_feedback", 8, "no set of literals cuts the nmos feedback of _q whenever its pull-up guard holds "
                          "and keeps it on in every holding state"),
     ("comb_no_inverse", 9, "state-holding node Q has no inverter to feed its staticizer"),
+    ("comb_from_output", 9, "the combinational feedback of _q would take output Q, whose load delays it; "
+                            "add an inner inverter of _q"),
     ("comb_on_inverter", 7, "node Y holds no state, so it takes no combinational feedback"),
     ("keeper_net_clash", 7, "staticizer net _q_kn0 clashes with signal _q_kn0"),
 ]

@@ -90,10 +90,17 @@ def build_netlist(cell, template):
         if inverse is None:
             raise SourceError(cell.path, combinational.get(node, line),
                               f"state-holding node {node} has no inverter to feed its staticizer")
+
         for kind, rail in (("nmos", "VSS"), ("pmos", "VDD")):
             if node in combinational:
                 gates = _feedback_gates(cell, node, inverse, kind, combinational[node])
                 suffix = "f"
+
+                # The load on an output pin would slow the feedback that a write leaves behind
+                if inverse in cell.outputs:
+                    raise SourceError(cell.path, combinational[node],
+                                      f"the combinational feedback of {node} would take output {inverse}, whose "
+                                      f"load delays it; add an inner inverter of {node}")
             else:
                 gates = [inverse] * keeper[f"{kind}_depth"]
                 suffix = "k"
@@ -148,11 +155,13 @@ def _kept_nodes(cell):
 
 
 def _inverse(cell, node):
-    # Take the first node whose pull-down is the plain literal of node and whose pull-up is its negation
+    # Take the first node whose pull-down is the plain literal of node and whose pull-up is its negation,
+    # an inner node ahead of an output pin
+    found = []
     for other in cell.nodes:
         guards = {rule.direction: nnf(rule.guard) for rule in cell.rules if rule.node == other}
         down, up = guards.get("-"), guards.get("+")
         if (isinstance(down, Literal) and isinstance(up, Literal)
                 and (down.name, down.negated, up.name, up.negated) == (node, False, node, True)):
-            return other
-    return None
+            found.append(other)
+    return min(found, key=lambda other: other in cell.outputs, default=None)

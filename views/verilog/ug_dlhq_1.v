@@ -31,8 +31,8 @@ module ug_dlhq_1 (Q, D, GATE);
 
 	// Timing
 	specify
-		(D => Q) = (0.351955, 0.352963);
-		(posedge GATE => (Q : D)) = (0.331533, 0.367463);
+		(D => Q) = (0.410927, 0.409596);
+		(posedge GATE => (Q : D)) = (0.384062, 0.431256);
 	endspecify
 
 endmodule

@@ -12,7 +12,7 @@ module ug_inv_1 (Y, A);
 
 	// Timing
 	specify
-		(A => Y) = (0.319334, 0.339097);
+		(A => Y) = (0.319302, 0.339097);
 	endspecify
 
 endmodule

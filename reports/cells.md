@@ -6,7 +6,7 @@ Each row is written by `make cells` from the cell source, its CDL and its drawn 
 | Cell | Back end | Reason for the back end | (w,h,t) | First document's size | Drawn width, sites | Narrower widths, sites | Solver time, s | Kit cell width, sites |
 |---|---|---|---|---|---|---|---:|---|
 | ug_c2_1 | klayout.db | state-holding cells stay on klayout.db until lclayout draws them clean | (4,8,14) | (4,4,12), the C-element of example 1.6 | 8 | none tried | 2.1 | none |
-| ug_dlhq_1 | klayout.db | lclayout does not route it; the klayout.db back end draws it | (5,4,12) |  | 10 | 7: infeasible, 8: infeasible, 9: infeasible | 8.3 | 17 (sg13g2_dlhq_1) |
+| ug_dlhq_1 | klayout.db | lclayout does not route it; the klayout.db back end draws it | (6,4,16) |  | 16 | 10: infeasible, 11: infeasible, 12: infeasible, 13: infeasible, 14: not proven, 15: not proven | 69.1 | 17 (sg13g2_dlhq_1) |
 | ug_fill_1 | klayout.db | no devices, so nothing for lclayout to place | (0,0,0) |  | 1 |  |  | 1 (sg13g2_fill_1) |
 | ug_icg_1 | none | the exact router proves it infeasible at 13 to 21 sites in both column orders tried | (6,6,18) |  | not drawn |  |  | 15 (sg13g2_lgcp_1) |
 | ug_inv_1 | klayout.db | lclayout draws it clean and repeatable, but its pins get too few Via1 landings (A one, Y none) | (1,2,2) | (1,2,2), the inverter of example 1.3b | 3 | none tried | 0.1 | 3 (sg13g2_inv_1) |

@@ -7,7 +7,7 @@ The figures come from this command:
 
     python3 -m unison.kit_compare --schematic ug_icg_1
 
-`make kit-compare` runs it with the options in the Makefile's KIT_COMPARE_FLAGS, which name the cells run on their schematics; every other cell runs on its extracted netlist. Each cell and corner ran in its own folder under `build/kit_compare/`. The ngspice runs took 502.5 CPU-seconds, and the command took 78.7 s of wall time on 8 workers.
+`make kit-compare` runs it with the options in the Makefile's KIT_COMPARE_FLAGS, which name the cells run on their schematics; every other cell runs on its extracted netlist. Each cell and corner ran in its own folder under `build/kit_compare/`. The ngspice runs took 543.7 CPU-seconds, and the command took 94.5 s of wall time on 8 workers.
 
 This run took the schematic netlist of ug_icg_1, so the figures of that cell are not those of the drawn layout.
 
@@ -23,7 +23,7 @@ The latch of a clock gate closes on the rising edge of CLK, and the searches jud
 
 ## ug_inv_1 against sg13g2_inv_1
 
-sg13g2_inv_1 has the ports of ug_inv_1 in the same order (Y A VDD VSS). Delays, slews and energies are entry (1,1) of the kit's delay and power tables. The ngspice runs of this pair took 6.0 CPU-seconds.
+sg13g2_inv_1 has the ports of ug_inv_1 in the same order (Y A VDD VSS). Delays, slews and energies are entry (1,1) of the kit's delay and power tables. The ngspice runs of this pair took 6.3 CPU-seconds.
 
 | Column | Netlist |
 |---|---|
@@ -39,9 +39,9 @@ Process tt, 1.2 V, 25 °C. Entry (1,1) is an input slew of 0.0186 ns and a load 
 | Area | µm² | area | 5.443 | 5.443 | 5.443 | 1.000 | 1.000 | 1.000 |
 | A to Y, rise delay | ps | cell_rise of A | 18.95 | 19.16 | 20.56 | 0.989 | 0.921 | 0.932 |
 | A to Y, rise slew | ps | rise_transition of A | 11.27 | 11.84 | 12.63 | 0.952 | 0.892 | 0.937 |
-| A to Y, fall delay | ps | cell_fall of A | 20.41 | 17.74 | 19.88 | 1.150 | 1.027 | 0.892 |
-| A to Y, fall slew | ps | fall_transition of A | 10.79 | 9.042 | 10.37 | 1.194 | 1.041 | 0.872 |
-| A to Y, internal energy, rise plus fall | fJ | rise_power and fall_power of A | 3.337 | 3.214 | 3.068 | 1.038 | 1.088 | 1.048 |
+| A to Y, fall delay | ps | cell_fall of A | 20.42 | 17.74 | 19.88 | 1.151 | 1.027 | 0.892 |
+| A to Y, fall slew | ps | fall_transition of A | 10.78 | 9.041 | 10.37 | 1.192 | 1.040 | 0.872 |
+| A to Y, internal energy, rise plus fall | fJ | rise_power and fall_power of A | 3.340 | 3.218 | 3.068 | 1.038 | 1.089 | 1.049 |
 | Leakage, mean of the states | pW | leakage_power | 55.14 | 58.00 | 63.00 | 0.951 | 0.875 | 0.921 |
 | Leakage, largest state | pW | leakage_power | 75.90 | 78.51 | 82.47 | 0.967 | 0.920 | 0.952 |
 
@@ -52,11 +52,11 @@ Process ss, 1.08 V, 125 °C. Entry (1,1) is an input slew of 0.0186 ns and a loa
 | Figure | Unit | Kit table | ug_inv_1 | sg13g2_inv_1 | sg13g2_inv_1, kit Liberty | ug/kit | ug/kit Liberty | Kit cell, ours/Liberty |
 |---|---|---|---:|---:|---:|---:|---:|---:|
 | Area | µm² | area | 5.443 | 5.443 | 5.443 | 1.000 | 1.000 | 1.000 |
-| A to Y, rise delay | ps | cell_rise of A | 25.97 | 26.29 | 28.21 | 0.988 | 0.920 | 0.932 |
-| A to Y, rise slew | ps | rise_transition of A | 17.18 | 18.11 | 17.91 | 0.949 | 0.959 | 1.011 |
-| A to Y, fall delay | ps | cell_fall of A | 29.20 | 24.44 | 27.63 | 1.195 | 1.057 | 0.885 |
-| A to Y, fall slew | ps | fall_transition of A | 18.30 | 14.38 | 14.87 | 1.272 | 1.230 | 0.967 |
-| A to Y, internal energy, rise plus fall | fJ | rise_power and fall_power of A | 2.913 | 2.797 | 2.685 | 1.041 | 1.085 | 1.042 |
+| A to Y, rise delay | ps | cell_rise of A | 25.97 | 26.29 | 28.21 | 0.987 | 0.920 | 0.932 |
+| A to Y, rise slew | ps | rise_transition of A | 17.19 | 18.10 | 17.91 | 0.950 | 0.960 | 1.011 |
+| A to Y, fall delay | ps | cell_fall of A | 29.20 | 24.44 | 27.63 | 1.194 | 1.057 | 0.885 |
+| A to Y, fall slew | ps | fall_transition of A | 18.30 | 14.38 | 14.87 | 1.273 | 1.231 | 0.967 |
+| A to Y, internal energy, rise plus fall | fJ | rise_power and fall_power of A | 2.916 | 2.800 | 2.685 | 1.042 | 1.086 | 1.043 |
 | Leakage, mean of the states | pW | leakage_power | 303.8 | 303.5 | 306.5 | 1.001 | 0.991 | 0.990 |
 | Leakage, largest state | pW | leakage_power | 506.9 | 475.0 | 477.8 | 1.067 | 1.061 | 0.994 |
 
@@ -67,11 +67,11 @@ Process ff, 1.32 V, -40 °C. Entry (1,1) is an input slew of 0.0186 ns and a loa
 | Figure | Unit | Kit table | ug_inv_1 | sg13g2_inv_1 | sg13g2_inv_1, kit Liberty | ug/kit | ug/kit Liberty | Kit cell, ours/Liberty |
 |---|---|---|---:|---:|---:|---:|---:|---:|
 | Area | µm² | area | 5.443 | 5.443 | 5.443 | 1.000 | 1.000 | 1.000 |
-| A to Y, rise delay | ps | cell_rise of A | 14.20 | 14.40 | 15.08 | 0.986 | 0.942 | 0.955 |
-| A to Y, rise slew | ps | rise_transition of A | 8.840 | 9.117 | 9.879 | 0.970 | 0.895 | 0.923 |
-| A to Y, fall delay | ps | cell_fall of A | 15.84 | 13.88 | 14.90 | 1.141 | 1.063 | 0.932 |
-| A to Y, fall slew | ps | fall_transition of A | 8.460 | 7.616 | 8.416 | 1.111 | 1.005 | 0.905 |
-| A to Y, internal energy, rise plus fall | fJ | rise_power and fall_power of A | 3.843 | 3.731 | 3.559 | 1.030 | 1.080 | 1.048 |
+| A to Y, rise delay | ps | cell_rise of A | 14.20 | 14.41 | 15.08 | 0.986 | 0.942 | 0.955 |
+| A to Y, rise slew | ps | rise_transition of A | 8.833 | 9.120 | 9.879 | 0.969 | 0.894 | 0.923 |
+| A to Y, fall delay | ps | cell_fall of A | 15.84 | 13.87 | 14.90 | 1.141 | 1.063 | 0.931 |
+| A to Y, fall slew | ps | fall_transition of A | 8.468 | 7.618 | 8.416 | 1.111 | 1.006 | 0.905 |
+| A to Y, internal energy, rise plus fall | fJ | rise_power and fall_power of A | 3.848 | 3.735 | 3.559 | 1.030 | 1.081 | 1.050 |
 | Leakage, mean of the states | pW | leakage_power | 95.71 | 108.4 | 118.5 | 0.883 | 0.808 | 0.915 |
 | Leakage, largest state | pW | leakage_power | 122.5 | 151.2 | 157.9 | 0.810 | 0.776 | 0.957 |
 
@@ -88,7 +88,7 @@ Every transistor of both cells is 0.13 µm long.
 
 ## ug_dlhq_1 against sg13g2_dlhq_1
 
-sg13g2_dlhq_1 has the ports of ug_dlhq_1 in the same order (Q D GATE VDD VSS). Delays, slews and energies are entry (4,4) of the kit's delay and power tables, and setup and hold are entry (2,2) of its constraint tables, with the slew of D first and that of GATE second. The ngspice runs of this pair took 210.0 CPU-seconds.
+sg13g2_dlhq_1 has the ports of ug_dlhq_1 in the same order (Q D GATE VDD VSS). Delays, slews and energies are entry (4,4) of the kit's delay and power tables, and setup and hold are entry (2,2) of its constraint tables, with the slew of D first and that of GATE second. The ngspice runs of this pair took 246.1 CPU-seconds.
 
 | Column | Netlist |
 |---|---|
@@ -101,26 +101,26 @@ Process tt, 1.2 V, 25 °C. Entry (4,4) is an input slew of 0.3294 ns and a load 
 
 | Figure | Unit | Kit table | ug_dlhq_1 | sg13g2_dlhq_1 | sg13g2_dlhq_1, kit Liberty | ug/kit | ug/kit Liberty | Kit cell, ours/Liberty |
 |---|---|---|---:|---:|---:|---:|---:|---:|
-| Area | µm² | area | 18.14 | 30.84 | 30.84 | 0.588 | 0.588 | 1.000 |
-| D to Q, rise delay | ps | cell_rise of D | 352.0 | 432.9 | 444.3 | 0.813 | 0.792 | 0.974 |
-| D to Q, rise slew | ps | rise_transition of D | 256.8 | 267.5 | 269.4 | 0.960 | 0.953 | 0.993 |
-| D to Q, fall delay | ps | cell_fall of D | 353.0 | 373.3 | 387.8 | 0.946 | 0.910 | 0.963 |
-| D to Q, fall slew | ps | fall_transition of D | 257.8 | 200.0 | 200.8 | 1.289 | 1.284 | 0.996 |
-| GATE to Q, rise delay | ps | cell_rise of GATE | 331.5 | 413.6 | 420.2 | 0.802 | 0.789 | 0.984 |
-| GATE to Q, rise slew | ps | rise_transition of GATE | 257.6 | 267.5 | 269.0 | 0.963 | 0.958 | 0.995 |
-| GATE to Q, fall delay | ps | cell_fall of GATE | 367.5 | 384.1 | 395.6 | 0.957 | 0.929 | 0.971 |
-| GATE to Q, fall slew | ps | fall_transition of GATE | 257.2 | 200.0 | 200.8 | 1.286 | 1.281 | 0.996 |
-| D to Q, internal energy, rise plus fall | fJ | rise_power and fall_power of D | 17.14 | 35.81 | 30.30 | 0.479 | 0.566 | 1.182 |
-| GATE to Q, internal energy, rise plus fall | fJ | rise_power and fall_power of GATE | 16.06 | 36.73 | 26.62 | 0.437 | 0.603 | 1.380 |
-| Leakage, mean of the states | pW | leakage_power | 169.3 | 346.9 | 368.5 | 0.488 | 0.459 | 0.941 |
-| Leakage, largest state | pW | leakage_power | 209.4 | 395.0 | 417.2 | 0.530 | 0.502 | 0.947 |
+| Area | µm² | area | 29.03 | 30.84 | 30.84 | 0.941 | 0.941 | 1.000 |
+| D to Q, rise delay | ps | cell_rise of D | 410.9 | 432.9 | 444.3 | 0.949 | 0.925 | 0.974 |
+| D to Q, rise slew | ps | rise_transition of D | 251.3 | 267.5 | 269.4 | 0.940 | 0.933 | 0.993 |
+| D to Q, fall delay | ps | cell_fall of D | 409.6 | 373.3 | 387.8 | 1.097 | 1.056 | 0.963 |
+| D to Q, fall slew | ps | fall_transition of D | 251.6 | 200.0 | 200.8 | 1.258 | 1.253 | 0.996 |
+| GATE to Q, rise delay | ps | cell_rise of GATE | 384.1 | 413.6 | 420.2 | 0.929 | 0.914 | 0.984 |
+| GATE to Q, rise slew | ps | rise_transition of GATE | 251.2 | 267.5 | 269.0 | 0.939 | 0.934 | 0.995 |
+| GATE to Q, fall delay | ps | cell_fall of GATE | 431.3 | 384.1 | 395.6 | 1.123 | 1.090 | 0.971 |
+| GATE to Q, fall slew | ps | fall_transition of GATE | 251.6 | 200.0 | 200.8 | 1.258 | 1.253 | 0.996 |
+| D to Q, internal energy, rise plus fall | fJ | rise_power and fall_power of D | 29.21 | 35.99 | 30.30 | 0.812 | 0.964 | 1.188 |
+| GATE to Q, internal energy, rise plus fall | fJ | rise_power and fall_power of GATE | 28.73 | 36.91 | 26.62 | 0.779 | 1.079 | 1.387 |
+| Leakage, mean of the states | pW | leakage_power | 251.5 | 346.9 | 368.5 | 0.725 | 0.682 | 0.941 |
+| Leakage, largest state | pW | leakage_power | 300.3 | 395.0 | 417.2 | 0.760 | 0.720 | 0.947 |
 
 | Figure | Unit | Kit table | ug_dlhq_1 | sg13g2_dlhq_1 | sg13g2_dlhq_1, kit Liberty | ug − kit | ug − kit Liberty | Kit cell, ours − Liberty |
 |---|---|---|---:|---:|---:|---:|---:|---:|
-| Setup, D rising | ps | rise_constraint of setup_falling | 406.5 | 194.2 | 191.0 | +212.3 | +215.5 | +3.2 |
-| Setup, D falling | ps | fall_constraint of setup_falling | 120.3 | 31.3 | 33.1 | +89.0 | +87.2 | -1.9 |
-| Hold, D rising | ps | rise_constraint of hold_falling | -271.5 | -170.6 | -173.2 | -100.9 | -98.3 | +2.6 |
-| Hold, D falling | ps | fall_constraint of hold_falling | -92.0 | -25.4 | -25.5 | -66.7 | -66.6 | +0.1 |
+| Setup, D rising | ps | rise_constraint of setup_falling | 417.3 | 194.1 | 191.0 | +223.2 | +226.3 | +3.1 |
+| Setup, D falling | ps | fall_constraint of setup_falling | 128.2 | 31.3 | 33.1 | +96.9 | +95.1 | -1.9 |
+| Hold, D rising | ps | rise_constraint of hold_falling | -309.6 | -170.6 | -173.2 | -139.0 | -136.4 | +2.6 |
+| Hold, D falling | ps | fall_constraint of hold_falling | -111.3 | -25.4 | -25.5 | -85.9 | -85.9 | +0.1 |
 
 ### slow_1p08V_125C
 
@@ -128,26 +128,26 @@ Process ss, 1.08 V, 125 °C. Entry (4,4) is an input slew of 0.3294 ns and a loa
 
 | Figure | Unit | Kit table | ug_dlhq_1 | sg13g2_dlhq_1 | sg13g2_dlhq_1, kit Liberty | ug/kit | ug/kit Liberty | Kit cell, ours/Liberty |
 |---|---|---|---:|---:|---:|---:|---:|---:|
-| Area | µm² | area | 18.14 | 30.84 | 30.84 | 0.588 | 0.588 | 1.000 |
-| D to Q, rise delay | ps | cell_rise of D | 520.8 | 653.0 | 672.8 | 0.797 | 0.774 | 0.971 |
-| D to Q, rise slew | ps | rise_transition of D | 397.1 | 413.9 | 415.4 | 0.959 | 0.956 | 0.996 |
-| D to Q, fall delay | ps | cell_fall of D | 548.6 | 577.8 | 601.0 | 0.949 | 0.913 | 0.961 |
-| D to Q, fall slew | ps | fall_transition of D | 427.7 | 331.6 | 333.2 | 1.290 | 1.284 | 0.995 |
-| GATE to Q, rise delay | ps | cell_rise of GATE | 495.3 | 620.3 | 633.9 | 0.798 | 0.781 | 0.979 |
-| GATE to Q, rise slew | ps | rise_transition of GATE | 397.5 | 413.8 | 415.6 | 0.961 | 0.957 | 0.996 |
-| GATE to Q, fall delay | ps | cell_fall of GATE | 574.8 | 592.7 | 614.0 | 0.970 | 0.936 | 0.965 |
-| GATE to Q, fall slew | ps | fall_transition of GATE | 428.1 | 331.6 | 332.9 | 1.291 | 1.286 | 0.996 |
-| D to Q, internal energy, rise plus fall | fJ | rise_power and fall_power of D | 13.81 | 27.96 | 23.93 | 0.494 | 0.577 | 1.169 |
-| GATE to Q, internal energy, rise plus fall | fJ | rise_power and fall_power of GATE | 12.69 | 28.89 | 20.23 | 0.439 | 0.627 | 1.428 |
-| Leakage, mean of the states | pW | leakage_power | 891.0 | 1683 | 1701 | 0.529 | 0.524 | 0.990 |
-| Leakage, largest state | pW | leakage_power | 1339 | 2107 | 2125 | 0.636 | 0.630 | 0.992 |
+| Area | µm² | area | 29.03 | 30.84 | 30.84 | 0.941 | 0.941 | 1.000 |
+| D to Q, rise delay | ps | cell_rise of D | 620.3 | 653.0 | 672.8 | 0.950 | 0.922 | 0.971 |
+| D to Q, rise slew | ps | rise_transition of D | 389.5 | 413.8 | 415.4 | 0.941 | 0.938 | 0.996 |
+| D to Q, fall delay | ps | cell_fall of D | 643.2 | 577.8 | 601.0 | 1.113 | 1.070 | 0.961 |
+| D to Q, fall slew | ps | fall_transition of D | 419.0 | 331.6 | 333.2 | 1.264 | 1.258 | 0.995 |
+| GATE to Q, rise delay | ps | cell_rise of GATE | 586.0 | 620.3 | 633.9 | 0.945 | 0.924 | 0.979 |
+| GATE to Q, rise slew | ps | rise_transition of GATE | 389.4 | 413.8 | 415.6 | 0.941 | 0.937 | 0.996 |
+| GATE to Q, fall delay | ps | cell_fall of GATE | 677.6 | 592.7 | 614.0 | 1.143 | 1.104 | 0.965 |
+| GATE to Q, fall slew | ps | fall_transition of GATE | 419.0 | 331.6 | 332.9 | 1.264 | 1.259 | 0.996 |
+| D to Q, internal energy, rise plus fall | fJ | rise_power and fall_power of D | 23.50 | 28.08 | 23.93 | 0.837 | 0.982 | 1.174 |
+| GATE to Q, internal energy, rise plus fall | fJ | rise_power and fall_power of GATE | 22.85 | 29.01 | 20.23 | 0.788 | 1.129 | 1.434 |
+| Leakage, mean of the states | pW | leakage_power | 1340 | 1683 | 1701 | 0.796 | 0.788 | 0.990 |
+| Leakage, largest state | pW | leakage_power | 1690 | 2107 | 2125 | 0.802 | 0.795 | 0.992 |
 
 | Figure | Unit | Kit table | ug_dlhq_1 | sg13g2_dlhq_1 | sg13g2_dlhq_1, kit Liberty | ug − kit | ug − kit Liberty | Kit cell, ours − Liberty |
 |---|---|---|---:|---:|---:|---:|---:|---:|
-| Setup, D rising | ps | rise_constraint of setup_falling | 511.4 | 275.9 | 280.1 | +235.5 | +231.3 | -4.2 |
-| Setup, D falling | ps | fall_constraint of setup_falling | 184.5 | 61.9 | 63.7 | +122.6 | +120.9 | -1.8 |
-| Hold, D rising | ps | rise_constraint of hold_falling | -373.3 | -246.6 | -252.1 | -126.7 | -121.2 | +5.5 |
-| Hold, D falling | ps | fall_constraint of hold_falling | -139.9 | -51.8 | -50.9 | -88.2 | -89.0 | -0.8 |
+| Setup, D rising | ps | rise_constraint of setup_falling | 526.0 | 275.8 | 280.1 | +250.1 | +245.9 | -4.3 |
+| Setup, D falling | ps | fall_constraint of setup_falling | 195.4 | 61.9 | 63.7 | +133.5 | +131.7 | -1.8 |
+| Hold, D rising | ps | rise_constraint of hold_falling | -426.8 | -246.6 | -252.1 | -180.2 | -174.7 | +5.5 |
+| Hold, D falling | ps | fall_constraint of hold_falling | -165.0 | -51.8 | -50.9 | -113.3 | -114.1 | -0.8 |
 
 ### fast_1p32V_m40C
 
@@ -155,41 +155,41 @@ Process ff, 1.32 V, -40 °C. Entry (4,4) is an input slew of 0.3294 ns and a loa
 
 | Figure | Unit | Kit table | ug_dlhq_1 | sg13g2_dlhq_1 | sg13g2_dlhq_1, kit Liberty | ug/kit | ug/kit Liberty | Kit cell, ours/Liberty |
 |---|---|---|---:|---:|---:|---:|---:|---:|
-| Area | µm² | area | 18.14 | 30.84 | 30.84 | 0.588 | 0.588 | 1.000 |
-| D to Q, rise delay | ps | cell_rise of D | 240.6 | 288.4 | 297.1 | 0.834 | 0.810 | 0.970 |
-| D to Q, rise slew | ps | rise_transition of D | 165.6 | 171.4 | 173.0 | 0.966 | 0.957 | 0.991 |
-| D to Q, fall delay | ps | cell_fall of D | 234.8 | 253.3 | 263.2 | 0.927 | 0.892 | 0.962 |
-| D to Q, fall slew | ps | fall_transition of D | 176.2 | 136.8 | 137.5 | 1.288 | 1.282 | 0.995 |
-| GATE to Q, rise delay | ps | cell_rise of GATE | 219.8 | 277.1 | 282.2 | 0.793 | 0.779 | 0.982 |
-| GATE to Q, rise slew | ps | rise_transition of GATE | 166.7 | 171.5 | 173.0 | 0.972 | 0.963 | 0.992 |
-| GATE to Q, fall delay | ps | cell_fall of GATE | 250.5 | 263.0 | 271.6 | 0.952 | 0.922 | 0.968 |
-| GATE to Q, fall slew | ps | fall_transition of GATE | 174.8 | 136.8 | 137.5 | 1.277 | 1.272 | 0.995 |
-| D to Q, internal energy, rise plus fall | fJ | rise_power and fall_power of D | 22.88 | 47.48 | 38.63 | 0.482 | 0.592 | 1.229 |
-| GATE to Q, internal energy, rise plus fall | fJ | rise_power and fall_power of GATE | 23.33 | 48.93 | 34.50 | 0.477 | 0.676 | 1.418 |
-| Leakage, mean of the states | pW | leakage_power | 335.4 | 721.6 | 747.9 | 0.465 | 0.449 | 0.965 |
-| Leakage, largest state | pW | leakage_power | 428.8 | 817.5 | 843.2 | 0.525 | 0.509 | 0.969 |
+| Area | µm² | area | 29.03 | 30.84 | 30.84 | 0.941 | 0.941 | 1.000 |
+| D to Q, rise delay | ps | cell_rise of D | 276.7 | 288.4 | 297.1 | 0.959 | 0.931 | 0.970 |
+| D to Q, rise slew | ps | rise_transition of D | 161.2 | 171.5 | 173.0 | 0.940 | 0.932 | 0.991 |
+| D to Q, fall delay | ps | cell_fall of D | 269.9 | 253.3 | 263.2 | 1.066 | 1.025 | 0.962 |
+| D to Q, fall slew | ps | fall_transition of D | 171.2 | 136.8 | 137.5 | 1.251 | 1.245 | 0.995 |
+| GATE to Q, rise delay | ps | cell_rise of GATE | 250.9 | 277.1 | 282.2 | 0.905 | 0.889 | 0.982 |
+| GATE to Q, rise slew | ps | rise_transition of GATE | 161.2 | 171.6 | 173.0 | 0.940 | 0.932 | 0.992 |
+| GATE to Q, fall delay | ps | cell_fall of GATE | 291.6 | 263.0 | 271.6 | 1.109 | 1.074 | 0.968 |
+| GATE to Q, fall slew | ps | fall_transition of GATE | 171.2 | 136.8 | 137.5 | 1.251 | 1.245 | 0.995 |
+| D to Q, internal energy, rise plus fall | fJ | rise_power and fall_power of D | 38.04 | 47.71 | 38.63 | 0.797 | 0.985 | 1.235 |
+| GATE to Q, internal energy, rise plus fall | fJ | rise_power and fall_power of GATE | 39.22 | 49.17 | 34.50 | 0.798 | 1.137 | 1.425 |
+| Leakage, mean of the states | pW | leakage_power | 471.6 | 721.6 | 747.9 | 0.654 | 0.631 | 0.965 |
+| Leakage, largest state | pW | leakage_power | 547.5 | 817.5 | 843.2 | 0.670 | 0.649 | 0.969 |
 
 | Figure | Unit | Kit table | ug_dlhq_1 | sg13g2_dlhq_1 | sg13g2_dlhq_1, kit Liberty | ug − kit | ug − kit Liberty | Kit cell, ours − Liberty |
 |---|---|---|---:|---:|---:|---:|---:|---:|
-| Setup, D rising | ps | rise_constraint of setup_falling | 342.4 | 136.1 | 135.0 | +206.3 | +207.4 | +1.1 |
-| Setup, D falling | ps | fall_constraint of setup_falling | 74.2 | 13.7 | 15.3 | +60.5 | +58.9 | -1.6 |
-| Hold, D rising | ps | rise_constraint of hold_falling | -202.5 | -117.8 | -122.2 | -84.7 | -80.3 | +4.4 |
-| Hold, D falling | ps | fall_constraint of hold_falling | -53.5 | -10.7 | -10.2 | -42.8 | -43.3 | -0.6 |
+| Setup, D rising | ps | rise_constraint of setup_falling | 344.8 | 136.1 | 135.0 | +208.8 | +209.9 | +1.1 |
+| Setup, D falling | ps | fall_constraint of setup_falling | 78.1 | 13.7 | 15.3 | +64.5 | +62.8 | -1.6 |
+| Hold, D rising | ps | rise_constraint of hold_falling | -226.6 | -117.8 | -122.2 | -108.8 | -104.3 | +4.4 |
+| Hold, D falling | ps | fall_constraint of hold_falling | -70.3 | -10.7 | -10.2 | -59.6 | -60.1 | -0.6 |
 
 ### What differs in ug_dlhq_1
 
-At typ_1p20V_25C our benches give ug_dlhq_1 0.80 to 0.96 times the delays of sg13g2_dlhq_1. The two schematics hold these transistors:
+At typ_1p20V_25C our benches give ug_dlhq_1 0.93 to 1.12 times the delays of sg13g2_dlhq_1. The two schematics hold these transistors:
 
 | Kind | ug_dlhq_1, count | ug_dlhq_1, total width (µm) | sg13g2_dlhq_1, count | sg13g2_dlhq_1, total width (µm) |
 |---|---:|---:|---:|---:|
-| NMOS | 6 | 3.00 | 9 | 5.83 |
-| PMOS | 6 | 5.40 | 9 | 7.60 |
+| NMOS | 8 | 3.90 | 9 | 5.83 |
+| PMOS | 8 | 7.20 | 9 | 7.60 |
 
 Every transistor of both cells is 0.13 µm long.
 
 ## ug_icg_1 against sg13g2_lgcp_1
 
-sg13g2_lgcp_1 has the ports of ug_icg_1 in the same order (GCLK CLK GATE VDD VSS). Delays, slews and energies are entry (4,4) of the kit's delay and power tables, and setup and hold are entry (2,2) of its constraint tables, with the slew of GATE first and that of CLK second. The ngspice runs of this pair took 286.5 CPU-seconds.
+sg13g2_lgcp_1 has the ports of ug_icg_1 in the same order (GCLK CLK GATE VDD VSS). Delays, slews and energies are entry (4,4) of the kit's delay and power tables, and setup and hold are entry (2,2) of its constraint tables, with the slew of GATE first and that of CLK second. The ngspice runs of this pair took 291.3 CPU-seconds.
 
 | Column | Netlist |
 |---|---|
@@ -206,16 +206,16 @@ Process tt, 1.2 V, 25 °C. Entry (4,4) is an input slew of 0.3294 ns and a load 
 |---|---|---|---:|---:|---:|---:|---:|---:|
 | Area | µm² | area | no layout | 27.22 | 27.22 | – | – | 1.000 |
 | CLK to GCLK, rise delay | ps | cell_rise of CLK | 375.4 | 341.3 | 345.4 | 1.100 | 1.087 | 0.988 |
-| CLK to GCLK, rise slew | ps | rise_transition of CLK | 267.9 | 270.1 | 271.5 | 0.992 | 0.987 | 0.995 |
-| CLK to GCLK, fall delay | ps | cell_fall of CLK | 311.4 | 312.9 | 308.5 | 0.995 | 1.009 | 1.014 |
+| CLK to GCLK, rise slew | ps | rise_transition of CLK | 268.0 | 269.8 | 271.5 | 0.994 | 0.987 | 0.994 |
+| CLK to GCLK, fall delay | ps | cell_fall of CLK | 311.3 | 312.8 | 308.5 | 0.995 | 1.009 | 1.014 |
 | CLK to GCLK, fall slew | ps | fall_transition of CLK | 169.9 | 204.7 | 204.8 | 0.830 | 0.830 | 0.999 |
-| CLK to GCLK, internal energy, rise plus fall | fJ | rise_power and fall_power of CLK | 33.96 | 40.41 | 14.36 | 0.841 | 2.366 | 2.815 |
+| CLK to GCLK, internal energy, rise plus fall | fJ | rise_power and fall_power of CLK | 34.08 | 40.59 | 14.36 | 0.840 | 2.374 | 2.827 |
 | Leakage, mean of the states | pW | leakage_power | 374.3 | 375.6 | 389.7 | 0.997 | 0.961 | 0.964 |
 | Leakage, largest state | pW | leakage_power | 463.9 | 423.8 | 412.8 | 1.095 | 1.124 | 1.027 |
 
 | Figure | Unit | Kit table | ug_icg_1 | sg13g2_lgcp_1 | sg13g2_lgcp_1, kit Liberty | ug − kit | ug − kit Liberty | Kit cell, ours − Liberty |
 |---|---|---|---:|---:|---:|---:|---:|---:|
-| Setup, GATE rising | ps | rise_constraint of setup_rising | 104.3 | 178.0 | 150.6 | -73.7 | -46.3 | +27.3 |
+| Setup, GATE rising | ps | rise_constraint of setup_rising | 104.2 | 177.9 | 150.6 | -73.7 | -46.4 | +27.2 |
 | Setup, GATE falling | ps | fall_constraint of setup_rising | 0.0 | 75.4 | 53.5 | -75.4 | -53.5 | +21.9 |
 | Hold, GATE rising | ps | rise_constraint of hold_rising | -55.1 | -134.8 | -102.6 | +79.6 | +47.5 | -32.2 |
 | Hold, GATE falling | ps | fall_constraint of hold_rising | 52.3 | -43.0 | -11.9 | +95.3 | +64.2 | -31.0 |
@@ -227,17 +227,17 @@ Process ss, 1.08 V, 125 °C. Entry (4,4) is an input slew of 0.3294 ns and a loa
 | Figure | Unit | Kit table | ug_icg_1 | sg13g2_lgcp_1 | sg13g2_lgcp_1, kit Liberty | ug/kit | ug/kit Liberty | Kit cell, ours/Liberty |
 |---|---|---|---:|---:|---:|---:|---:|---:|
 | Area | µm² | area | no layout | 27.22 | 27.22 | – | – | 1.000 |
-| CLK to GCLK, rise delay | ps | cell_rise of CLK | 540.7 | 507.1 | 514.2 | 1.066 | 1.051 | 0.986 |
-| CLK to GCLK, rise slew | ps | rise_transition of CLK | 416.4 | 417.0 | 418.8 | 0.999 | 0.994 | 0.996 |
+| CLK to GCLK, rise delay | ps | cell_rise of CLK | 540.7 | 507.2 | 514.2 | 1.066 | 1.051 | 0.986 |
+| CLK to GCLK, rise slew | ps | rise_transition of CLK | 416.5 | 417.1 | 418.8 | 0.999 | 0.995 | 0.996 |
 | CLK to GCLK, fall delay | ps | cell_fall of CLK | 450.3 | 466.3 | 465.8 | 0.966 | 0.967 | 1.001 |
 | CLK to GCLK, fall slew | ps | fall_transition of CLK | 278.4 | 337.3 | 336.5 | 0.825 | 0.827 | 1.003 |
-| CLK to GCLK, internal energy, rise plus fall | fJ | rise_power and fall_power of CLK | 26.54 | 31.45 | 11.71 | 0.844 | 2.265 | 2.685 |
+| CLK to GCLK, internal energy, rise plus fall | fJ | rise_power and fall_power of CLK | 26.62 | 31.57 | 11.71 | 0.843 | 2.273 | 2.695 |
 | Leakage, mean of the states | pW | leakage_power | 2080 | 1807 | 1820 | 1.151 | 1.143 | 0.993 |
 | Leakage, largest state | pW | leakage_power | 2562 | 2123 | 1934 | 1.207 | 1.325 | 1.098 |
 
 | Figure | Unit | Kit table | ug_icg_1 | sg13g2_lgcp_1 | sg13g2_lgcp_1, kit Liberty | ug − kit | ug − kit Liberty | Kit cell, ours − Liberty |
 |---|---|---|---:|---:|---:|---:|---:|---:|
-| Setup, GATE rising | ps | rise_constraint of setup_rising | 151.1 | 234.6 | 209.0 | -83.6 | -57.9 | +25.7 |
+| Setup, GATE rising | ps | rise_constraint of setup_rising | 150.9 | 234.6 | 209.0 | -83.7 | -58.0 | +25.6 |
 | Setup, GATE falling | ps | fall_constraint of setup_rising | 2.1 | 100.1 | 82.1 | -98.0 | -80.0 | +18.0 |
 | Hold, GATE rising | ps | rise_constraint of hold_rising | -78.1 | -191.4 | -146.9 | +113.3 | +68.9 | -44.5 |
 | Hold, GATE falling | ps | fall_constraint of hold_rising | 70.4 | -65.3 | -23.0 | +135.7 | +93.4 | -42.3 |
@@ -250,17 +250,17 @@ Process ff, 1.32 V, -40 °C. Entry (4,4) is an input slew of 0.3294 ns and a loa
 |---|---|---|---:|---:|---:|---:|---:|---:|
 | Area | µm² | area | no layout | 27.22 | 27.22 | – | – | 1.000 |
 | CLK to GCLK, rise delay | ps | cell_rise of CLK | 263.2 | 230.3 | 231.9 | 1.143 | 1.135 | 0.993 |
-| CLK to GCLK, rise slew | ps | rise_transition of CLK | 172.1 | 174.2 | 175.2 | 0.988 | 0.982 | 0.994 |
+| CLK to GCLK, rise slew | ps | rise_transition of CLK | 172.2 | 174.2 | 175.2 | 0.989 | 0.983 | 0.994 |
 | CLK to GCLK, fall delay | ps | cell_fall of CLK | 218.9 | 216.6 | 213.1 | 1.010 | 1.027 | 1.016 |
-| CLK to GCLK, fall slew | ps | fall_transition of CLK | 118.0 | 140.4 | 140.9 | 0.840 | 0.837 | 0.996 |
-| CLK to GCLK, internal energy, rise plus fall | fJ | rise_power and fall_power of CLK | 45.69 | 55.79 | 21.46 | 0.819 | 2.129 | 2.600 |
+| CLK to GCLK, fall slew | ps | fall_transition of CLK | 118.0 | 140.5 | 140.9 | 0.840 | 0.837 | 0.996 |
+| CLK to GCLK, internal energy, rise plus fall | fJ | rise_power and fall_power of CLK | 45.83 | 56.02 | 21.46 | 0.818 | 2.136 | 2.610 |
 | Leakage, mean of the states | pW | leakage_power | 761.9 | 801.5 | 826.7 | 0.951 | 0.922 | 0.969 |
 | Leakage, largest state | pW | leakage_power | 971.5 | 843.4 | 872.6 | 1.152 | 1.113 | 0.967 |
 
 | Figure | Unit | Kit table | ug_icg_1 | sg13g2_lgcp_1 | sg13g2_lgcp_1, kit Liberty | ug − kit | ug − kit Liberty | Kit cell, ours − Liberty |
 |---|---|---|---:|---:|---:|---:|---:|---:|
-| Setup, GATE rising | ps | rise_constraint of setup_rising | 78.4 | 139.0 | 113.9 | -60.6 | -35.5 | +25.0 |
-| Setup, GATE falling | ps | fall_constraint of setup_rising | -7.7 | 49.3 | 26.0 | -56.9 | -33.7 | +23.2 |
+| Setup, GATE rising | ps | rise_constraint of setup_rising | 78.3 | 138.9 | 113.9 | -60.6 | -35.6 | +25.0 |
+| Setup, GATE falling | ps | fall_constraint of setup_rising | -7.7 | 49.2 | 26.0 | -56.9 | -33.7 | +23.2 |
 | Hold, GATE rising | ps | rise_constraint of hold_rising | -40.9 | -97.7 | -74.4 | +56.7 | +33.5 | -23.2 |
 | Hold, GATE falling | ps | fall_constraint of hold_rising | 49.1 | -21.5 | 3.1 | +70.6 | +46.0 | -24.6 |
 

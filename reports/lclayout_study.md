@@ -5,7 +5,7 @@
 
     signoff run signoff/central.toml -D gds=build/lclayout/gds -D lef=build/lclayout/lef -D variant=-lclayout --only drc,abutment,lvs,lef,original
 
-**1 of 3 cells tried are clean and repeatable** (`make lclayout-study`). A cell is clean when lclayout placed and routed it in both runs, the two layouts agree, and signoff passes every one of its drc, lvs and lef items. 0 of the 1 clean cells give every signal pin 2 or more Via1 landings, which the template asks for.
+**1 of 4 cells tried are clean and repeatable** (`make lclayout-study`). A cell is clean when lclayout placed and routed it in both runs, the two layouts agree, and signoff passes every one of its drc, lvs and lef items. 0 of the 1 clean cells give every signal pin 2 or more Via1 landings, which the template asks for.
 
 A landing is a crossing of an interior Metal2 track (x = 0.48 k um) with Metal1 tracks 2 to 7 (y = 0.42 k um) where the pin's Metal1 encloses Via1 by the kit's V1.c and V1.c1 rules, in either direction.
 
@@ -14,6 +14,7 @@ A landing is a crossing of an interior Metal2 track (x = 0.48 k um) with Metal1 
 | ug_c2_1 | yes | no | not reached | error | error | error | not drawn | no placement or routing within the counts (run 1: 4 placements, 100 routing iterations) |
 | ug_dlhq_1 | yes | no | not reached | error | error | error | not drawn | lclayout raised an error (run 1: Net 'GATE' cannot be fully routed. A path is blocked by reserved nodes.) |
 | ug_fill_1 | not tried | not tried | not tried | pass | pass | pass | not tried | not tried, kind fill has no devices; klayout.db layout and LEF copied |
+| ug_icg_1 | not reached | not reached | not reached | error | error | error | not drawn | netlist outside the template (MN5 w=900 nm outside 300 to 710 nm of its row; MN6 w=900 nm outside 300 to 710 nm of its row; MP5 w=2400 nm outside 300 to 1200 nm of its row; MP6 w=2400 nm outside 300 to 1200 nm of its row) |
 | ug_inv_1 | yes | yes | yes | pass | pass | pass | A 1, Y 0 | Via1 landings under 2: A has 1, Y has 0 |
 | ug_tap | not tried | not tried | not tried | pass | pass | pass | not tried | not tried, kind tap has no devices; klayout.db layout and LEF copied |
 
@@ -24,8 +25,10 @@ The same run's abutment and original items:
 | Check | Item | Result |
 |---|---|---|
 | abutment | ug_dlhq_1 | error: layout of ug_dlhq_1: there is no file build/lclayout/gds/ug_dlhq_1.gds |
+| abutment | ug_icg_1 | error: layout of ug_icg_1: there is no file build/lclayout/gds/ug_icg_1.gds |
 | abutment | ug_c2_1 | error: layout of ug_c2_1: there is no file build/lclayout/gds/ug_c2_1.gds |
 | abutment | rows_3.78um | pass: no violation on 93 side-by-side junctions in 9 rows |
 | original | ug_c2_1 | error: layout of ug_c2_1: there is no file build/lclayout/gds/ug_c2_1.gds |
 | original | ug_dlhq_1 | error: layout of ug_dlhq_1: there is no file build/lclayout/gds/ug_dlhq_1.gds |
+| original | ug_icg_1 | error: layout of ug_icg_1: there is no file build/lclayout/gds/ug_icg_1.gds |
 | original | ug_inv_1 | pass: it differs from all 168 kit cells |
