@@ -91,8 +91,9 @@ First review
    * - 12
      - A rail that leaves no Via1 access on the tracks next to it.
      - C
-     - With the kit's 0.44 um rails, pins use Metal1 tracks 2 to 7 only, and the back end refuses
-       a pin with fewer than two Via1 landings on interior Metal2 tracks.
+     - With the kit's 0.44 um rails, pins use Metal1 tracks 2 to 7 only. The router requires at
+       least one Via1 landing on every pin where a pin track crosses an interior Metal2 track, and
+       then seeks two, on two Metal2 columns.
      - ``test_inverter_draws_in_three_sites`` in ``tests/test_layout.py``; the access report later.
    * - 13
      - Rejecting loops through other nodes rejects the documents' own cells.

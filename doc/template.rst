@@ -36,11 +36,17 @@ Row and tracks
      - x = 0.48 k, as the kit's technology LEF
      - one track grid for both libraries
    * - pins
-     - Metal1, each reachable through Via1 at two or more Metal2 track crossings
-     - two access points per pin at the least
+     - Metal1, each with one Via1 landing or more
+     - one access point per pin at the least, a second where the cell leaves room
    * - Metal2 in cells
      - none
      - the block router owns Metal2
+
+A landing counts where a Metal2 track (x = 0.48 k um) crosses a pin track (y = 0.42 k um, k = 2
+to 7) and the pin's Metal1 encloses a 0.19 um Via1 by V1.c and V1.c1 in either direction. The
+router requires one landing on every pin and then seeks two, on two Metal2 columns. As drawn now,
+``ug_inv_1`` and ``ug_c2_1`` have two landings on every pin, and ``ug_dlhq_1`` has one on each of
+D, GATE and Q.
 
 Wells and implants
 ------------------

@@ -323,7 +323,7 @@ def write_report(rows, report, path=REPORT):
              f"A cell is clean when lclayout placed and routed it in both runs, the two layouts agree, "
              f"and signoff passes every one of its drc, lvs and lef items. "
              f"{accessible} of the {clean} clean cells give every signal pin {LEAST_LANDINGS} or more "
-             "Via1 landings, which the template asks for.", "",
+             "Via1 landings, as the klayout.db back end seeks on every pin.", "",
              "A landing is a crossing of an interior Metal2 track (x = 0.48 k um) with Metal1 tracks 2 to 7 "
              "(y = 0.42 k um) where the pin's Metal1 encloses Via1 by the kit's V1.c and V1.c1 rules, "
              "in either direction.", "",
