@@ -5,7 +5,7 @@
 
     signoff run signoff/central.toml -D gds=build/lclayout/gds -D lef=build/lclayout/lef -D variant=-lclayout --only drc,abutment,lvs,lef,original
 
-**1 of 4 cells tried are clean and repeatable** (`make lclayout-study`). A cell is clean when lclayout placed and routed it in both runs, the two layouts agree, and signoff passes every one of its drc, lvs and lef items. 0 of the 1 clean cells give every signal pin 2 or more Via1 landings, which the template asks for.
+**1 of 4 cells tried are clean and repeatable** (`make lclayout-study`). A cell is clean when lclayout placed and routed it in both runs, the two layouts agree, and signoff passes every one of its drc, lvs and lef items. 0 of the 1 clean cells give every signal pin 2 or more Via1 landings, as the klayout.db back end seeks on every pin.
 
 A landing is a crossing of an interior Metal2 track (x = 0.48 k um) with Metal1 tracks 2 to 7 (y = 0.42 k um) where the pin's Metal1 encloses Via1 by the kit's V1.c and V1.c1 rules, in either direction.
 
