@@ -398,9 +398,8 @@ router, the CI allowance for it, the route study's taps and antenna areas), foun
      - ``test_rail_net_runs_no_longer_beside_its_own_rail`` in ``tests/test_layout.py``; drc in
        CI.
    * - 41
-     - ``ug_dlhq_1``'s feedback took output Q, so a loaded Q undid writes, and setup grew twelvefold
-       at 0.3 pF.
+     - ``ug_dlhq_1``'s feedback took output Q, so a loaded Q undid writes and setup grew
+       twelvefold at 0.3 pF.
      - B
      - The feedback takes an inner inverter, and Q is buffered from it.
-     - ``loaded_setup_ug_dlhq_1`` and ``loaded_pulse_ug_dlhq_1`` in CI;
-       ``test_rejected_by_the_netlist`` (``comb_from_output``).
+     - ``loaded_setup_ug_dlhq_1``, ``loaded_pulse_ug_dlhq_1`` and ``comb_from_output``.

@@ -555,7 +555,7 @@ def test_reference_rest_grows_with_the_load():
 
 def test_decks_take_a_load_and_model_lines():
     # Every copy drives the given load, and the given lines stand in place of the kit's model line
-    models = ['.include "/nokit/header.spice"']
+    models = ['.include "header.spice"']
     setup = decks.closing_deck(ICG, TYP, PORTS, "setup", True, [((0, 0), 0.1)], 0.0648, models)
     pulse = decks.pulse_deck(ICG, TYP, PORTS, HIGH_POINTS, 1, 0.0648, models)
     for deck in (setup, pulse):

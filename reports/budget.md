@@ -211,3 +211,30 @@ on a machine of eight cores, spent 759 CPU-seconds on it before the router prove
 infeasible for both orders, which is more than `make cells` may take for the whole library. Its
 layout, when a circuit or placement of it routes, must come from a search that starts nearer its
 drawn width or proves the narrow widths sooner.
+
+## The latch with a buffered output
+
+The figures below are the stage times of `taskset -c 0,1 bash .ci/run` on a clean clone of 3207a4d
+with an empty HOME. ug_dlhq_1 has 16 devices and draws in 16 sites, and the loaded constraint bench
+and the energy bench run in signoff. The run ended with exit 0 and SIGNOFF OPEN in 42.8 minutes of
+wall time (`/usr/bin/time`: 2569 s).
+
+| Stage in `.ci/run` | Stage of the CI budget | Wall (min) | CPU (min) | CPU budget (min) |
+|---|---|---:|---:|---:|
+| set-up | set-up | 1.56 | 1.53 | 4 |
+| tests | tests | 1.98 | 2.02 | 2 |
+| central-build | central | 9.89 | 9.87 | |
+| characterise | central | 9.57 | 18.86 | |
+| verilog | central | 0.02 | 0.02 | |
+| lclayout-study | central | 1.21 | 2.25 | |
+| stability | central | 0.05 | 0.07 | |
+| central-signoff | central | 18.51 | 29.46 | |
+| central, in all | central | 39.25 | 60.53 | 50 |
+
+The central stage is over its budget. `make cells` takes 9.87 CPU-minutes against the 3 that
+"Unison gates architecture", section CI, allows, because ug_dlhq_1's width search proves 10 to 13
+sites infeasible and leaves 14 and 15 undecided before it draws at 16 (604 CPU-seconds on a machine
+of eight cores). In signoff the loaded constraint bench took about 200 CPU-seconds a corner (eight
+cores), and the faults check took 548 s of wall time, since each dropped-staticizer fault and
+`narrow_first_pmos` search ug_dlhq_1's widths again (80 to 200 CPU-seconds each). The characterise
+stage grew from 12.08 to 18.86 CPU-minutes. Both rows stay on `signoff/pending`.
