@@ -57,8 +57,8 @@ def simulated_energy(logic, corner, ports, netlist, models, folder):
 def edge_energies(found, output, source):
     # Take the slowest side state of each output edge of each arc, as the characteriser's tables do
     edges = {}
-    for (pin, edge), sides in found.items():
-        edges.setdefault(pin, {})[edge] = figures.slowest([entries[0] for entries in sides]).energy
+    for (pin, edge), rows in figures.merge_rows({0: found}).items():
+        edges.setdefault(pin, {})[edge] = rows[0][0].energy
     if not edges:
         raise BenchError(f"{source}: no arc was measured")
     for pin, energies in edges.items():
